@@ -1,0 +1,51 @@
+* ----------------------------------------------------------------------------
+* swing.sp
+* Collector peaks with 0 dBm available at 140 GHz
+* ----------------------------------------------------------------------------
+.include spice/core.spice
+.include spice/koulane.spice
+
+* supply feed and trim pins
+vsupply vsupply 0 {vdd}
+rsupply vsupply vfeed 0.2
+lsupply vfeed vcc 0.5n
+rtrim0  trim0 0 10k
+rtrim1  trim1 0 10k
+
+* 0 dBm available from 50 ohm is 0.632 V open-circuit amplitude
+vsource source 0 dc 0 sin(0 0.632 140e9 0 0 0)
+rsource source rf_in 50
+rload   rf_out 0 50
+
+xamp rf_in rf_out vcc 0 trim0 trim1 koulane
+
+.option method=gear
+.tran 0.1p 300p 0 0.1p
+
+.control
+set num_threads=1
+save v(xamp.vb_rf) v(xamp.c1) v(xamp.c2) v(xamp.c3) v(xamp.cce) v(rf_out)
+run
+
+* bias check
+meas tran vb_rf_start find v(xamp.vb_rf) at=1p
+if vb_rf_start < 0.7
+  echo "error: RFBA base bias is down at the start, vb_rf = $&vb_rf_start"
+  quit 1
+end
+
+* collector peaks over the last 100 ps
+meas tran vc1 max v(xamp.c1) from=200p to=300p
+meas tran vc2 max v(xamp.c2) from=200p to=300p
+meas tran vc3 max v(xamp.c3) from=200p to=300p
+meas tran vcce max v(xamp.cce) from=200p to=300p
+meas tran vout_pp pp v(rf_out) from=200p to=300p
+let vc_peak = max(max(vc1, vc2), max(vc3, vcce))
+echo "vc_peak_v = $&vc_peak"
+echo "vc_cell1_v = $&vc1"
+echo "vc_cell2_v = $&vc2"
+echo "vc_cell3_v = $&vc3"
+echo "vc_ce_v = $&vcce"
+echo "vout_pp_v = $&vout_pp"
+.endc
+.end

@@ -1,0 +1,307 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {------------------------------------------------------------
+bias_gen.sch
+PTAT bias with start-up, trim and stage replicas
+------------------------------------------------------------} -600 -1000 0 0 0.4 0.4 {}
+C {iopin.sym} -560 -800 0 0 {name=p1 lab=vcc}
+C {iopin.sym} -560 -760 0 0 {name=p2 lab=gnd}
+C {iopin.sym} -560 -720 0 0 {name=p3 lab=trim0}
+C {iopin.sym} -560 -680 0 0 {name=p4 lab=trim1}
+C {iopin.sym} -560 -640 0 0 {name=p5 lab=vb_rf}
+C {iopin.sym} -560 -600 0 0 {name=p6 lab=vb_ce}
+T {PTAT core
+-------------} 0 -900 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 -760 0 0 {name=MC1 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.5p ad=1.5p ps=10.6u pd=10.6u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 60 -730 0 1 {name=l7 lab=core}
+C {lab_pin.sym} 20 -760 0 0 {name=l8 lab=gate}
+C {lab_pin.sym} 60 -790 0 1 {name=l9 lab=vcc}
+C {lab_pin.sym} 60 -760 0 1 {name=l10 lab=vcc}
+T {core mirror, L = 0.5u keeps the
+gate node small for a fast loop} 10 -715 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -760 0 0 {name=MC2 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.5p ad=1.5p ps=10.6u pd=10.6u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 340 -730 0 1 {name=l11 lab=gate}
+C {lab_pin.sym} 300 -760 0 0 {name=l12 lab=gate}
+C {lab_pin.sym} 340 -790 0 1 {name=l13 lab=vcc}
+C {lab_pin.sym} 340 -760 0 1 {name=l14 lab=vcc}
+T {diode side of the core mirror} 290 -715 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 40 -580 0 0 {name=QU model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 60 -610 0 1 {name=l15 lab=core}
+C {lab_pin.sym} 20 -580 0 0 {name=l16 lab=core}
+C {lab_pin.sym} 60 -550 0 1 {name=l17 lab=gnd}
+C {lab_pin.sym} 60 -580 0 1 {name=l18 lab=gnd}
+T {unit device, 50 uA} 10 -535 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 320 -580 0 0 {name=QA model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 340 -610 0 1 {name=l19 lab=gate}
+C {lab_pin.sym} 300 -580 0 0 {name=l20 lab=core}
+C {lab_pin.sym} 340 -550 0 1 {name=l21 lab=ptat_e}
+C {lab_pin.sym} 340 -580 0 1 {name=l22 lab=gnd}
+T {eighth of the 8x device} 290 -535 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 480 -580 0 0 {name=QB model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 500 -610 0 1 {name=l23 lab=gate}
+C {lab_pin.sym} 460 -580 0 0 {name=l24 lab=core}
+C {lab_pin.sym} 500 -550 0 1 {name=l25 lab=ptat_e}
+C {lab_pin.sym} 500 -580 0 1 {name=l26 lab=gnd}
+T {separate instance} 450 -535 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 640 -580 0 0 {name=QC model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 660 -610 0 1 {name=l27 lab=gate}
+C {lab_pin.sym} 620 -580 0 0 {name=l28 lab=core}
+C {lab_pin.sym} 660 -550 0 1 {name=l29 lab=ptat_e}
+C {lab_pin.sym} 660 -580 0 1 {name=l30 lab=gnd}
+T {separate instance} 610 -535 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 800 -580 0 0 {name=QD model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 820 -610 0 1 {name=l31 lab=gate}
+C {lab_pin.sym} 780 -580 0 0 {name=l32 lab=core}
+C {lab_pin.sym} 820 -550 0 1 {name=l33 lab=ptat_e}
+C {lab_pin.sym} 820 -580 0 1 {name=l34 lab=gnd}
+T {separate instance} 770 -535 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 960 -580 0 0 {name=QE model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 980 -610 0 1 {name=l35 lab=gate}
+C {lab_pin.sym} 940 -580 0 0 {name=l36 lab=core}
+C {lab_pin.sym} 980 -550 0 1 {name=l37 lab=ptat_e}
+C {lab_pin.sym} 980 -580 0 1 {name=l38 lab=gnd}
+T {separate instance} 930 -535 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1120 -580 0 0 {name=QF model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1140 -610 0 1 {name=l39 lab=gate}
+C {lab_pin.sym} 1100 -580 0 0 {name=l40 lab=core}
+C {lab_pin.sym} 1140 -550 0 1 {name=l41 lab=ptat_e}
+C {lab_pin.sym} 1140 -580 0 1 {name=l42 lab=gnd}
+T {separate instance} 1090 -535 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1280 -580 0 0 {name=QG model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1300 -610 0 1 {name=l43 lab=gate}
+C {lab_pin.sym} 1260 -580 0 0 {name=l44 lab=core}
+C {lab_pin.sym} 1300 -550 0 1 {name=l45 lab=ptat_e}
+C {lab_pin.sym} 1300 -580 0 1 {name=l46 lab=gnd}
+T {separate instance} 1250 -535 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1440 -580 0 0 {name=QH model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1460 -610 0 1 {name=l47 lab=gate}
+C {lab_pin.sym} 1420 -580 0 0 {name=l48 lab=core}
+C {lab_pin.sym} 1460 -550 0 1 {name=l49 lab=ptat_e}
+C {lab_pin.sym} 1460 -580 0 1 {name=l50 lab=gnd}
+T {separate instance} 1410 -535 0 0 0.2 0.2 {}
+T {The 8x device is eight instances so that each
+draws its own area mismatch.} 320 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 -380 0 0 {name=RP w=1e-6 l=3.15e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 -410 0 1 {name=l51 lab=ptat_e}
+C {lab_pin.sym} 320 -350 0 1 {name=l52 lab=trim_a}
+T {fixed part of R, I = VT ln(8) / R
+= 50 uA with R = 1075 ohm} 290 -335 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 -220 0 0 {name=RT0 w=4e-6 l=0.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 -250 0 1 {name=l53 lab=trim_a}
+C {lab_pin.sym} 320 -190 0 1 {name=l54 lab=trim_b}
+T {trim step of 69 ohm} 290 -175 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 -60 0 0 {name=RT1 w=4e-6 l=1.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 -90 0 1 {name=l55 lab=trim_b}
+C {lab_pin.sym} 320 -30 0 1 {name=l56 lab=gnd}
+T {trim step of 121 ohm} 290 -15 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -220 0 0 {name=MT0 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+as=3p ad=3p ps=20.6u pd=20.6u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 620 -250 0 1 {name=l57 lab=trim_a}
+C {lab_pin.sym} 580 -220 0 0 {name=l58 lab=trim0}
+C {lab_pin.sym} 620 -190 0 1 {name=l59 lab=trim_b}
+C {lab_pin.sym} 620 -220 0 1 {name=l60 lab=gnd}
+T {shorts RT0 when trim0 is high
+(63 ohm on)} 570 -175 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -60 0 0 {name=MT1 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+as=3p ad=3p ps=20.6u pd=20.6u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 620 -90 0 1 {name=l61 lab=trim_b}
+C {lab_pin.sym} 580 -60 0 0 {name=l62 lab=trim1}
+C {lab_pin.sym} 620 -30 0 1 {name=l63 lab=gnd}
+C {lab_pin.sym} 620 -60 0 1 {name=l64 lab=gnd}
+T {shorts RT1 when trim1 is high} 570 -15 0 0 0.2 0.2 {}
+T {Replica gate reference
+--------------------------} 1700 -900 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1740 -760 0 0 {name=MC3 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.5p ad=1.5p ps=10.6u pd=10.6u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1760 -730 0 1 {name=l65 lab=ncopy}
+C {lab_pin.sym} 1720 -760 0 0 {name=l66 lab=gate}
+C {lab_pin.sym} 1760 -790 0 1 {name=l67 lab=vcc}
+C {lab_pin.sym} 1760 -760 0 1 {name=l68 lab=vcc}
+T {copy of the core current} 1710 -715 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1740 -560 0 0 {name=MN1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.6p ad=0.6p ps=4.6u pd=4.6u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1760 -590 0 1 {name=l69 lab=ncopy}
+C {lab_pin.sym} 1720 -560 0 0 {name=l70 lab=ncopy}
+C {lab_pin.sym} 1760 -530 0 1 {name=l71 lab=gnd}
+C {lab_pin.sym} 1760 -560 0 1 {name=l72 lab=gnd}
+T {nmos mirror input} 1710 -515 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2020 -560 0 0 {name=MN2 l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+as=2.4p ad=2.4p ps=16.6u pd=16.6u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2040 -590 0 1 {name=l73 lab=pgate}
+C {lab_pin.sym} 2000 -560 0 0 {name=l74 lab=ncopy}
+C {lab_pin.sym} 2040 -530 0 1 {name=l75 lab=gnd}
+C {lab_pin.sym} 2040 -560 0 1 {name=l76 lab=gnd}
+T {four fingers of the same width
+give 4 x 50 uA} 1990 -515 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2020 -760 0 0 {name=MREF l=0.2u w=50u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
+as=15p ad=15p ps=100.6u pd=100.6u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2040 -730 0 1 {name=l77 lab=pgate}
+C {lab_pin.sym} 2000 -760 0 0 {name=l78 lab=pgate}
+C {lab_pin.sym} 2040 -790 0 1 {name=l79 lab=vcc}
+C {lab_pin.sym} 2040 -760 0 1 {name=l80 lab=vcc}
+T {200 uA diode, short L keeps
+the replica gates fast} 1990 -715 0 0 0.2 0.2 {}
+T {Start-up
+------------} 0 100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 240 0 0 {name=MDET l=0.5u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.375p ad=0.375p ps=3.1u pd=3.1u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 60 270 0 1 {name=l81 lab=det}
+C {lab_pin.sym} 20 240 0 0 {name=l82 lab=gate}
+C {lab_pin.sym} 60 210 0 1 {name=l83 lab=vcc}
+C {lab_pin.sym} 60 240 0 1 {name=l84 lab=vcc}
+T {senses about a quarter of
+the core current} 10 285 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 440 0 0 {name=MDETN l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.3p ad=0.3p ps=2.6u pd=2.6u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 60 410 0 1 {name=l85 lab=det}
+C {lab_pin.sym} 20 440 0 0 {name=l86 lab=det}
+C {lab_pin.sym} 60 470 0 1 {name=l87 lab=gnd}
+C {lab_pin.sym} 60 440 0 1 {name=l88 lab=gnd}
+T {diode for the sensed current} 10 485 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 440 0 0 {name=MKILL l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.6p ad=0.6p ps=4.6u pd=4.6u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 340 410 0 1 {name=l89 lab=kick}
+C {lab_pin.sym} 300 440 0 0 {name=l90 lab=det}
+C {lab_pin.sym} 340 470 0 1 {name=l91 lab=gnd}
+C {lab_pin.sym} 340 440 0 1 {name=l92 lab=gnd}
+T {twice the width of MDETN, holds
+kick low once the core runs} 290 485 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 240 0 0 {name=MPULL l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.15p ad=0.15p ps=1.6u pd=1.6u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 340 270 0 1 {name=l93 lab=kick}
+C {lab_pin.sym} 300 240 0 0 {name=l94 lab=gnd}
+C {lab_pin.sym} 340 210 0 1 {name=l95 lab=vcc}
+C {lab_pin.sym} 340 240 0 1 {name=l96 lab=vcc}
+T {weak pull-up, about 8 uA} 290 285 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 240 0 0 {name=CKICK model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 210 0 1 {name=l97 lab=vcc}
+C {lab_pin.sym} 600 270 0 1 {name=l98 lab=kick}
+T {lifts kick with the supply ramp} 570 285 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 240 0 0 {name=MKICK l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.2p ad=1.2p ps=8.6u pd=8.6u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 900 210 0 1 {name=l99 lab=gate}
+C {lab_pin.sym} 860 240 0 0 {name=l100 lab=kick}
+C {lab_pin.sym} 900 270 0 1 {name=l101 lab=gnd}
+C {lab_pin.sym} 900 240 0 1 {name=l102 lab=gnd}
+T {pulls the core mirror on
+while the core is off} 850 285 0 0 0.2 0.2 {}
+T {kick sits below 60 mV once the core runs, so MKICK is off
+in normal operation.} 0 560 0 0 0.2 0.2 {}
+T {RFBA replica (quarter of one cell)
+--------------------------------------} 2700 -900 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2740 -760 0 0 {name=MRF l=0.2u w=420u ng=84 m=1 model=sg13_lv_pmos spiceprefix=X
+as=126p ad=126p ps=840.6u pd=840.6u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2760 -730 0 1 {name=l103 lab=vb_rf}
+C {lab_pin.sym} 2720 -760 0 0 {name=l104 lab=pgate}
+C {lab_pin.sym} 2760 -790 0 1 {name=l105 lab=vcc}
+C {lab_pin.sym} 2760 -760 0 1 {name=l106 lab=vcc}
+T {84 fingers give 1.5 mA plus the base
+currents of three cells at tt, with
+Vsd = 0.2 V at slow_cold} 2710 -715 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2740 -560 0 0 {name=QRF model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2760 -590 0 1 {name=l107 lab=vb_rf}
+C {lab_pin.sym} 2720 -560 0 0 {name=l108 lab=rf_b}
+C {lab_pin.sym} 2760 -530 0 1 {name=l109 lab=rf_e}
+C {lab_pin.sym} 2760 -560 0 1 {name=l110 lab=gnd}
+T {Nx = 1 at 1.5 mA, the density
+of a cell (nx 4 at 6 mA)} 2710 -515 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3040 -760 0 0 {name=RBRF1 w=1e-6 l=3.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3040 -790 0 1 {name=l111 lab=vb_rf}
+C {lab_pin.sym} 3040 -730 0 1 {name=l112 lab=rf_b1}
+T {1 kohm, 4 R_B in all} 3010 -715 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3200 -760 0 0 {name=RBRF2 w=1e-6 l=3.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3200 -790 0 1 {name=l113 lab=rf_b1}
+C {lab_pin.sym} 3200 -730 0 1 {name=l114 lab=rf_b2}
+T {1 kohm} 3170 -715 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3360 -760 0 0 {name=RBRF3 w=1e-6 l=3.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3360 -790 0 1 {name=l115 lab=rf_b2}
+C {lab_pin.sym} 3360 -730 0 1 {name=l116 lab=rf_b3}
+T {1 kohm} 3330 -715 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3520 -760 0 0 {name=RBRF4 w=1e-6 l=3.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3520 -790 0 1 {name=l117 lab=rf_b3}
+C {lab_pin.sym} 3520 -730 0 1 {name=l118 lab=rf_b}
+T {1 kohm} 3490 -715 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 2760 -380 0 0 {name=RERF w=40e-6 l=4.53e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2760 -410 0 1 {name=l119 lab=rf_e}
+C {lab_pin.sym} 2760 -350 0 1 {name=l120 lab=gnd}
+T {1.02 ohm, 4 x the 0.25 ohm
+of L_s (43 pH)} 2730 -335 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3040 -560 0 0 {name=CRF model=cap_cmim w=25e-6 l=25e-6 m=2 spiceprefix=X}
+C {lab_pin.sym} 3040 -590 0 1 {name=l121 lab=vb_rf}
+C {lab_pin.sym} 3040 -530 0 1 {name=l122 lab=gnd}
+T {1.9 pF bypass} 3010 -515 0 0 0.2 0.2 {}
+T {CE replica (eighth of the stage)
+------------------------------------} 2700 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2740 40 0 0 {name=MCE l=0.2u w=340u ng=68 m=1 model=sg13_lv_pmos spiceprefix=X
+as=102p ad=102p ps=680.6u pd=680.6u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2760 70 0 1 {name=l123 lab=vb_ce}
+C {lab_pin.sym} 2720 40 0 0 {name=l124 lab=pgate}
+C {lab_pin.sym} 2760 10 0 1 {name=l125 lab=vcc}
+C {lab_pin.sym} 2760 40 0 1 {name=l126 lab=vcc}
+T {68 fingers give 1.25 mA plus the
+CE base current at tt} 2710 85 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2740 240 0 0 {name=QCE model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2760 210 0 1 {name=l127 lab=vb_ce}
+C {lab_pin.sym} 2720 240 0 0 {name=l128 lab=ce_b}
+C {lab_pin.sym} 2760 270 0 1 {name=l129 lab=gnd}
+C {lab_pin.sym} 2760 240 0 1 {name=l130 lab=gnd}
+T {Nx = 1 at 1.25 mA, the density
+of the CE stage (nx 8 at 10 mA)} 2710 285 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3040 40 0 0 {name=RBCE1 w=1e-6 l=5.27e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3040 10 0 1 {name=l131 lab=vb_ce}
+C {lab_pin.sym} 3040 70 0 1 {name=l132 lab=ce_b1}
+T {1.43 kohm, 8 x (R_B + R_S) in all,
+R_S being the CE input stabilizer} 3010 85 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3200 40 0 0 {name=RBCE2 w=1e-6 l=5.27e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3200 10 0 1 {name=l133 lab=ce_b1}
+C {lab_pin.sym} 3200 70 0 1 {name=l134 lab=ce_b2}
+T {1.43 kohm} 3170 85 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3360 40 0 0 {name=RBCE3 w=1e-6 l=5.27e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3360 10 0 1 {name=l135 lab=ce_b2}
+C {lab_pin.sym} 3360 70 0 1 {name=l136 lab=ce_b3}
+T {1.43 kohm} 3330 85 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3520 40 0 0 {name=RBCE4 w=1e-6 l=5.27e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3520 10 0 1 {name=l137 lab=ce_b3}
+C {lab_pin.sym} 3520 70 0 1 {name=l138 lab=ce_b4}
+T {1.43 kohm} 3490 85 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3680 40 0 0 {name=RBCE5 w=1e-6 l=5.27e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3680 10 0 1 {name=l139 lab=ce_b4}
+C {lab_pin.sym} 3680 70 0 1 {name=l140 lab=ce_b5}
+T {1.43 kohm} 3650 85 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3840 40 0 0 {name=RBCE6 w=1e-6 l=5.27e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3840 10 0 1 {name=l141 lab=ce_b5}
+C {lab_pin.sym} 3840 70 0 1 {name=l142 lab=ce_b6}
+T {1.43 kohm} 3810 85 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4000 40 0 0 {name=RBCE7 w=1e-6 l=5.27e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4000 10 0 1 {name=l143 lab=ce_b6}
+C {lab_pin.sym} 4000 70 0 1 {name=l144 lab=ce_b7}
+T {1.43 kohm} 3970 85 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4160 40 0 0 {name=RBCE8 w=1e-6 l=5.27e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4160 10 0 1 {name=l145 lab=ce_b7}
+C {lab_pin.sym} 4160 70 0 1 {name=l146 lab=ce_b}
+T {1.43 kohm} 4130 85 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3040 240 0 0 {name=CCE model=cap_cmim w=25e-6 l=25e-6 m=2 spiceprefix=X}
+C {lab_pin.sym} 3040 210 0 1 {name=l149 lab=vb_ce}
+C {lab_pin.sym} 3040 270 0 1 {name=l150 lab=gnd}
+T {1.9 pF bypass} 3010 285 0 0 0.2 0.2 {}

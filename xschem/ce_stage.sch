@@ -1,0 +1,175 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {------------------------------------------------------------------------
+ce_stage.sch
+Common-emitter output stage with gain boosting
+------------------------------------------------------------------------} -500 -1100 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -500 -900 0 0 {name=p1 lab=b}
+C {devices/iopin.sym} -500 -870 0 0 {name=p2 lab=c}
+C {devices/iopin.sym} -500 -840 0 0 {name=p3 lab=p}
+C {devices/iopin.sym} -500 -810 0 0 {name=p4 lab=e}
+C {devices/iopin.sym} -500 -780 0 0 {name=p5 lab=vb}
+C {devices/iopin.sym} -500 -750 0 0 {name=p6 lab=vcc}
+C {devices/iopin.sym} -500 -720 0 0 {name=p7 lab=vcf}
+C {devices/iopin.sym} -500 -690 0 0 {name=p8 lab=gnd}
+T {Ports in netlist order. L_p (p to b), L_e (e to ground)
+and the collector feed inductor are placed outside the cell.} -500 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 -800 0 0 {name=RB
+w=1e-6
+l=3.6e-6
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 200 -830 0 0 {name=l1 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 200 -770 0 0 {name=l2 sig_type=std_logic lab=b}
+T {R_B of 1 kohm feeds the base from vb
+and loads the input only lightly.} 160 -740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 650 -800 0 0 {name=RS
+w=1e-6
+l=1.4e-6
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 650 -830 0 0 {name=l3 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} 650 -770 0 0 {name=l4 sig_type=std_logic lab=bi}
+C {sg13g2_pr/cap_cmim.sym} 1100 -800 0 0 {name=CS
+model=cap_cmim
+w=13.6e-6
+l=13.6e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 1100 -830 0 0 {name=l5 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} 1100 -770 0 0 {name=l6 sig_type=std_logic lab=bi}
+T {R_S (430 ohm) across C_S (280 fF) adds a small loss and
+reactance in series with the base. Without them K dips to
+0.96 between 20 and 96 GHz at fast_cold. C_S is 4.4 ohm
+at 130 GHz, so the pair costs 0.2 dB in band.} 610 -740 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 200 -500 0 0 {name=Q1
+model=npn13G2
+spiceprefix=X
+Nx=4}
+C {devices/lab_pin.sym} 220 -530 0 0 {name=l7 sig_type=std_logic lab=c}
+C {devices/lab_pin.sym} 180 -500 0 0 {name=l8 sig_type=std_logic lab=bi}
+C {devices/lab_pin.sym} 220 -470 0 0 {name=l9 sig_type=std_logic lab=e}
+C {devices/lab_pin.sym} 220 -500 0 0 {name=l10 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 650 -500 0 0 {name=Q2
+model=npn13G2
+spiceprefix=X
+Nx=4}
+C {devices/lab_pin.sym} 670 -530 0 0 {name=l11 sig_type=std_logic lab=c}
+C {devices/lab_pin.sym} 630 -500 0 0 {name=l12 sig_type=std_logic lab=bi}
+C {devices/lab_pin.sym} 670 -470 0 0 {name=l13 sig_type=std_logic lab=e}
+C {devices/lab_pin.sym} 670 -500 0 0 {name=l14 sig_type=std_logic lab=gnd}
+T {Q1 and Q2 give nx = 8 as two Nx = 4 instances, so that each
+draws its own mismatch. 10 mA at tt, 11.5 mA hot, 8.5 mA cold.} 160 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 -500 0 0 {name=CP
+model=cap_cmim
+w=2.9e-6
+l=2.9e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 1100 -530 0 0 {name=l15 sig_type=std_logic lab=c}
+C {devices/lab_pin.sym} 1100 -470 0 0 {name=l16 sig_type=std_logic lab=p}
+T {C_P (13 fF) is the DC block of the boosting branch. With
+the outside L_p of 270 pH it resonates near 85 GHz, so the
+branch is inductive in band and partly cancels C_bc.} 1060 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1550 -500 0 0 {name=RD
+w=2e-6
+l=2.05e-6
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 1550 -530 0 0 {name=l17 sig_type=std_logic lab=c}
+C {devices/lab_pin.sym} 1550 -470 0 0 {name=l18 sig_type=std_logic lab=dmp}
+C {sg13g2_pr/cap_cmim.sym} 2000 -500 0 0 {name=CD
+model=cap_cmim
+w=7e-6
+l=7e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 2000 -530 0 0 {name=l19 sig_type=std_logic lab=dmp}
+C {devices/lab_pin.sym} 2000 -470 0 0 {name=l20 sig_type=std_logic lab=p}
+T {R_D (300 ohm) in series with C_D (75 fF), across C_P, is a
+resistive shunt feedback below the band. Without it the
+amplifier has K far below 1. C_D is kept small because through
+R_B and R_S it forms a Miller integrator that slows start-up
+(tau = 1.4 kohm C_D (1 + gm R_C)). The stage alone then drops
+under K = 1 below 10 GHz, where the amplifier's shunt inductors
+short its ports.} 1510 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 -200 0 0 {name=RC
+w=24e-6
+l=4.35e-6
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 200 -230 0 0 {name=l21 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 200 -170 0 0 {name=l22 sig_type=std_logic lab=vcf}
+T {R_C of 50 ohm drops 0.42 V at 8.5 mA, so the collector sits at
+0.84 V at 1.26 V and -20 C. The drop is PTAT and leaves 0.51 V
+at slow_hot. The 24 um width carries 11.5 mA at 0.5 mA per um.} 160 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 650 -200 0 0 {name=CVF
+model=cap_cmim
+w=36.5e-6
+l=36.5e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 650 -230 0 0 {name=l23 sig_type=std_logic lab=vcf}
+C {devices/lab_pin.sym} 650 -170 0 0 {name=l24 sig_type=std_logic lab=gnd}
+T {C_VF (2 pF) is the AC ground of the output
+network's shunt inductor, 0.6 ohm at 130 GHz.} 610 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 -200 0 0 {name=CVB
+model=cap_cmim
+w=20e-6
+l=20e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 1100 -230 0 0 {name=l25 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 1100 -170 0 0 {name=l26 sig_type=std_logic lab=gnd}
+T {C_VB (0.6 pF) holds vb at AC
+ground behind R_B.} 1060 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 100 0 0 {name=CW1
+model=cap_cmim
+w=1.36e-6
+l=1.36e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 200 70 0 0 {name=l27 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} 200 130 0 0 {name=l28 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 450 100 0 0 {name=CW2
+model=cap_cmim
+w=1.36e-6
+l=1.36e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 450 70 0 0 {name=l29 sig_type=std_logic lab=bi}
+C {devices/lab_pin.sym} 450 130 0 0 {name=l30 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 700 100 0 0 {name=CW3
+model=cap_cmim
+w=1.36e-6
+l=1.36e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 700 70 0 0 {name=l31 sig_type=std_logic lab=c}
+C {devices/lab_pin.sym} 700 130 0 0 {name=l32 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 950 100 0 0 {name=CW4
+model=cap_cmim
+w=1.36e-6
+l=1.36e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 950 70 0 0 {name=l33 sig_type=std_logic lab=p}
+C {devices/lab_pin.sym} 950 130 0 0 {name=l34 sig_type=std_logic lab=gnd}
+T {CW1 to CW4 are the 3 fF estimated wire load on each RF node (b, bi, c, p).} 160 160 0 0 0.2 0.2 {}

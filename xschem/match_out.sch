@@ -1,0 +1,26 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {----------------------------------------------------------------
+match_out.sch
+Output L-section, CE collector to rf_out
+----------------------------------------------------------------} -400 -400 0 0 0.3 0.3 {}
+T {ports} -400 -230 0 0 0.25 0.25 {}
+C {iopin.sym} -380 -200 0 0 {name=p1 lab=a}
+C {iopin.sym} -380 -180 0 0 {name=p2 lab=b}
+C {iopin.sym} -380 -160 0 0 {name=p3 lab=feed}
+C {iopin.sym} -380 -140 0 0 {name=p4 lab=gnd}
+
+T {shunt L at a, series C} 0 -120 0 0 0.25 0.25 {}
+C {ind_q15.sym} 0 0 0 0 {name=L1 l=140p spiceprefix=X}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=a}
+C {lab_pin.sym} 0 30 0 0 {name=l2 lab=feed}
+T {140 pH, also the collector
+feed from the CE vcf} 60 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 240 0 0 0 {name=C1 model=cap_cmim w=44.67e-6 l=44.67e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 240 -30 0 0 {name=l3 lab=a}
+C {lab_pin.sym} 240 30 0 0 {name=l4 lab=b}
+T {3 pF, a DC block only} 260 -10 0 0 0.2 0.2 {}

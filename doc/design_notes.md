@@ -1,0 +1,152 @@
+# Koulane design notes
+
+Each entry is a failure met while designing, with its cause and its fix.
+"Model" means the Python cascade of simulated bare-device Y-parameters used
+while sizing, and "schematic" a transistor-level ngspice run of the xschem
+netlists. Figures in sections 1 to 3 come from block testbenches on the
+schematic (the cell testbench, a two-port testbench of the CE stage, and a
+bias testbench with DC stand-ins of the four stages) or, where named, from
+the start-up testbench of the whole amplifier. Figures in section 4 come
+from `signoff run signoff/koulane.toml` on the schematic.
+
+## 1 RFBA cell
+
+### 1.1 Gain-plane solution of equation (2) lands at K below 1
+
+Equation (1) of the reversed feedback amplifier analysis drops Y12 / delta Y,
+so the (X_S, B_P) pair that solves equation (2) as printed leaves a real
+npn13G2 cell at K of about 0.93 and 0.1 to 0.2 dB short of Gmax. The equation
+code gives both the printed solution and an exact one, which places Y12 / Y21
+of equation (16) itself on the Gmax point (same quadratic in X_S with a
+shifted target). The cell bench prints both.
+
+### 1.2 Ideal bench tees spoil the nodal comparison
+
+Tees of 1 F and 1 H in the cell testbench put admittances near 1e12 S into
+the nodal matrix and cost about 0.06 dB of eq_error_db from conditioning
+alone. The tees are 1 nF and 1 uH.
+
+### 1.3 A ninth sp port slows ngspice's sp tenfold
+
+With the emitter's series branch as a ninth port, the cell testbench took
+55 s, of which 25 s went to each sp run; eight ports took 2 s. The series
+branch is now driven by a current source in a separate ac run.
+
+### 1.4 C_p and R_B form a Miller integrator at start-up
+
+With C_p at 1.55 pF (a near short at 140 GHz, the first cascade optimum),
+the bases charged through R_B while the collectors fell with the current, so
+the supply current at 20 ns was 8 to 19 percent under the operating point
+in the start-up testbench of the whole amplifier (schematic, tt, with a
+provisional CE netlist). The time constant is R_B C_p (1 + gm R_C),
+about 30 ns. C_p is limited to 300 fF, which keeps it near 6 ns, and L_p
+was raised to hold the branch reactance at 140 GHz. Raising R_B to 5 kohm
+made it worse (ratios of 0.63 to 0.76), which pointed to the cause.
+
+## 2 CE stage
+
+### 2.1 Lossless boosting branch alone
+
+With C_p and L_p lossless, the boosting branch is inductive between its
+series resonance and the band, which pushes K of the stage below 1 (even
+below 0) from 20 to 100 GHz. No seeded search over C_p, L_p and L_e gave
+K above 1 at fast_cold. R_D (300 ohm) in series with C_D across C_p makes
+the branch a resistive feedback below the band.
+
+### 2.2 Open collector at low frequency
+
+With the 1 uH bench feed the bare stage had K near 0.01 at 1 GHz. R_S in
+parallel with C_S at the base, with R_D and C_D, brought the stage alone to
+K of 1.10 at 1 GHz.
+
+### 2.3 Large boosting capacitor
+
+With C_p near 300 fF the branch resonance fell near 13 GHz and no damping
+gave K above 1 from 1 to 300 GHz. C_p of 13 fF places it near 85 GHz.
+
+### 2.4 Extra wire loads
+
+The estimated 3 fF on p and on the inner base dropped fast_cold K of the
+stage to 1.001 at 86 GHz. Shrinking C_p from 15 to 13 fF restored 1.10.
+
+### 2.5 C_D as a Miller integrator
+
+With C_D at 2.9 pF, the CE base charged through R_B and R_S while its
+collector fell, so the CE stage had reached only half its current at 20 ns
+on the 10 ns ramp (schematic start-up run at tt, icc_ratio 0.85). The time
+constant is (R_B + R_S) C_D (1 + gm R_C), about 80 ns. C_D is now 75 fF.
+The amplifier's S-parameters at tt, slow_hot and fast_cold moved by under
+0.02 dB and its K not at all, because the shunt inductors of match_3o and
+match_out short the stage's ports below 10 GHz, where the stage alone now
+drops under K of 1.
+
+### 2.6 R_S missing from the CE replica
+
+The CE replica copied 8 R_B but not the 430 ohm of R_S in the base path,
+so the CE ran at 9.04 mA at the tt operating point, 10 percent low. Each
+replica base resistor is now 1.43 kohm, 8 (R_B + R_S) in all, and the
+stage runs at 9.70 mA.
+
+## 3 Bias generator
+
+### 3.1 Start-up released too early
+
+Sensing the core Vbe with an NMOS let the start-up switch off while the core
+sat at 0.5 to 0.65 V with only nA flowing, so the core never started on a
+2 ns ramp. The kick is now released by current sensing (MDET into MDETN and
+MKILL).
+
+### 3.2 Start-up NMOS nearly off
+
+Returning the start-up NMOS to the core base left it almost off, because its
+source sat near 0.7 V. It now returns to ground.
+
+### 3.3 Start-up too late on the 10 ns ramp
+
+The pull-up was weak and the large PMOS gates coupled the mirror node up
+with the supply. CKICK and a 4 um MKICK fixed this.
+
+### 3.4 Slow PTAT loop
+
+Driving the large replica gates straight from the PTAT mirror made the loop
+settle with a time constant near 3 ns. A separate 200 uA diode (MREF, with
+L of 0.2 um) and L of 0.5 um in the core fixed this.
+
+### 3.5 Short core transistors at slow_cold
+
+L of 0.13 um in the core raised Vth and added DIBL mismatch, and the
+slow_cold current fell by about 30 percent. The core uses L of 0.5 um.
+
+### 3.6 NMOS mirror ratio off
+
+One 8 um finger against a 2 um reference gave a ratio of 4.66 instead of 4,
+a narrow-width effect of the kit's MOS model. Ratioed devices use equal
+finger widths.
+
+### 3.7 Undamped decap
+
+The bare 20 pF bank against the 0.5 nH supply feed peaked at 114 ohm near
+1.6 GHz. A damping branch of 7 ohm in series with 20.3 pF brings the peak
+to 10.6 ohm.
+
+### 3.8 Thermal tail of the replica
+
+The kit's npn13G2 heats with a time constant of 5 to 11 ns, so vb_rf still
+moves by about 1 mV between 15 and 20 ns. The ripple row is taken at the
+ports and the on-chip supply, where the bias block testbench with stand-in
+loads saw at most 0.08 mV.
+
+## 4 Whole amplifier
+
+### 4.1 Cascade sized at tt only
+
+The embedding and the five L-sections were chosen by a seeded search on a
+Python cascade of simulated bare-device Y-parameters, with the CE stage's
+own S-parameters, for the lowest S21 from 130 to 150 GHz at tt and K above
+1.15 at tt, fast_cold and slow_hot in that model. The schematic run then
+gave 15.6 dB lowest and 21.8 dB at 140 GHz at tt, but K of -3.44 at
+slow_hot and -2.10 at slow_cold, and 3.5 dB lowest at slow_hot. The model
+used fixed bias points per corner, and the RFBA cells alone have K of 0.80
+at 140 GHz (cell testbench, tt), so the cascade is stable only with margin
+that the corners remove. These rows are open. Each RFBA cell needs K above
+1 in band on its own before the matching is re-sized at slow_hot.
