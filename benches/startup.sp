@@ -91,6 +91,8 @@ echo "vce_cell1_v = $&vce_cell1"
 echo "vce_cell2_v = $&vce_cell2"
 echo "vce_cell3_v = $&vce_cell3"
 echo "vce_ce_v = $&vce_ce"
+let cell3_ratio = ic_cell3 / ic_cell1
+echo "cell3_ratio = $&cell3_ratio"
 
 * ----------------------------------------------------------------------------
 * Three 20 ns starts

@@ -56,7 +56,8 @@ that covers it. Severity is blocker (the design cannot meet its rows), serious
      - serious
      - The RFBA replica carries 4 R_B and four times the L_s resistance, the
        CE replica 8 R_B and eight times its emitter resistance.
-     - startup bench stage currents, within 5 percent of target at tt
+     - rows stage_currents_rfba and stage_currents_ce (startup testbench,
+       within 5 percent of 6 and 10 mA at tt)
    * - 4
      - A dead bias core can pass the start-up rows, because the supply
        current ratio of two dead states is near 1.
@@ -113,8 +114,9 @@ that covers it. Severity is blocker (the design cannot meet its rows), serious
      - The emitter-lead inductance is not part of the cell schematics. It
        sits at the core's emitter pins in koulane.spice and stays there after
        the core is drawn, sized from the drawn lengths.
-     - sparam rows with the leads in koulane.spice; the drawn core is not
-       built yet
+     - sparam rows, with the leads in koulane.spice. The drawn core is not
+       built yet, and keeping its leads is on the pending list
+       (core_emitter_leads)
    * - 11
      - A lossless line model lets the interstage lines cost nothing, where a
        Q of 15 costs about 0.2 dB per 100 um.
@@ -122,7 +124,8 @@ that covers it. Severity is blocker (the design cannot meet its rows), serious
      - line carries a series resistance of omega L / 15 at 140 GHz
        (0.0235 ohm per um), and every line is in the amplifier and in the
        gain budget.
-     - sparam rows, which include every line
+     - row line_q (Q of a matched 100 um line at 140 GHz between 14 and
+       16), and the sparam rows, which include every line
    * - 12
      - match_3o's shunt inductor ties cell 3's base straight to vb_rf and
        bypasses its R_B, so the shared replica over-biases cell 3.
@@ -130,4 +133,6 @@ that covers it. Severity is blocker (the design cannot meet its rows), serious
      - match_3o returns its inductor to a node of its own, decoupled and fed
        from vb_rf through a resistor equal to R_B. Cell 3's own vb pin is
        left off vb_rf, so no second path halves its base resistance.
-     - startup bench, ic_cell3_ma against ic_cell1_ma
+     - row cell3_bias (cell 3 over cell 1 current within 5 percent at every
+       corner). With cell 3's vb pin also on vb_rf it reads 1.063 at tt
+       (startup testbench, schematic).

@@ -58,12 +58,29 @@ model rows are not built yet.
 | peak collector voltage at 1.26 V, 0 dBm in (V) | at most 1.5 | 1.16 | 1.08 | 1.20 | 1.29 |
 | noise figure at 140 GHz by .noise (dB, an estimate) | reported | 8.1 | 11.7 | 8.4 | 7.0 |
 | RFBA cell against the nodal embedding (dB) | at most 0.25 | 0.001 | 0.001 | 0.001 | 0.001 |
+| RFBA cell 1 current at the operating point (mA) | 5.7 to 6.3 | 5.88 | | | |
+| CE current at the operating point (mA) | 9.5 to 10.5 | 9.70 | | | |
+| cell 3 over cell 1 current | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 |
+| Q of ind_q15 and of a matched line at 140 GHz | 14 to 16 | 15.0, 15.1 | | | |
 
 The S21 at 140 GHz is 21.8 dB at tt without mismatch. Its 30 samples spread
 from 19.8 to 22.7 dB. Five of the same 30 samples have K under 1 near
-175 GHz, which is listed as open. The stage currents at the typical
-operating point are 5.88 mA in each RFBA cell and 9.70 mA in the CE stage,
-against targets of 6 and 10 mA.
+175 GHz, which is listed as open. The planted fault that removes the
+start-up branch of bias_gen fails startup_bias, as it must.
+
+The cell testbench of the same run, at tt, gives the figures below for one
+RFBA cell at 140 GHz. The cell is embedded away from the Gmax point of
+equation (2), with a larger X_S. Alone it has K under 1, so its maximum
+stable gain is given in place of MAG, and it is stable only inside the
+cascade, which is the open k_min item.
+
+| figure | value |
+|---|---|
+| U and Gmax of the bare HBT pair | 8.9 dB, 14.6 dB |
+| MSG and K of the embedded cell | 8.1 dB, 0.80 |
+| X_S and B_P from equation (2) | 26.6 ohm, -39.1 mS |
+| X_S and B_P of the cell | 42.4 ohm, -29.5 mS |
+| S21 change for 10 percent more HBT area | +0.13 dB |
 
 The S-parameters at tt, from `make`, are shown below.
 
@@ -102,7 +119,7 @@ CI prints. At present they are the following.
 | koulane:spec:startup_ripple | met at tt and fast_cold, 7.7 mV at slow_cold and 3.1 mV at slow_hot |
 | koulane:spec:k_mismatch | 5 of 30 samples at tt under K of 1 near 175 GHz |
 | koulane:spec:model_s21, goals on bw3db, op1db and nf_model | the model is not built yet |
-| core_layout, core_analog | the core is not drawn yet |
+| core_layout, core_analog, core_emitter_leads | the core is not drawn yet |
 | model_bench, fault_no_l_s | the model and its planted fault are not built yet |
 | fault_c_p_via | the layout fault comes with the drawn core |
 
@@ -111,5 +128,6 @@ CI prints. At present they are the following.
 The faults found in the plan and the test that covers each are in
 doc/design_review.rst. Design failures met while sizing, with cause and fix,
 are in doc/design_notes.md. The project's own rows are cell_equations (the
-RFBA cell against its nodal embedding, at most 0.25 dB at every corner) and
-k_mismatch (K above 1 over the 30 mismatch samples at tt).
+RFBA cell against its nodal embedding, at most 0.25 dB at every corner),
+k_mismatch (K above 1 over the 30 mismatch samples at tt), the two stage
+currents, cell3_bias, inductor_q and line_q.
