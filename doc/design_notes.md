@@ -15,7 +15,9 @@ from `signoff run signoff/koulane.toml` on the schematic.
 
 Equation (1) of the reversed feedback amplifier analysis drops Y12 / delta Y,
 so the (X_S, B_P) pair that solves equation (2) as printed leaves a real
-npn13G2 cell at K of about 0.93 and 0.1 to 0.2 dB short of Gmax. The equation
+npn13G2 cell at K of about 0.93 and 0.1 to 0.2 dB short of Gmax (the
+equation code applied to a simulated bare npn13G2 three-port, nx 4 at
+6 mA, C_ce 10 fF, 140 GHz, schematic). The equation
 code gives both the printed solution and an exact one, which places Y12 / Y21
 of equation (16) itself on the Gmax point (same quadratic in X_S with a
 shifted target). The cell bench prints both.
