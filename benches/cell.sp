@@ -3,12 +3,12 @@
 * One RFBA cell against its bare HBT pair
 * ----------------------------------------------------------------------------
 
+.include benches/testbed.inc
+
 * supply feed, bias and trim pins
 vsupply vsupply 0 {vdd}
-rsupply vsupply vfeed 0.2
-lsupply vfeed vcc 0.5n
-rtrim0  trim0 0 10k
-rtrim1  trim1 0 10k
+xfeed   vsupply vcc supply_feed
+xtrim   trim0 trim1 trim_default
 xbias   vcc 0 trim0 trim1 vb_rf vb_ce bias_gen
 xdecap  vcc 0 decap
 

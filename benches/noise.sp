@@ -4,18 +4,17 @@
 * ----------------------------------------------------------------------------
 .include spice/core.spice
 .include spice/koulane.spice
+.include benches/testbed.inc
 
 * supply feed and trim pins
 vsupply vsupply 0 {vdd}
-rsupply vsupply vfeed 0.2
-lsupply vfeed vcc 0.5n
-rtrim0  trim0 0 10k
-rtrim1  trim1 0 10k
+xfeed   vsupply vcc supply_feed
+xtrim   trim0 trim1 trim_default
 
 * 50 ohm source and load
 vsource source 0 dc 0 ac 1
 rsource source rf_in 50 noisy=0
-rload   rf_out 0 50
+xload   rf_out term50
 
 xamp rf_in rf_out vcc 0 trim0 trim1 koulane
 

@@ -4,13 +4,12 @@
 * ----------------------------------------------------------------------------
 .include spice/core.spice
 .include spice/koulane.spice
+.include benches/testbed.inc
 
 * supply feed and trim pins
 vsupply vsupply 0 {vdd}
-rsupply vsupply vfeed 0.2
-lsupply vfeed vcc 0.5n
-rtrim0  trim0 0 10k
-rtrim1  trim1 0 10k
+xfeed   vsupply vcc supply_feed
+xtrim   trim0 trim1 trim_default
 
 * 50 ohm ports
 vport1 rf_in  0 dc 0 ac 1 portnum 1 z0 50
