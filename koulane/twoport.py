@@ -7,6 +7,7 @@
 # a focus on gain enhancement techniques", section II-A, equations (1) to (3).
 
 import numpy as np
+import skrf
 
 from koulane.inputs import FREQUENCY_TOLERANCE
 from koulane.nodal import s_to_y
@@ -26,6 +27,21 @@ def entries(matrix):
     return matrix[..., 0, 0], matrix[..., 0, 1], matrix[..., 1, 0], matrix[..., 1, 1]
 
 
+def as_network(s):
+    """scikit-rf two-port of one S matrix or a stack of them, with a 50 ohm reference.
+
+    The frequencies are placeholders, because no figure here depends on them.
+    """
+    s = np.asarray(s, dtype=complex)
+    stack = s.reshape(-1, 2, 2)
+    frequency = skrf.Frequency.from_f(np.arange(1, len(stack) + 1), unit="Hz")
+    return skrf.Network(frequency=frequency, s=stack, z0=50)
+
+
+def shaped(values, s):
+    return np.asarray(values).reshape(np.shape(s)[:-2])
+
+
 # ----------------------------------------------------------------------------
 # Stability
 # ----------------------------------------------------------------------------
@@ -36,10 +52,8 @@ def determinant_magnitude(s):
 
 
 def rollett_k(s):
-    s11, s12, s21, s22 = entries(s)
-    delta = determinant_magnitude(s)
     with np.errstate(divide="ignore", invalid="ignore"):
-        return (1 - np.abs(s11)**2 - np.abs(s22)**2 + delta**2) / (2 * np.abs(s12 * s21))
+        return shaped(as_network(s).stability, s)
 
 
 # ----------------------------------------------------------------------------
@@ -47,11 +61,32 @@ def rollett_k(s):
 # ----------------------------------------------------------------------------
 
 def mason_u(y):
-    """Unilateral power gain from Y-parameters."""
-    y11, y12, y21, y22 = entries(y)
+    """Unilateral power gain of a two-port given by its Y-parameters.
+
+    U does not depend on the reference impedance, so each point is converted
+    at the level of its own port admittances, which keeps S well conditioned
+    for embeddings of kilohms. scikit-rf's form divides by S12, so a device
+    with no reverse transfer takes the Y form |Y21 - Y12|^2 / (4 (G11 G22 - G21 G12)).
+    """
+    y = np.asarray(y, dtype=complex)
+    stack = y.reshape(-1, 2, 2)
+    y11, y12, y21, y22 = entries(stack)
     with np.errstate(divide="ignore", invalid="ignore"):
-        return np.abs(y21 - y12)**2 / (
-            4 * (y11.real * y22.real - y21.real * y12.real))
+        level = 1 / np.sqrt(np.abs(y11 * y22))
+    level = np.where(np.isfinite(level) & (level > 0), level, 50.0)
+
+    u = np.empty(len(stack))
+    for index, (matrix, z0) in enumerate(zip(stack, level)):
+        s = skrf.network.y2s(matrix[None], z0)
+        if s[0, 0, 1] == 0:
+            u[index] = (np.abs(matrix[1, 0] - matrix[0, 1])**2
+                        / (4 * (matrix[0, 0].real * matrix[1, 1].real
+                                - matrix[1, 0].real * matrix[0, 1].real)))
+            continue
+        frequency = skrf.Frequency.from_f([1], unit="Hz")
+        with np.errstate(divide="ignore", invalid="ignore"):
+            u[index] = skrf.Network(frequency=frequency, s=s, z0=z0).unilateral_gain[0]
+    return u.reshape(y.shape[:-2])
 
 
 def gmax(u):
@@ -63,16 +98,20 @@ def gmax(u):
 
 def msg(s):
     """Maximum stable gain |S21 / S12|."""
-    s11, s12, s21, s22 = entries(s)
     with np.errstate(divide="ignore", invalid="ignore"):
-        return np.abs(s21 / s12)
+        return shaped(as_network(s).max_stable_gain, s)
 
 
 def mag(s):
-    """Maximum available gain |A| (K - sqrt(K^2 - 1)), defined for K >= 1."""
-    k = rollett_k(s)
-    with np.errstate(invalid="ignore"):
-        return np.where(k >= 1, msg(s) * (k - np.sqrt(k**2 - 1)), np.nan)
+    """Maximum available gain, defined for K >= 1.
+
+    scikit-rf's max_gain falls back to MSG under K of 1, which is kept apart here.
+    """
+    network = as_network(s)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        k = network.stability
+        gain = network.max_gain
+    return shaped(np.where(k >= 1, gain, np.nan), s)
 
 
 def figures(network):
