@@ -18,8 +18,11 @@ xload   rf_out term50
 
 xamp rf_in rf_out vcc 0 trim0 trim1 koulane
 
-.option method=gear
-.tran 0.1p 300p 0 0.1p
+* The bias nodes settle electrically within about 2 ns under drive. The
+* 5 to 11 ns thermal tail of the HBTs is left out, so the peaks are taken
+* at the operating point's junction temperatures.
+.option method=trap
+.tran 0.2p 3n 0 0.2p
 
 .control
 set num_threads=1
@@ -33,12 +36,12 @@ if vb_rf_start < 0.7
   quit 1
 end
 
-* collector peaks over the last 100 ps
-meas tran vc1 max v(xamp.c1) from=200p to=300p
-meas tran vc2 max v(xamp.c2) from=200p to=300p
-meas tran vc3 max v(xamp.c3) from=200p to=300p
-meas tran vcce max v(xamp.cce) from=200p to=300p
-meas tran vout_pp pp v(rf_out) from=200p to=300p
+* collector peaks over the last 0.5 ns
+meas tran vc1 max v(xamp.c1) from=2.5n to=3n
+meas tran vc2 max v(xamp.c2) from=2.5n to=3n
+meas tran vc3 max v(xamp.c3) from=2.5n to=3n
+meas tran vcce max v(xamp.cce) from=2.5n to=3n
+meas tran vout_pp pp v(rf_out) from=2.5n to=3n
 let vc_peak = max(max(vc1, vc2), max(vc3, vcce))
 echo "vc_peak_v = $&vc_peak"
 echo "vc_cell1_v = $&vc1"
@@ -46,5 +49,11 @@ echo "vc_cell2_v = $&vc2"
 echo "vc_cell3_v = $&vc3"
 echo "vc_ce_v = $&vcce"
 echo "vout_pp_v = $&vout_pp"
+
+* bias settling under drive, last two half nanoseconds
+meas tran vb_rf_early avg v(xamp.vb_rf) from=2n to=2.5n
+meas tran vb_rf_late avg v(xamp.vb_rf) from=2.5n to=3n
+let vb_rf_drift = 1000 * (vb_rf_late - vb_rf_early)
+echo "vb_rf_drift_mv = $&vb_rf_drift"
 .endc
 .end

@@ -152,3 +152,20 @@ used fixed bias points per corner, and the RFBA cells alone have K of 0.80
 at 140 GHz (cell testbench, tt), so the cascade is stable only with margin
 that the corners remove. These rows are open. Each RFBA cell needs K above
 1 in band on its own before the matching is re-sized at slow_hot.
+
+## 5 Stability
+
+### 5.1 The first cut oscillates at 172 GHz
+
+The kick bench (`signoff sim signoff/koulane.toml kick --corner tt`, on the
+schematic of the first cut) reads a growth of 0.99 between its two late
+windows, with rf_out in a limit cycle of 0.26 V peak-to-peak at 171.7 GHz.
+Its record shows the kick growing tenfold every 100 ps, from 0.53 mV
+peak-to-peak between 0.1 and 0.2 ns to 0.27 V by 0.4 ns. The S-parameter
+sweep of the same circuit gives K of 1.90. The three start-up benches, now
+trapezoidal with a 0.2 ps step, read the same oscillation at tt as 278 mV
+(10 ns ramp), 257 mV (2 ns ramp) and 254 mV (held core) of ripple at
+rf_out, where the earlier gear bench with a 10 ps step read 0.93 mV. The
+cause is the cell embedding: each RFBA cell alone passes K of 1 near
+135 GHz (K of 0.80 at 140 GHz, cell bench at tt), so the cascade's gain was
+regeneration.
