@@ -11,47 +11,63 @@ import sys
 import numpy as np
 
 from koulane.inputs import (FREQUENCY_TOLERANCE, InputError, point_index,
-                            read_touchstone, read_wrdata, require_cover)
-from koulane.nodal import connect, eliminate, reorder, s_to_y, s_to_z, y_to_s
+                            read_wrdata, require_cover)
+from koulane.nodal import connect, eliminate, s_to_y, s_to_z, y_to_s
 from koulane.report import run
 from koulane.rfba import gmax_embeddings
-from koulane.twoport import db10, db20, gmax, mag, mason_u, msg, rollett_k, worst_point
+from koulane.stage import report_stage
+from koulane.twoport import db10, db20, gmax, mason_u, rollett_k, worst_point
 
 GHZ = 1e9
 BAND = (130 * GHZ, 150 * GHZ)
 CENTER = 140 * GHZ
+STABLE_RANGE = (100 * GHZ, 150 * GHZ)
+PEAK_RANGE = (100 * GHZ, 300 * GHZ)
+GAIN_POINTS = (130 * GHZ, 140 * GHZ, 150 * GHZ)
 
-# Three-port node order of bare.txt and passive.txt
-BASE, COLLECTOR, EMITTER = 0, 1, 2
+# Node order of bare.txt (first three) and passive.txt (all five). The outer
+# nodes are the far ends of the collector and base lines.
+BASE, COLLECTOR, EMITTER, OUTER_COLLECTOR, OUTER_BASE = range(5)
+INNER = [BASE, COLLECTOR, EMITTER]
 
+# file, ports
+SWEEPS = (("cell.txt", 2), ("bare.txt", 3), ("passive.txt", 5), ("series.txt", 1))
+
+
+# ----------------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------------
 
 def read_inputs(folder):
-    sweeps = {}
-    for name, ports in (("bare.txt", 3), ("passive.txt", 3), ("series.txt", 1)):
-        sweeps[name] = read_wrdata(folder / name, ports)
-    for name in ("cell.s2p", "cell_area.s2p"):
-        network = read_touchstone(folder / name)
-        sweeps[name] = (network.f, network.s)
+    sweeps = {name: read_wrdata(folder / name, ports) for name, ports in SWEEPS}
+    sweeps["cell_area.txt"] = read_wrdata(folder / "cell_area.txt", 2)
 
-    for name, (frequency, _) in sweeps.items():
-        require_cover(folder / name, frequency, *BAND)
-        point_index(folder / name, frequency, CENTER)
+    cell_frequency = sweeps["cell.txt"][0]
+    require_cover(folder / "cell.txt", cell_frequency, *PEAK_RANGE)
+    area_frequency = sweeps["cell_area.txt"][0]
+    require_cover(folder / "cell_area.txt", area_frequency, *BAND)
+    point_index(folder / "cell_area.txt", area_frequency, CENTER)
 
     # The nodal embedding is compared point by point with the simulated cell
-    cell_frequency = sweeps["cell.s2p"][0]
-    for name in ("bare.txt", "passive.txt", "series.txt"):
+    for name, _ in SWEEPS[1:]:
         frequency = sweeps[name][0]
         if (frequency.shape != cell_frequency.shape
                 or np.max(np.abs(frequency - cell_frequency)) > FREQUENCY_TOLERANCE):
-            raise InputError(f"{folder / name}: frequencies differ from cell.s2p")
+            raise InputError(f"{folder / name}: frequencies differ from cell.txt")
     return sweeps
 
 
 def nodal_embedding(y_bare, y_passive, z_series):
-    """Cell two-port (collector in, base out) from its measured parts."""
-    y = connect(y_bare + y_passive, 1 / z_series, EMITTER)
-    return reorder(eliminate(y, [EMITTER]), [COLLECTOR, BASE])
+    """Cell two-port (outer collector in, outer base out) from its measured parts."""
+    y = np.array(y_passive, dtype=complex)
+    y[..., :3, :3] += y_bare
+    y = connect(y, 1 / z_series, EMITTER)
+    return eliminate(y, INNER)
 
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
 
 def measure(report, argv):
     parser = argparse.ArgumentParser(prog="python3 -m koulane.cell")
@@ -64,10 +80,10 @@ def measure(report, argv):
     folder = pathlib.Path(folder)
     sweeps = read_inputs(folder)
 
-    frequency, s_cell = sweeps["cell.s2p"]
-    center = point_index(folder / "cell.s2p", frequency, CENTER)
-    area_frequency, s_area = sweeps["cell_area.s2p"]
-    area_center = point_index(folder / "cell_area.s2p", area_frequency, CENTER)
+    frequency, s_cell = sweeps["cell.txt"]
+    center = point_index(folder / "cell.txt", frequency, CENTER)
+    area_frequency, s_area = sweeps["cell_area.txt"]
+    area_center = point_index(folder / "cell_area.txt", area_frequency, CENTER)
 
     y_bare = s_to_y(sweeps["bare.txt"][1])
     y_passive = s_to_y(sweeps["passive.txt"][1])
@@ -79,14 +95,11 @@ def measure(report, argv):
     report.figure("u_db", db10(u))
     report.figure("gmax_db", db10(gmax(u)))
 
-    # Simulated cell
+    # Simulated cell, stability and gain
+    report_stage(report, folder / "cell.txt", frequency, s_cell,
+                 STABLE_RANGE, GAIN_POINTS, PEAK_RANGE)
     k = rollett_k(s_cell)
-    if k[center] >= 1:
-        report.figure("mag_db", db10(mag(s_cell[center])))
-    else:
-        report.note("cell K is below 1 at 140 GHz, so MAG is undefined and msg_db is given")
-        report.figure("msg_db", db10(msg(s_cell[center])))
-    report.figure("k_min", k[center])
+    report.figure("k_140", k[center])
     report.figure("k_band_min", worst_point(frequency, k, *BAND)[0])
 
     # Equation (2) against the implemented embedding

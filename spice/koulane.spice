@@ -3,6 +3,8 @@
 * Koulane D-band gain block, top level
 * ----------------------------------------------------------------------------
 
+.include spice/embedding.spice
+
 .subckt koulane rf_in rf_out vcc gnd trim0 trim1
 
 * ----------------------------------------------------------------------------
@@ -24,23 +26,23 @@ xcore
 * ----------------------------------------------------------------------------
 
 * parallel branch, p to b
-xlp1  p1  b1  ind_q15 l=42.8p
-xlp2  p2  b2  ind_q15 l=42.8p
-xlp3  p3  b3  ind_q15 l=42.8p
+xlp1  p1  b1  ind_q15 l={lp_rfba}
+xlp2  p2  b2  ind_q15 l={lp_rfba}
+xlp3  p3  b3  ind_q15 l={lp_rfba}
 xlpce pce bce ind_q15 l=270p
 
 * series branch, emitter to ground
-xls1  e1l gnd ind_q15 l=43.4p
-xls2  e2l gnd ind_q15 l=43.4p
-xls3  e3l gnd ind_q15 l=43.4p
+xls1  e1l gnd ind_q15 l={ls_rfba}
+xls2  e2l gnd ind_q15 l={ls_rfba}
+xls3  e3l gnd ind_q15 l={ls_rfba}
 
 * Emitter leads, estimated at 5 pH each. These stay after the core is drawn,
 * because its extraction is capacitance only and keeps no lead inductance.
 * The CE emitter has no inductor of its own, since every pH there costs
 * about 0.2 dB at 130 GHz, so its lead goes straight to ground.
-llead1  e1  e1l  5p
-llead2  e2  e2l  5p
-llead3  e3  e3l  5p
+llead1  e1  e1l  {lead_rfba}
+llead2  e2  e2l  {lead_rfba}
+llead3  e3  e3l  {lead_rfba}
 lleadce ece gnd  5p
 
 * ----------------------------------------------------------------------------

@@ -38,11 +38,15 @@ C {lab_pin.sym} 320 -30 0 0 {name=l9 lab=c}
 C {lab_pin.sym} 320 30 0 0 {name=l10 lab=p}
 T {C_p 300 fF, DC block of the
 parallel branch, resonates with L_p
-below the band} 340 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=C2 model=cap_cmim w=3.79e-6 l=3.79e-6 m=1 spiceprefix=X}
+near 48 GHz, no larger so that
+R_B C_p stays short at start-up} 340 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=C2 model=cap_cmim w=3.125e-6 l=3.125e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l11 lab=c}
 C {lab_pin.sym} 520 30 0 0 {name=l12 lab=e}
-T {C_ce 22 fF, pre-embedding} 540 -10 0 0 0.2 0.2 {}
+T {C_ce 15 fF, pre-embedding, sized with
+L_p and L_s for K of 1.05 or more from
+100 to 150 GHz and a Gma peak just
+above the band at every corner} 540 -10 0 0 0.2 0.2 {}
 
 T {bias and feed} 0 160 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=R1 model=rppd w=1e-6 l=3.6e-6 m=1 b=0 body=gnd spiceprefix=X}

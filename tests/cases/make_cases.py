@@ -166,6 +166,11 @@ def inductor(frequency, inductance):
     return omega_0 * inductance / 150 + core * shunt / (core + shunt)
 
 
+# The figures need 100 to 300 GHz with points at 130, 140 and 150 GHz
+CELL_SWEEP = np.linspace(10, 310, 31) * GHZ
+AREA_SWEEP = np.linspace(130, 150, 21) * GHZ
+
+
 # Hybrid-pi HBT with substrate capacitance, nodes base, collector, emitter
 # and internal base. Values give a Y at 140 GHz close to that of an npn13G2
 # (nx = 4) near 6 mA.
@@ -188,17 +193,29 @@ def bare_device(frequency):
     return keep(y, [0, 1, 2])
 
 
-# C_ce 10 fF, C_p 200 fF in series with L_p, R_B 1 kohm, 3 fF per node
+# One pi-section standing for a 20 um line, 8 pH and 3.2 fF with a Q of 15
+def line(y, frequency, node, other):
+    omega = 2 * np.pi * frequency
+    omega_0 = 2 * np.pi * 140 * GHZ
+    connect(y, 1 / (omega_0 * 8 * PH / 15 + 1j * omega * 8 * PH), node, other)
+    for end in (node, other):
+        connect(y, 1j * omega * 1.6 * FF, end)
+
+
+# C_ce 10 fF, C_p 200 fF in series with L_p, R_B 1 kohm, 3 fF per node, and
+# the lines to the outer collector (node 3) and outer base (node 4)
 def passive_network(frequency, parallel_inductance):
     omega = 2 * np.pi * frequency
-    y = np.zeros((len(frequency), 4, 4), dtype=complex)
+    y = np.zeros((len(frequency), 6, 6), dtype=complex)
     connect(y, 1j * omega * 10 * FF, 1, 2)
-    connect(y, 1j * omega * 200 * FF, 1, 3)
-    connect(y, 1 / inductor(frequency, parallel_inductance), 3, 0)
+    connect(y, 1j * omega * 200 * FF, 1, 5)
+    connect(y, 1 / inductor(frequency, parallel_inductance), 5, 0)
     for node in (0, 1, 2):
         connect(y, 1j * omega * 3 * FF, node)
     connect(y, 1e-3, 0)
-    return keep(y, [0, 1, 2])
+    line(y, frequency, 3, 1)
+    line(y, frequency, 0, 4)
+    return keep(y, [0, 1, 2, 3, 4])
 
 
 # L_s plus a 5 pH emitter lead
@@ -206,46 +223,97 @@ def series_branch(frequency, series_inductance):
     return inductor(frequency, series_inductance) + 2j * np.pi * frequency * 5 * PH
 
 
-def write_cell_case(name, frequency, series_inductance, offset_db=None):
-    folder = HERE / name
+def embedded_cell(frequency, series_inductance):
     y_bare = bare_device(frequency)
     y_passive = passive_network(frequency, 40 * PH)
     z_series = series_branch(frequency, series_inductance)
-
-    y = y_bare + y_passive
+    y = y_passive.copy()
+    y[:, :3, :3] += y_bare
     connect(y, 1 / z_series, 2)
-    s_cell = y_to_s(keep(y, [1, 0]))
+    return y_bare, y_passive, z_series, y_to_s(keep(y, [3, 4]))
+
+
+def write_cell_files(folder, frequency, series_inductance, s_cell, s_area):
+    y_bare, y_passive, z_series, _ = embedded_cell(frequency, series_inductance)
+    z = z_series[:, None, None]
+    write_wrdata(folder / "cell.txt", frequency, s_cell)
+    write_wrdata(folder / "bare.txt", frequency, y_to_s(y_bare))
+    write_wrdata(folder / "passive.txt", frequency, y_to_s(y_passive))
+    write_wrdata(folder / "series.txt", frequency, (z - 50) / (z + 50))
+    write_wrdata(folder / "cell_area.txt", AREA_SWEEP, s_area)
+
+
+def write_cell_case(name, frequency, series_inductance, offset_db=None):
+    s_cell = embedded_cell(frequency, series_inductance)[3]
     if offset_db is not None:
         s_cell[:, 1, 0] *= 10**(offset_db / 20)
 
     # The area case is the cell with S21 lowered by 0.3 dB
-    s_area = s_cell.copy()
+    s_area = embedded_cell(AREA_SWEEP, series_inductance)[3]
     s_area[:, 1, 0] *= 10**(-0.3 / 20)
-
-    z = z_series[:, None, None]
-    write_wrdata(folder / "bare.txt", frequency, y_to_s(y_bare))
-    write_wrdata(folder / "passive.txt", frequency, y_to_s(y_passive))
-    write_wrdata(folder / "series.txt", frequency, (z - 50) / (z + 50))
-    write_lines(folder / "cell.s2p", touchstone_lines(frequency, s_cell))
-    write_lines(folder / "cell_area.s2p", touchstone_lines(frequency, s_area))
+    write_cell_files(HERE / name, frequency, series_inductance, s_cell, s_area)
 
 
 def write_cell_cases():
-    sweep = np.linspace(125, 155, 31) * GHZ
-    write_cell_case("cell_exact", sweep, 25 * PH)
+    write_cell_case("cell_exact", CELL_SWEEP, 25 * PH)
 
-    # S21 off by +0.2 dB, by -0.5 dB at 137 GHz, and by +0.9 dB at 126 GHz,
+    # S21 off by +0.2 dB, by -0.5 dB at 130 GHz, and by +0.9 dB at 120 GHz,
     # outside the band
-    offset = np.full(len(sweep), 0.2)
-    offset[sweep == 137 * GHZ] = -0.5
-    offset[sweep == 126 * GHZ] = 0.9
-    write_cell_case("cell_offset", sweep, 25 * PH, offset)
+    offset = np.full(len(CELL_SWEEP), 0.2)
+    offset[CELL_SWEEP == 130 * GHZ] = -0.5
+    offset[CELL_SWEEP == 120 * GHZ] = 0.9
+    write_cell_case("cell_offset", CELL_SWEEP, 25 * PH, offset)
 
-    write_cell_case("cell_unstable", sweep, 20 * PH)
-    write_cell_case("cell_narrow", np.linspace(135, 155, 21) * GHZ, 25 * PH)
+    write_cell_case("cell_unstable", CELL_SWEEP, 18 * PH)
+    write_cell_case("cell_narrow", np.linspace(130, 200, 15) * GHZ, 25 * PH)
+
+
+# ----------------------------------------------------------------------------
+# Two-ports of known stability and gain
+# ----------------------------------------------------------------------------
+
+# With S11 = S22 = 0 and x = |S12 S21| < 1, K is (1 + x^2) / 2x and MAG is
+# |S21|^2. Above unstable_ghz, S11 = S22 = 0.9 with x = 0.2 gives K of -0.62
+# and an MSG of 19 dB, which must not be taken for the Gma peak.
+def known_two_port(frequency, k, mag_db, unstable_ghz=200):
+    x = k - np.sqrt(k**2 - 1)
+    s21 = 10**(mag_db / 20)
+    reflection = np.zeros(len(frequency))
+    unstable = frequency > unstable_ghz * GHZ
+    reflection[unstable] = 0.9
+    x[unstable] = 0.2
+    s21[unstable] = 10**(12 / 20)
+    s = np.zeros((len(frequency), 2, 2), dtype=complex)
+    s[:, 0, 0] = reflection
+    s[:, 1, 1] = reflection
+    s[:, 1, 0] = s21
+    s[:, 0, 1] = x / s21
+    return s
+
+
+# K of 2 with dips at 110 and 140 GHz, and MAG rising by 0.04 dB per GHz from
+# 2 dB at 100 GHz with bumps at 160 and 190 GHz. The b case swaps both pairs.
+def write_known_cases():
+    f = CELL_SWEEP / GHZ
+    flat_k = np.full(len(AREA_SWEEP), 2.0)
+    s_area = known_two_port(AREA_SWEEP, flat_k, np.full(len(AREA_SWEEP), 3.3))
+    for name, dips, bumps in (("cell_known_a", (1.3, 1.15), (7.0, 6.0)),
+                              ("cell_known_b", (1.15, 1.3), (6.0, 7.0))):
+        k = np.full(len(f), 2.0)
+        k[f == 110], k[f == 140] = dips
+        mag_db = 2 + 0.04 * (f - 100)
+        mag_db[f == 160], mag_db[f == 190] = bumps
+        s_cell = known_two_port(CELL_SWEEP, k, mag_db)
+        write_cell_files(HERE / name, CELL_SWEEP, 25 * PH, s_cell, s_area)
+
+    # K under 1 at every point, so there is no Gma peak
+    s_cell = known_two_port(CELL_SWEEP, np.full(len(f), 2.0), np.full(len(f), 3.0),
+                            unstable_ghz=0)
+    write_cell_files(HERE / "cell_never_stable", CELL_SWEEP, 25 * PH, s_cell, s_area)
 
 
 if __name__ == "__main__":
     write_amplifier_cases()
     write_broken_cases()
     write_cell_cases()
+    write_known_cases()
