@@ -16,16 +16,16 @@ C {iopin.sym} -560 -640 0 0 {name=p5 lab=vb_rf}
 C {iopin.sym} -560 -600 0 0 {name=p6 lab=vb_ce}
 T {PTAT core
 -------------} 0 -900 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 -760 0 0 {name=MC1 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 -760 0 0 {name=MC1 l=0.5u w=5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 as=1.5p ad=1.5p ps=10.6u pd=10.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 60 -730 0 1 {name=l7 lab=core}
 C {lab_pin.sym} 20 -760 0 0 {name=l8 lab=gate}
 C {lab_pin.sym} 60 -790 0 1 {name=l9 lab=vcc}
 C {lab_pin.sym} 60 -760 0 1 {name=l10 lab=vcc}
-T {core mirror, L = 0.5u keeps the
-gate node small for a fast loop} 10 -715 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -760 0 0 {name=MC2 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {core mirror, four 1.25u fingers like
+every copy, L = 0.5u for a fast loop} 10 -715 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -760 0 0 {name=MC2 l=0.5u w=5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 as=1.5p ad=1.5p ps=10.6u pd=10.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 340 -730 0 1 {name=l11 lab=gate}
@@ -119,42 +119,127 @@ C {lab_pin.sym} 580 -60 0 0 {name=l62 lab=trim1}
 C {lab_pin.sym} 620 -30 0 1 {name=l63 lab=gnd}
 C {lab_pin.sym} 620 -60 0 1 {name=l64 lab=gnd}
 T {shorts RT1 when trim1 is high} 570 -15 0 0 0.2 0.2 {}
-T {Replica gate reference
---------------------------} 1700 -900 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1740 -760 0 0 {name=MC3 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=1.5p ad=1.5p ps=10.6u pd=10.6u
+T {Bias law and replica gate reference
+-------------------------------------} 1700 -900 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1740 -760 0 0 {name=MC3 l=0.5u w=8.75u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X
+as=2.625p ad=2.625p ps=18.1u pd=18.1u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1760 -730 0 1 {name=l65 lab=ncopy}
-C {lab_pin.sym} 1720 -760 0 0 {name=l66 lab=gate}
-C {lab_pin.sym} 1760 -790 0 1 {name=l67 lab=vcc}
-C {lab_pin.sym} 1760 -760 0 1 {name=l68 lab=vcc}
-T {copy of the core current} 1710 -715 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1740 -560 0 0 {name=MN1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.6p ad=0.6p ps=4.6u pd=4.6u
+C {lab_pin.sym} 1760 -730 0 1 {name=l201 lab=ncopy}
+C {lab_pin.sym} 1720 -760 0 0 {name=l202 lab=gate}
+C {lab_pin.sym} 1760 -790 0 1 {name=l203 lab=vcc}
+C {lab_pin.sym} 1760 -760 0 1 {name=l204 lab=vcc}
+T {1.75 x the core current, 25 uA of
+it is the PTAT part of the law} 1710 -715 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1740 -1160 0 0 {name=MCT l=0.5u w=7.5u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
+as=2.25p ad=2.25p ps=15.6u pd=15.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1760 -590 0 1 {name=l69 lab=ncopy}
-C {lab_pin.sym} 1720 -560 0 0 {name=l70 lab=ncopy}
-C {lab_pin.sym} 1760 -530 0 1 {name=l71 lab=gnd}
-C {lab_pin.sym} 1760 -560 0 1 {name=l72 lab=gnd}
-T {nmos mirror input} 1710 -515 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2020 -560 0 0 {name=MN2 l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-as=2.4p ad=2.4p ps=16.6u pd=16.6u
+C {lab_pin.sym} 1760 -1130 0 1 {name=l205 lab=ctat}
+C {lab_pin.sym} 1720 -1160 0 0 {name=l206 lab=gate}
+C {lab_pin.sym} 1760 -1190 0 1 {name=l207 lab=vcc}
+C {lab_pin.sym} 1760 -1160 0 1 {name=l208 lab=vcc}
+T {1.5 x the core current feeds
+QV and RV, enough to keep QV
+on at slow_cold (7 uA left)} 1710 -1115 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1740 -1360 0 0 {name=QV model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1760 -1390 0 1 {name=l209 lab=ctat}
+C {lab_pin.sym} 1720 -1360 0 0 {name=l210 lab=ctat}
+C {lab_pin.sym} 1760 -1330 0 1 {name=l211 lab=gnd}
+C {lab_pin.sym} 1760 -1360 0 1 {name=l212 lab=gnd}
+T {sets Vbe across RV} 1710 -1315 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2020 -1360 0 0 {name=RV w=1e-06 l=7e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2020 -1390 0 1 {name=l213 lab=ctat}
+C {lab_pin.sym} 2020 -1330 0 1 {name=l214 lab=gnd}
+T {18.3 kohm, Vbe / RV = 43 uA
+is the CTAT part of the law} 1990 -1315 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2300 -1360 0 0 {name=QS model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2320 -1390 0 1 {name=l215 lab=ncopy}
+C {lab_pin.sym} 2280 -1360 0 0 {name=l216 lab=ctat}
+C {lab_pin.sym} 2320 -1330 0 1 {name=l217 lab=gnd}
+C {lab_pin.sym} 2320 -1360 0 1 {name=l218 lab=gnd}
+T {takes back the current of QV,
+so ncopy gets 0.25 x the core
+current plus Vbe / RV} 2270 -1315 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2300 -1160 0 0 {name=QBETA1 model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 2320 -1190 0 1 {name=l219 lab=vcc}
+C {lab_pin.sym} 2280 -1160 0 0 {name=l220 lab=ctat}
+C {lab_pin.sym} 2320 -1130 0 1 {name=l221 lab=gnd}
+C {lab_pin.sym} 2320 -1160 0 1 {name=l222 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 2460 -1160 0 0 {name=QBETA2 model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 2480 -1190 0 1 {name=l223 lab=vcc}
+C {lab_pin.sym} 2440 -1160 0 0 {name=l224 lab=ctat}
+C {lab_pin.sym} 2480 -1130 0 1 {name=l225 lab=gnd}
+C {lab_pin.sym} 2480 -1160 0 1 {name=l226 lab=gnd}
+T {Their base current, 20 I(QV) / beta,
+adds to ncopy and stands in for the
+cell base currents drawn from vb_rf.
+They carry 0.6 mA at tt.} 2270 -1115 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1740 -560 0 0 {name=MN1 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=3p ad=3p ps=20.6u pd=20.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2040 -590 0 1 {name=l73 lab=pgate}
-C {lab_pin.sym} 2000 -560 0 0 {name=l74 lab=ncopy}
-C {lab_pin.sym} 2040 -530 0 1 {name=l75 lab=gnd}
-C {lab_pin.sym} 2040 -560 0 1 {name=l76 lab=gnd}
+C {lab_pin.sym} 1760 -590 0 1 {name=l227 lab=ncopy}
+C {lab_pin.sym} 1720 -560 0 0 {name=l228 lab=ncopy}
+C {lab_pin.sym} 1760 -530 0 1 {name=l229 lab=ns1}
+C {lab_pin.sym} 1760 -560 0 1 {name=l230 lab=gnd}
+C {sg13g2_pr/rppd.sym} 1760 -470 0 0 {name=RS1 w=1e-06 l=6e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1760 -500 0 1 {name=l231 lab=ns1}
+C {lab_pin.sym} 1760 -440 0 1 {name=l232 lab=gnd}
+T {NMOS mirror input, 1.6 kohm of
+degeneration against the Vds
+step to MN2} 1710 -415 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2020 -560 0 0 {name=MN2 l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+as=12p ad=12p ps=80.6u pd=80.6u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2040 -590 0 1 {name=l233 lab=pgate}
+C {lab_pin.sym} 2000 -560 0 0 {name=l234 lab=ncopy}
+C {lab_pin.sym} 2040 -530 0 1 {name=l235 lab=ns2}
+C {lab_pin.sym} 2040 -560 0 1 {name=l236 lab=gnd}
+C {sg13g2_pr/rppd.sym} 2040 -470 0 0 {name=RS2 w=4e-06 l=6e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2040 -500 0 1 {name=l237 lab=ns2}
+C {lab_pin.sym} 2040 -440 0 1 {name=l238 lab=gnd}
 T {four fingers of the same width
-give 4 x 50 uA} 1990 -515 0 0 0.2 0.2 {}
+give 4 x 57 uA} 1990 -415 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2020 -760 0 0 {name=MREF l=0.2u w=50u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
 as=15p ad=15p ps=100.6u pd=100.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2040 -730 0 1 {name=l77 lab=pgate}
-C {lab_pin.sym} 2000 -760 0 0 {name=l78 lab=pgate}
-C {lab_pin.sym} 2040 -790 0 1 {name=l79 lab=vcc}
-C {lab_pin.sym} 2040 -760 0 1 {name=l80 lab=vcc}
-T {200 uA diode, short L keeps
-the replica gates fast} 1990 -715 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2040 -730 0 1 {name=l239 lab=pdrain}
+C {lab_pin.sym} 2000 -760 0 0 {name=l240 lab=pgate}
+C {lab_pin.sym} 2040 -790 0 1 {name=l241 lab=vcc}
+C {lab_pin.sym} 2040 -760 0 1 {name=l242 lab=vcc}
+T {replica gate diode, one tenth of
+the finger count of MRF and MCE} 1990 -715 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -760 0 0 {name=MCAS l=0.5u w=125u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X
+as=37.5p ad=37.5p ps=250.6u pd=250.6u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2320 -730 0 1 {name=l243 lab=pgate}
+C {lab_pin.sym} 2280 -760 0 0 {name=l244 lab=cgate}
+C {lab_pin.sym} 2320 -790 0 1 {name=l245 lab=pdrain}
+C {lab_pin.sym} 2320 -760 0 1 {name=l246 lab=vcc}
+T {holds the drain of MREF near vb_rf,
+so MREF and MRF see the same Vsd
+at every supply and corner} 2270 -715 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2580 -560 0 0 {name=CCG model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2580 -590 0 1 {name=l300 lab=cgate}
+C {lab_pin.sym} 2580 -530 0 1 {name=l301 lab=gnd}
+T {2 pF holds cgate low while vcc ramps,
+so MCAS conducts and MREF clamps pgate} 2550 -515 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -560 0 0 {name=MNF l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.6p ad=0.6p ps=4.6u pd=4.6u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2320 -590 0 1 {name=l247 lab=vcc}
+C {lab_pin.sym} 2280 -560 0 0 {name=l248 lab=vb_rf}
+C {lab_pin.sym} 2320 -530 0 1 {name=l249 lab=cgate}
+C {lab_pin.sym} 2320 -560 0 1 {name=l250 lab=gnd}
+T {follower, cgate = vb_rf - Vgs} 2270 -515 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -360 0 0 {name=MN3 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.6p ad=0.6p ps=4.6u pd=4.6u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2320 -390 0 1 {name=l251 lab=cgate}
+C {lab_pin.sym} 2280 -360 0 0 {name=l252 lab=ncopy}
+C {lab_pin.sym} 2320 -330 0 1 {name=l253 lab=gnd}
+C {lab_pin.sym} 2320 -360 0 1 {name=l254 lab=gnd}
+T {40 uA for the follower. With less,
+MREF drain rises above vb_rf and
+the replica current runs away.} 2270 -315 0 0 0.2 0.2 {}
 T {Start-up
 ------------} 0 100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 40 240 0 0 {name=MDET l=0.5u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -208,16 +293,16 @@ T {kick sits below 60 mV once the core runs, so MKICK is off
 in normal operation.} 0 560 0 0 0.2 0.2 {}
 T {RFBA replica (quarter of one cell)
 --------------------------------------} 2700 -900 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2740 -760 0 0 {name=MRF l=0.2u w=420u ng=84 m=1 model=sg13_lv_pmos spiceprefix=X
-as=126p ad=126p ps=840.6u pd=840.6u
+C {sg13g2_pr/sg13_lv_pmos.sym} 2740 -760 0 0 {name=MRF l=0.2u w=305u ng=61 m=1 model=sg13_lv_pmos spiceprefix=X
+as=91.5p ad=91.5p ps=610.6u pd=610.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2760 -730 0 1 {name=l103 lab=vb_rf}
 C {lab_pin.sym} 2720 -760 0 0 {name=l104 lab=pgate}
 C {lab_pin.sym} 2760 -790 0 1 {name=l105 lab=vcc}
 C {lab_pin.sym} 2760 -760 0 1 {name=l106 lab=vcc}
-T {84 fingers give 1.5 mA plus the base
+T {61 fingers give 1.5 mA plus the base
 currents of three cells at tt, with
-Vsd = 0.2 V at slow_cold} 2710 -715 0 0 0.2 0.2 {}
+Vsd of 0.16 V at slow_cold} 2710 -715 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2740 -560 0 0 {name=QRF model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2760 -590 0 1 {name=l107 lab=vb_rf}
 C {lab_pin.sym} 2720 -560 0 0 {name=l108 lab=rf_b}
@@ -244,22 +329,23 @@ T {1 kohm} 3490 -715 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 2760 -380 0 0 {name=RERF w=40e-6 l=4.53e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2760 -410 0 1 {name=l119 lab=rf_e}
 C {lab_pin.sym} 2760 -350 0 1 {name=l120 lab=gnd}
-T {1.02 ohm, 4 x the 0.25 ohm
-of L_s (43 pH)} 2730 -335 0 0 0.2 0.2 {}
+T {4 x the DC resistance of L_s,
+4 x 2 pi 140 GHz L_s / 150,
+1.02 ohm for L_s of 43.4 pH} 2730 -335 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3040 -560 0 0 {name=CRF model=cap_cmim w=25e-6 l=25e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 3040 -590 0 1 {name=l121 lab=vb_rf}
 C {lab_pin.sym} 3040 -530 0 1 {name=l122 lab=gnd}
 T {1.9 pF bypass} 3010 -515 0 0 0.2 0.2 {}
 T {CE replica (eighth of the stage)
 ------------------------------------} 2700 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2740 40 0 0 {name=MCE l=0.2u w=340u ng=68 m=1 model=sg13_lv_pmos spiceprefix=X
-as=102p ad=102p ps=680.6u pd=680.6u
+C {sg13g2_pr/sg13_lv_pmos.sym} 2740 40 0 0 {name=MCE l=0.2u w=260u ng=52 m=1 model=sg13_lv_pmos spiceprefix=X
+as=78p ad=78p ps=520.6u pd=520.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2760 70 0 1 {name=l123 lab=vb_ce}
 C {lab_pin.sym} 2720 40 0 0 {name=l124 lab=pgate}
 C {lab_pin.sym} 2760 10 0 1 {name=l125 lab=vcc}
 C {lab_pin.sym} 2760 40 0 1 {name=l126 lab=vcc}
-T {68 fingers give 1.25 mA plus the
+T {52 fingers give 1.25 mA plus the
 CE base current at tt} 2710 85 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2740 240 0 0 {name=QCE model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2760 210 0 1 {name=l127 lab=vb_ce}

@@ -109,7 +109,7 @@ under K = 1 below 10 GHz, where the amplifier's shunt inductors
 short its ports.} 1510 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 -200 0 0 {name=RC
 w=24e-6
-l=4.35e-6
+l=3.33e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -117,9 +117,11 @@ b=0
 m=1}
 C {devices/lab_pin.sym} 200 -230 0 0 {name=l21 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 200 -170 0 0 {name=l22 sig_type=std_logic lab=vcf}
-T {R_C of 50 ohm drops 0.42 V at 8.5 mA, so the collector sits at
-0.84 V at 1.26 V and -20 C. The drop is PTAT and leaves 0.51 V
-at slow_hot. The 24 um width carries 11.5 mA at 0.5 mA per um.} 160 -140 0 0 0.2 0.2 {}
+T {R_C of 39 ohm drops about 0.4 V at 10 mA. The bias current goes as
+1 / R of rppd, so the drop tracks the process, and the collector stays
+under 0.88 V at 1.26 V at every corner, since the stage clips and swings
+to about 2 Vc - 0.31 V. That leaves about 0.74 V at slow_hot. The 24 um
+width carries 11.5 mA at 0.5 mA per um.} 160 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 650 -200 0 0 {name=CVF
 model=cap_cmim
 w=36.5e-6
