@@ -128,8 +128,9 @@ C {lab_pin.sym} 1760 -730 0 1 {name=l201 lab=ncopy}
 C {lab_pin.sym} 1720 -760 0 0 {name=l202 lab=gate}
 C {lab_pin.sym} 1760 -790 0 1 {name=l203 lab=vcc}
 C {lab_pin.sym} 1760 -760 0 1 {name=l204 lab=vcc}
-T {1.75 x the core current, 25 uA of
-it is the PTAT part of the law} 1710 -715 0 0 0.2 0.2 {}
+T {1.75 x the core current, of which
+0.25 x (12 uA) reaches ncopy as the
+PTAT part of the law} 1710 -715 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1740 -1160 0 0 {name=MCT l=0.5u w=7.5u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
 as=2.25p ad=2.25p ps=15.6u pd=15.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -137,9 +138,9 @@ C {lab_pin.sym} 1760 -1130 0 1 {name=l205 lab=ctat}
 C {lab_pin.sym} 1720 -1160 0 0 {name=l206 lab=gate}
 C {lab_pin.sym} 1760 -1190 0 1 {name=l207 lab=vcc}
 C {lab_pin.sym} 1760 -1160 0 1 {name=l208 lab=vcc}
-T {1.5 x the core current feeds
-QV and RV, enough to keep QV
-on at slow_cold (7 uA left)} 1710 -1115 0 0 0.2 0.2 {}
+T {1.5 x the core current feeds QV and RV,
+which keeps QV at 15 uA at slow_cold
+(bias bench, schematic)} 1710 -1115 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1740 -1360 0 0 {name=QV model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1760 -1390 0 1 {name=l209 lab=ctat}
 C {lab_pin.sym} 1720 -1360 0 0 {name=l210 lab=ctat}
@@ -149,7 +150,7 @@ T {sets Vbe across RV} 1710 -1315 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2020 -1360 0 0 {name=RV w=1e-06 l=7e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2020 -1390 0 1 {name=l213 lab=ctat}
 C {lab_pin.sym} 2020 -1330 0 1 {name=l214 lab=gnd}
-T {18.3 kohm, Vbe / RV = 43 uA
+T {18.3 kohm, Vbe / RV = 41 uA at tt
 is the CTAT part of the law} 1990 -1315 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2300 -1360 0 0 {name=QS model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2320 -1390 0 1 {name=l215 lab=ncopy}
@@ -172,7 +173,7 @@ C {lab_pin.sym} 2480 -1160 0 1 {name=l226 lab=gnd}
 T {Their base current, 20 I(QV) / beta,
 adds to ncopy and stands in for the
 cell base currents drawn from vb_rf.
-They carry 0.6 mA at tt.} 2270 -1115 0 0 0.2 0.2 {}
+They carry 0.65 mA at tt (bias bench).} 2270 -1115 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1740 -560 0 0 {name=MN1 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=3p ad=3p ps=20.6u pd=20.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -197,7 +198,7 @@ C {sg13g2_pr/rppd.sym} 2040 -470 0 0 {name=RS2 w=4e-06 l=6e-06 model=rppd body=g
 C {lab_pin.sym} 2040 -500 0 1 {name=l237 lab=ns2}
 C {lab_pin.sym} 2040 -440 0 1 {name=l238 lab=gnd}
 T {four fingers of the same width
-give 4 x 57 uA} 1990 -415 0 0 0.2 0.2 {}
+give 4 x 59 uA at tt} 1990 -415 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2020 -760 0 0 {name=MREF l=0.2u w=50u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
 as=15p ad=15p ps=100.6u pd=100.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -237,9 +238,11 @@ C {lab_pin.sym} 2320 -390 0 1 {name=l251 lab=cgate}
 C {lab_pin.sym} 2280 -360 0 0 {name=l252 lab=ncopy}
 C {lab_pin.sym} 2320 -330 0 1 {name=l253 lab=gnd}
 C {lab_pin.sym} 2320 -360 0 1 {name=l254 lab=gnd}
-T {40 uA for the follower. With less,
-MREF drain rises above vb_rf and
-the replica current runs away.} 2270 -315 0 0 0.2 0.2 {}
+T {21 uA for the follower puts the MREF drain
+49 mV above vb_rf at tt and 24 mV at slow_cold
+(bias bench). Half of it raises the cells by
+17 percent at slow_cold, and much less lets
+the replica current run away.} 2270 -315 0 0 0.2 0.2 {}
 T {Start-up
 ------------} 0 100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 40 240 0 0 {name=MDET l=0.5u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -302,7 +305,8 @@ C {lab_pin.sym} 2760 -790 0 1 {name=l105 lab=vcc}
 C {lab_pin.sym} 2760 -760 0 1 {name=l106 lab=vcc}
 T {61 fingers give 1.5 mA plus the base
 currents of three cells at tt, with
-Vsd of 0.16 V at slow_cold} 2710 -715 0 0 0.2 0.2 {}
+Vsd of 0.18 V at slow_cold
+(bias bench, schematic)} 2710 -715 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2740 -560 0 0 {name=QRF model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2760 -590 0 1 {name=l107 lab=vb_rf}
 C {lab_pin.sym} 2720 -560 0 0 {name=l108 lab=rf_b}

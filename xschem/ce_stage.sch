@@ -119,8 +119,9 @@ C {devices/lab_pin.sym} 200 -230 0 0 {name=l21 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 200 -170 0 0 {name=l22 sig_type=std_logic lab=vcf}
 T {R_C of 39 ohm drops about 0.4 V at 10 mA. The bias current goes as
 1 / R of rppd, so the drop tracks the process, and the collector stays
-under 0.88 V at 1.26 V at every corner, since the stage clips and swings
-to about 2 Vc - 0.31 V. That leaves about 0.74 V at slow_hot. The 24 um
+under 0.88 V at 1.26 V at every corner (0.86 V at slow_cold, bias bench),
+since the stage clips and swings to about 2 Vc - 0.31 V. That leaves 0.74 V
+at slow_hot. The 24 um
 width carries 11.5 mA at 0.5 mA per um.} 160 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 650 -200 0 0 {name=CVF
 model=cap_cmim

@@ -54,8 +54,8 @@ C {sg13g2_pr/rppd.sym} 260 260 0 0 {name=R2 model=rppd w=12e-6 l=1.48e-6 m=1 b=0
 C {lab_pin.sym} 260 230 0 0 {name=l15 lab=vcc}
 C {lab_pin.sym} 260 290 0 0 {name=l16 lab=vcf}
 T {R_C 38 ohm drops 0.23 V at 6 mA, so Vce
-stays near 0.9 V at slow_hot and under
-1.05 V at 1.26 V. The bias current goes
+is 0.91 V at slow_hot and the collector
+1.03 V or less at 1.26 V (bias bench). The bias current goes
 as 1 / R of rppd, so the drop tracks the
 process. 12 um carries 7 mA at 0.6 mA/um.} 280 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 260 0 0 {name=C3 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
