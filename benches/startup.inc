@@ -45,15 +45,6 @@ set icc_reference = "$&icc_reference"
 let icc_op_ma = 1000 * icc_reference
 echo "icc_op_ma = $&icc_op_ma"
 
-* stage currents and collector-emitter voltages
-let ic_cell1 = 1000 * (@q.xamp.xcore.xcell1.xq1.qnpn13g2[ic] + @q.xamp.xcore.xcell1.xq2.qnpn13g2[ic])
-let ic_cell3 = 1000 * (@q.xamp.xcore.xcell3.xq1.qnpn13g2[ic] + @q.xamp.xcore.xcell3.xq2.qnpn13g2[ic])
-let ic_ce    = 1000 * (@q.xamp.xcore.xce.xq1.qnpn13g2[ic] + @q.xamp.xcore.xce.xq2.qnpn13g2[ic])
-let cell3_ratio = ic_cell3 / ic_cell1
-echo "ic_cell1_ma = $&ic_cell1"
-echo "ic_ce_ma = $&ic_ce"
-echo "cell3_ratio = $&cell3_ratio"
-
 * ----------------------------------------------------------------------------
 * 20 ns start
 * ----------------------------------------------------------------------------
