@@ -45,6 +45,41 @@ about 30 ns. C_p is limited to 300 fF, which keeps it near 6 ns, and L_p
 was raised to hold the branch reactance at 140 GHz. Raising R_B to 5 kohm
 made it worse (ratios of 0.63 to 0.76), which pointed to the cause.
 
+### 1.5 Cell embedded inside its K = 1 point
+
+The first cut (C_ce 22 fF, L_p 42.8 pH, L_s 43.4 pH) gave one cell K of 0.80
+at 140 GHz and 0.18 at 150 GHz (cell testbench, tt, schematic), and the
+amplifier oscillated near 170 GHz. The embedding had been sized for gain at
+140 GHz at tt, which put the cell's K = 1 point near 135 GHz, inside the
+band. C_ce is now 15 fF, L_p 36 pH and L_s 31 pH, with C_p still 300 fF.
+They were chosen by a grid search on bare npn13G2 three-ports at four
+corners and nine bias points (5.1 to 6.9 mA, 0.85 to 1.05 V, model), for
+the most MAG at 130 GHz at slow_hot with K of at least 1.05 from 100 to
+150 GHz at every corner and bias point. The cell testbench gives k_min of
+1.18 to 1.31 from 100 to 150 GHz and a Gma peak at 152 to 160 GHz at every
+corner (schematic).
+
+### 1.6 sp too slow for a 1 to 300 GHz sweep
+
+With eight sp ports, the cell testbench took 74 s for 300 points (0.25 s a
+point), while an ac run of the same circuit took 4 ms a point (tt,
+schematic). The testbench now drives one port per ac run with the other
+sources at zero, and builds the S-matrices in its control block. It takes
+0.9 to 2.6 s of ngspice CPU per corner. This replaces the ninth-port
+workaround of 1.3.
+
+### 1.7 ac plot numbering
+
+In the cell testbench the first ac plot was named ac2, so references to ac1
+failed. Each run's plot name is now taken from `$curplot`.
+
+### 1.8 Bare-device deck with its emitter below ground
+
+A scratch bare-pair deck held the base at 0 V and the emitter near -0.9 V.
+That left the collector 0.19 V below the grounded substrate, and its
+S-parameters differed by 0.06 from the cell testbench's bare pair (tt). With
+the emitter held near 0 V the difference fell to 2e-4.
+
 ## 2 CE stage
 
 ### 2.1 Lossless boosting branch alone
@@ -138,6 +173,54 @@ moves by about 1 mV between 15 and 20 ns. The ripple row is taken at the
 ports and the on-chip supply, where the bias block testbench with stand-in
 loads saw at most 0.08 mV.
 
+### 3.9 Pure PTAT law
+
+The first cut ran its stages 32 percent low at slow_cold (3.98 against
+5.88 mA per cell, bias testbench, schematic), because VT ln(8) / R falls
+with temperature and with rppd's +10 percent. The law is now a PTAT part
+plus Vbe / RV, formed at ncopy: MCT feeds QV and RV, and QS takes QV's
+current back out of MC3's copy, so ncopy gets 0.25 times the core current
+plus Vbe / RV (12 plus 41 uA at tt). Both parts go as 1 / R of rppd, so the
+collector drops track the process.
+
+### 3.10 Replica mirror moved with supply and corner
+
+With the new law, the cells still spanned 0.80 to 1.18 of 6 mA (scratch
+operating points on the schematic netlists, with the first cut's mirror).
+MRF / MREF ran at 6.7 at slow_cold against 8.4 drawn, because MRF had
+0.18 V of Vsd where the diode had 0.6 V. MCAS, with its gate on a follower
+of vb_rf, now holds MREF's drain at vb_rf, which keeps MRF / MREF within
+0.5 percent. The NMOS mirror has 1.6 kohm of source degeneration.
+
+### 3.11 Cell base currents at slow_hot
+
+At slow_hot (beta about 215), 5.6 percent of MRF's current went to the three
+cell bases, against 0.9 percent at fast_cold. QBETA1 and QBETA2 (Nx = 20 in
+all) add I / beta at ncopy, which raised slow_hot by 2.2 percent.
+
+### 3.12 Large replica PMOS stalled the 10 ns ramp
+
+With MRF and MCE at L = 0.5 um, about 6 pF of gate-source capacitance
+dragged pgate up with vcc faster than MN2 could pull it down, and cgate
+floated up and cut MCAS off. The 10 ns ramp then reached only 0.06 of the
+operating current at 20 ns (start-up testbench, slow_cold). MRF, MCE and
+MREF now have L = 0.2 um, CCG (2 pF) holds cgate, and the NMOS mirror has
+L = 1 um.
+
+### 3.13 Follower bias too low
+
+With MN3 at one eighth of its design current, MREF's drain rose above vb_rf
+and MREF went into triode, and the replica ran the cells at 12 mA at
+slow_hot (scratch operating point, schematic). MN3 now carries 21 uA, which
+leaves MREF's drain 49 mV above vb_rf at tt and 24 mV at slow_cold (bias
+testbench).
+
+### 3.14 NMOS cascode on the core node
+
+Cascoding MN1 and MN2 with their gates on the core node failed the operating
+point at fast_cold and slow_cold and starved the chain at slow_hot. It was
+dropped.
+
 ## 4 Whole amplifier
 
 ### 4.1 Cascade sized at tt only
@@ -152,6 +235,16 @@ used fixed bias points per corner, and the RFBA cells alone have K of 0.80
 at 140 GHz (cell testbench, tt), so the cascade is stable only with margin
 that the corners remove. These rows are open. Each RFBA cell needs K above
 1 in band on its own before the matching is re-sized at slow_hot.
+
+### 4.2 Collector ceiling and cell 3 swing
+
+One 81 ohm R_C with a PTAT drop left every cell at Vce 0.62 V at slow_hot.
+With R_C at 38 ohm, Vce was 0.91 V, but cell 3 then peaked at 1.574 V at
+fast_cold with 0 dBm in (swing testbench, schematic, first-cut networks),
+because its swing grew from 0.40 to 0.57 V as the chain's Vce rose. R_C is
+now 46 ohm, which gives Vce 0.86 V at slow_hot and a cell 3 peak of
+1.492 V. The CE R_C went from 50 to 39 ohm, which gives at most 0.86 V of
+collector DC at 1.26 V and 0.74 V at slow_hot (bias testbench).
 
 ## 5 Stability
 
