@@ -2,6 +2,7 @@
 * koulane.spice
 * Koulane D-band gain block, top level
 * ----------------------------------------------------------------------------
+.include spice/embedding.spice
 
 .subckt koulane rf_in rf_out vcc gnd trim0 trim1
 
@@ -27,7 +28,7 @@ xcore
 xlp1  p1  b1  ind_q15 l=42.8p
 xlp2  p2  b2  ind_q15 l=42.8p
 xlp3  p3  b3  ind_q15 l=42.8p
-xlpce pce bce ind_q15 l=270p
+xlpce pce bce ind_q15 l={lp_ce}
 
 * series branch, emitter to ground
 xls1  e1l gnd ind_q15 l=43.4p
@@ -41,7 +42,7 @@ xls3  e3l gnd ind_q15 l=43.4p
 llead1  e1  e1l  5p
 llead2  e2  e2l  5p
 llead3  e3  e3l  5p
-lleadce ece gnd  5p
+lleadce ece gnd  {lead_ce}
 
 * ----------------------------------------------------------------------------
 * Matching networks and lines
