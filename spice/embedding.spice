@@ -8,7 +8,7 @@
 * ----------------------------------------------------------------------------
 
 * boosting inductor, p to b
-.param lp_ce   = 270p
+.param lp_ce   = 148p
 
 * Emitter lead, estimated. It stays after the core is drawn and is then sized
 * from the drawn length, because the extraction keeps no inductance.

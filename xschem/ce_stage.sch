@@ -21,7 +21,7 @@ T {Ports in netlist order. L_p (p to b), L_e (e to ground)
 and the collector feed inductor are placed outside the cell.} -500 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 -800 0 0 {name=RB
 w=1e-6
-l=3.6e-6
+l=4.18e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -29,11 +29,12 @@ b=0
 m=1}
 C {devices/lab_pin.sym} 200 -830 0 0 {name=l1 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 200 -770 0 0 {name=l2 sig_type=std_logic lab=b}
-T {R_B of 1 kohm feeds the base from vb
-and loads the input only lightly.} 160 -740 0 0 0.2 0.2 {}
+T {R_B (1.14 kohm) feeds the base from vb. With R_S it
+makes the 1.43 kohm that the CE replica copies 8 times,
+so R_B and R_S share one 5 um length at 1 um width.} 160 -740 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 650 -800 0 0 {name=RS
 w=1e-6
-l=1.4e-6
+l=0.82e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -43,16 +44,16 @@ C {devices/lab_pin.sym} 650 -830 0 0 {name=l3 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 650 -770 0 0 {name=l4 sig_type=std_logic lab=bi}
 C {sg13g2_pr/cap_cmim.sym} 1100 -800 0 0 {name=CS
 model=cap_cmim
-w=13.6e-6
-l=13.6e-6
+w=13.1e-6
+l=13.1e-6
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -830 0 0 {name=l5 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 1100 -770 0 0 {name=l6 sig_type=std_logic lab=bi}
-T {R_S (430 ohm) across C_S (280 fF) adds a small loss and
-reactance in series with the base. Without them K dips to
-0.96 between 20 and 96 GHz at fast_cold. C_S is 4.4 ohm
-at 130 GHz, so the pair costs 0.2 dB in band.} 610 -740 0 0 0.2 0.2 {}
+T {R_S (281 ohm) across C_S (260 fF) puts a small loss and
+-j4.7 ohm in series with the base at 130 GHz. Without them K
+falls to 0.95 at 121 GHz at fast_cold (schematic, stage at
+10 mA and 0.76 V).} 610 -740 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 200 -500 0 0 {name=Q1
 model=npn13G2
 spiceprefix=X
@@ -70,21 +71,25 @@ C {devices/lab_pin.sym} 630 -500 0 0 {name=l12 sig_type=std_logic lab=bi}
 C {devices/lab_pin.sym} 670 -470 0 0 {name=l13 sig_type=std_logic lab=e}
 C {devices/lab_pin.sym} 670 -500 0 0 {name=l14 sig_type=std_logic lab=gnd}
 T {Q1 and Q2 give nx = 8 as two Nx = 4 instances, so that each
-draws its own mismatch. 10 mA at tt, 11.5 mA hot, 8.5 mA cold.} 160 -430 0 0 0.2 0.2 {}
+draws its own mismatch. Sized for 10 mA at Vce 0.76 V at slow_hot.} 160 -430 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 -500 0 0 {name=CP
 model=cap_cmim
-w=2.9e-6
-l=2.9e-6
+w=2.51e-6
+l=2.51e-6
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -530 0 0 {name=l15 sig_type=std_logic lab=c}
 C {devices/lab_pin.sym} 1100 -470 0 0 {name=l16 sig_type=std_logic lab=p}
-T {C_P (13 fF) is the DC block of the boosting branch. With
-the outside L_p of 270 pH it resonates near 85 GHz, so the
-branch is inductive in band and partly cancels C_bc.} 1060 -440 0 0 0.2 0.2 {}
+T {C_P (9.9 fF) is the DC block of the boosting branch. With
+the outside L_p of 148 pH and the R_D, C_D pair across it, the
+branch from c to b is about 66 - j15 ohm at 105 GHz and
+52 + j21 ohm at 130 GHz (nominal values). It pulls MAG down
+near 105 GHz and turns inductive in band, so MAG peaks at
+125 GHz and falls to 150 GHz (schematic, stage at 10 mA and
+0.76 V, slow_hot).} 1060 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1550 -500 0 0 {name=RD
 w=2e-6
-l=2.05e-6
+l=1.79e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -94,19 +99,20 @@ C {devices/lab_pin.sym} 1550 -530 0 0 {name=l17 sig_type=std_logic lab=c}
 C {devices/lab_pin.sym} 1550 -470 0 0 {name=l18 sig_type=std_logic lab=dmp}
 C {sg13g2_pr/cap_cmim.sym} 2000 -500 0 0 {name=CD
 model=cap_cmim
-w=7e-6
-l=7e-6
+w=6.03e-6
+l=6.03e-6
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 -530 0 0 {name=l19 sig_type=std_logic lab=dmp}
 C {devices/lab_pin.sym} 2000 -470 0 0 {name=l20 sig_type=std_logic lab=p}
-T {R_D (300 ohm) in series with C_D (75 fF), across C_P, is a
-resistive shunt feedback below the band. Without it the
-amplifier has K far below 1. C_D is kept small because through
-R_B and R_S it forms a Miller integrator that slows start-up
-(tau = 1.4 kohm C_D (1 + gm R_C)). The stage alone then drops
-under K = 1 below 10 GHz, where the amplifier's shunt inductors
-short its ports.} 1510 -440 0 0 0.2 0.2 {}
+T {R_D (266 ohm) in series with C_D (55 fF), across C_P, is the
+resistive part of the feedback. Without C_D, K falls to 0.11 at
+137 GHz at fast_cold (schematic, stage at 10 mA and 0.76 V).
+C_D is kept small because through R_B and R_S it forms a Miller
+integrator that slows start-up (1.43 kohm C_D (1 + gm R_C),
+about 1.6 ns at 10 mA). The stage alone drops under K = 1 below
+25 GHz (ce bench, schematic, every corner), where the amplifier's
+shunt inductors short its ports.} 1510 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 -200 0 0 {name=RC
 w=24e-6
 l=4.35e-6
@@ -172,4 +178,21 @@ m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 950 70 0 0 {name=l33 sig_type=std_logic lab=p}
 C {devices/lab_pin.sym} 950 130 0 0 {name=l34 sig_type=std_logic lab=gnd}
-T {CW1 to CW4 are the 3 fF estimated wire load on each RF node (b, bi, c, p).} 160 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 100 0 0 {name=CW5
+model=cap_cmim
+w=1.36e-6
+l=1.36e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 1200 70 0 0 {name=l35 sig_type=std_logic lab=dmp}
+C {devices/lab_pin.sym} 1200 130 0 0 {name=l36 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 1450 100 0 0 {name=CW6
+model=cap_cmim
+w=1.36e-6
+l=1.36e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 1450 70 0 0 {name=l37 sig_type=std_logic lab=e}
+C {devices/lab_pin.sym} 1450 130 0 0 {name=l38 sig_type=std_logic lab=gnd}
+T {CW1 to CW6 are the 3 fF estimated wire load on each RF node (b, bi, c, p, dmp, e),
+removed once the stage is drawn.} 160 160 0 0 0.2 0.2 {}
