@@ -29,7 +29,7 @@ xcore
 xlp1  p1  b1  ind_q15 l={lp_rfba}
 xlp2  p2  b2  ind_q15 l={lp_rfba}
 xlp3  p3  b3  ind_q15 l={lp_rfba}
-xlpce pce bce ind_q15 l=270p
+xlpce pce bce ind_q15 l={lp_ce}
 
 * series branch, emitter to ground
 xls1  e1l gnd ind_q15 l={ls_rfba}
@@ -43,7 +43,7 @@ xls3  e3l gnd ind_q15 l={ls_rfba}
 llead1  e1  e1l  {lead_rfba}
 llead2  e2  e2l  {lead_rfba}
 llead3  e3  e3l  {lead_rfba}
-lleadce ece gnd  5p
+lleadce ece gnd  {lead_ce}
 
 * ----------------------------------------------------------------------------
 * Matching networks and lines
