@@ -124,6 +124,42 @@ so the CE ran at 9.04 mA at the tt operating point, 10 percent low. Each
 replica base resistor is now 1.43 kohm, 8 (R_B + R_S) in all, and the
 stage runs at 9.70 mA.
 
+### 2.7 MAG peaked below the band
+
+The first-cut stage (C_P 13 fF, L_p 270 pH, R_D 300 ohm with C_D 75 fF) had
+its MAG falling from 100 GHz at every corner. At slow_hot it gave 6.8 dB at
+100 GHz, 4.5 dB at 130 GHz and 3.2 dB at 150 GHz (schematic, CE two-port
+testbench at 10 mA and 0.76 V). Its branch resonated near 85 GHz, so the
+boosting was spent below the band. C_P is now 9.9 fF, L_p 148 pH and R_D
+266 ohm with C_D 55 fF. MAG now dips near 105 GHz, peaks at 125 GHz
+(4.56 dB) and falls to 3.29 dB at 150 GHz at slow_hot, on the same
+testbench.
+
+### 2.8 Gain of a CE stable from 100 to 300 GHz
+
+A seeded Python search over C_P, L_p, R_D, C_D, R_S and C_S (simulated
+npn13G2 pair, Q = 15 inductors, wire loads, R_B, 5 pH lead, model) held K to
+at least 1.07 from 100 to 300 GHz at every corner and from 8.5 to 11.5 mA at
+0.7 to 0.9 V. It gave at most 4.5 dB at 130 GHz at slow_hot with the peak
+at 125 GHz or above, and 4.6 dB with the peak at 120 GHz. About 5.0 dB was
+reached only with K below 0 from 60 to 80 GHz. fast_cold limits the gain,
+because its pair has about 6.6 dB more Gmax at 130 GHz than at slow_hot, so
+the 5.2 dB of the budget is out of reach by about 0.7 dB.
+
+### 2.9 Model optimistic at fast_cold and high bias
+
+The stage chosen on the Python model had K of 1.03 at 123 GHz on the
+schematic at fast_cold, 11.5 mA and 0.9 V, where the model gave 1.08. The
+error is largest near the branch resonance. A count-bounded search on the
+schematic itself brought that point to 1.097.
+
+### 2.10 R_S and C_S now also stabilize in band
+
+Without R_S (281 ohm) and C_S (260 fF), the re-tuned stage falls to K of
+0.95 at 121 GHz at fast_cold (schematic, CE two-port testbench at 10 mA and
+0.76 V). R_B became 1.14 kohm, so that R_B + R_S still equals the 1.43 kohm
+that the CE replica copies.
+
 ## 3 Bias generator
 
 ### 3.1 Start-up released too early
