@@ -140,36 +140,3 @@ C {devices/lab_pin.sym} 1100 -230 0 0 {name=l25 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 1100 -170 0 0 {name=l26 sig_type=std_logic lab=gnd}
 T {C_VB (0.6 pF) holds vb at AC
 ground behind R_B.} 1060 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 100 0 0 {name=CW1
-model=cap_cmim
-w=1.36e-6
-l=1.36e-6
-m=1
-spiceprefix=X}
-C {devices/lab_pin.sym} 200 70 0 0 {name=l27 sig_type=std_logic lab=b}
-C {devices/lab_pin.sym} 200 130 0 0 {name=l28 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 450 100 0 0 {name=CW2
-model=cap_cmim
-w=1.36e-6
-l=1.36e-6
-m=1
-spiceprefix=X}
-C {devices/lab_pin.sym} 450 70 0 0 {name=l29 sig_type=std_logic lab=bi}
-C {devices/lab_pin.sym} 450 130 0 0 {name=l30 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 700 100 0 0 {name=CW3
-model=cap_cmim
-w=1.36e-6
-l=1.36e-6
-m=1
-spiceprefix=X}
-C {devices/lab_pin.sym} 700 70 0 0 {name=l31 sig_type=std_logic lab=c}
-C {devices/lab_pin.sym} 700 130 0 0 {name=l32 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 950 100 0 0 {name=CW4
-model=cap_cmim
-w=1.36e-6
-l=1.36e-6
-m=1
-spiceprefix=X}
-C {devices/lab_pin.sym} 950 70 0 0 {name=l33 sig_type=std_logic lab=p}
-C {devices/lab_pin.sym} 950 130 0 0 {name=l34 sig_type=std_logic lab=gnd}
-T {CW1 to CW4 are the 3 fF estimated wire load on each RF node (b, bi, c, p).} 160 160 0 0 0.2 0.2 {}

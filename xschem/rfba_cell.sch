@@ -68,13 +68,3 @@ C {lab_pin.sym} 720 230 0 0 {name=l19 lab=vcf}
 C {lab_pin.sym} 720 290 0 0 {name=l20 lab=gnd}
 T {vcf decoupling, 0.94 pF,
 RF ground of the input shunt inductor} 740 250 0 0 0.2 0.2 {}
-
-T {estimated wire load} 0 360 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 460 0 0 {name=C5 model=cap_cmim w=1.4e-6 l=1.4e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 430 0 0 {name=l21 lab=c}
-C {lab_pin.sym} 0 490 0 0 {name=l22 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 200 460 0 0 {name=C6 model=cap_cmim w=1.4e-6 l=1.4e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 200 430 0 0 {name=l23 lab=b}
-C {lab_pin.sym} 200 490 0 0 {name=l24 lab=gnd}
-T {estimated wire load, 3 fF on each
-RF node, removed once the core is drawn} 20 510 0 0 0.2 0.2 {}
