@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv netlists amplifier test check clean
+.PHONY: all venv netlists layout layout-picture amplifier test check clean
 
 # ----------------------------------------------------------------------------
 # Whole amplifier at typical
@@ -53,13 +53,45 @@ build/xschem/%.spice: xschem/%.sch xschem/ind_q15.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
 
 # ----------------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------------
+
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT    := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+HBT_NX     := $(shell awk '$$2 == "npn13G2" {print $$5}' layout/core.tcl | sort -u)
+HBT_GDS    := $(HBT_NX:%=build/layout/npn13G2_nx%.gds)
+
+# The GDS for LVS and DRC, and the core schematic that LVS compares with it
+layout: build/layout/core.gds build/layout/core.spice
+
+build/layout/npn13G2_nx%.gds: layout/npn_cells.py
+	@mkdir -p build/layout
+	$(KLAYOUT) -rd nx=$* -rd output=$@ -r layout/npn_cells.py
+
+# Magic leaves EXTBlock off its rppd cells, so extblock.py adds it.
+build/layout/core.gds: layout/core.tcl layout/extblock.py $(HBT_GDS)
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/core_magic.log 2>&1 \
+	    || { tail -20 build/layout/core_magic.log; exit 1; }
+	@test -s build/layout/core_magic.gds || { tail -20 build/layout/core_magic.log; exit 1; }
+	$(KLAYOUT) -rd source=build/layout/core_magic.gds -rd output=$@ -r layout/extblock.py
+
+build/layout/core.spice: build/xschem/rfba_cell.spice build/xschem/ce_stage.spice spice/core.spice
+	@mkdir -p build/layout
+	cat $^ > $@
+
+# Picture of the core for the README, drawn by layout/picture.py
+layout-picture: build/layout/core.gds
+	$(KLAYOUT) -rd source=$< -rd output=doc/core_layout.png -r layout/picture.py
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-check: venv netlists test
+check: venv netlists layout test
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
