@@ -7,7 +7,7 @@ import argparse
 import os
 import sys
 
-from koulane.inputs import InputError, read_touchstone, require_cover
+from koulane.inputs import InputError, point_index, read_touchstone, require_cover
 from koulane.report import run
 from koulane.stage import report_stage
 from koulane.twoport import rollett_k
@@ -34,7 +34,7 @@ def measure(report, argv):
     frequency = network.f
     require_cover(path, frequency, STABLE_RANGE[0], PEAK_RANGE[1])
     report_stage(report, path, frequency, network.s, STABLE_RANGE, GAIN_POINTS, PEAK_RANGE)
-    report.figure("k_140", rollett_k(network.s)[abs(frequency - 140 * GHZ).argmin()])
+    report.figure("k_140", rollett_k(network.s)[point_index(path, frequency, 140 * GHZ)])
 
 
 def main(argv=None):
