@@ -70,7 +70,7 @@ build/layout/npn13G2_nx%.gds: layout/npn_cells.py
 
 # Magic leaves EXTBlock off its rppd cells, so extblock.py adds it.
 build/layout/core.gds: layout/core.tcl layout/extblock.py $(HBT_GDS)
-	@mkdir -p build/layout
+	@mkdir -p build/layout && rm -f build/layout/core_magic.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/core_magic.log 2>&1 \
 	    || { tail -20 build/layout/core_magic.log; exit 1; }
 	@test -s build/layout/core_magic.gds || { tail -20 build/layout/core_magic.log; exit 1; }
