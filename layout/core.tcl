@@ -16,17 +16,17 @@ set table {
     rfba_cp    cap_cmim   14.09   14.09   -
     rfba_cce   cap_cmim   3.125   3.125   -
     rfba_rb    rppd       1       3.6     -
-    rfba_rc    rppd       10      2.85    -
+    rfba_rc    rppd       12      1.85    -
     rfba_cvb   cap_cmim   15      15      -
     rfba_cvf   cap_cmim   25      25      -
     ce_q       npn13G2    -       -       4
-    ce_rb      rppd       1       3.6     -
-    ce_rs      rppd       1       1.4     -
-    ce_cs      cap_cmim   13.6    13.6    -
-    ce_cp      cap_cmim   2.9     2.9     -
-    ce_rd      rppd       2       2.05    -
-    ce_cd      cap_cmim   7       7       -
-    ce_rc      rppd       24      4.35    -
+    ce_rb      rppd       1       4.18    -
+    ce_rs      rppd       1       0.82    -
+    ce_cs      cap_cmim   13.1    13.1    -
+    ce_cp      cap_cmim   2.51    2.51    -
+    ce_rd      rppd       2       1.79    -
+    ce_cd      cap_cmim   6.03    6.03    -
+    ce_rc      rppd       24      3.33    -
     ce_cvf     cap_cmim   36.5    36.5    -
     ce_cvb     cap_cmim   20      20      -
 }

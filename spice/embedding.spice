@@ -29,7 +29,9 @@
 * Emitter leads
 * ----------------------------------------------------------------------------
 
-* Estimated. They stay after the core is drawn and are then sized from the
-* drawn lengths, because the extraction keeps no inductance.
-.param lead_rfba = 5p
-.param lead_ce   = 5p
+* The extraction keeps no inductance, so the leads from each HBT emitter to
+* the core's e pin stay here, sized from the drawn core at about 0.45 pH per
+* um of strip over ground: 6.9 um in each RFBA cell (the two HBTs' Metal2
+* legs in parallel, then 4.6 um of Metal5) and 9.1 um in the CE stage.
+.param lead_rfba = 3p
+.param lead_ce   = 4p
