@@ -1,7 +1,8 @@
 * ----------------------------------------------------------------------------
 * ce.sp
-* CE stage alone with its boosting branch and lines
+* CE stage of the core with its boosting branch and lines
 * ----------------------------------------------------------------------------
+.include spice/core.spice
 .include spice/embedding.spice
 .include benches/testbed.inc
 
@@ -20,12 +21,15 @@ xdecap  vcc 0 decap
 * Stage under test, base in, collector out
 * ----------------------------------------------------------------------------
 
+* The CE stage of the core, drawn and extracted once the core has a layout.
 * The collector is fed from vcf as match_out does, through a bench inductor
-* large enough to leave the sweep untouched.
-xce    b c p e vb_ce vcc vcf 0 ce_stage
+* large enough to leave the sweep untouched, and a sense source.
+xcore c1 b1 p1 e1 vb_off vcf1 c2 b2 p2 e2 vb_off vcf2 c3 b3 p3 e3 vb_off vcf3
++     b c p e vb_ce vcf vcc 0 core
 xlp    p b ind_q15 l={lp_ce}
 llead  e 0 {lead_ce}
-lfeed  vcf c 1u
+vsense vcf feed dc 0
+lfeed  feed c 1u
 
 * amplifier lines at base and collector
 xlb    bo b  0 line len=20
@@ -37,6 +41,21 @@ cblk1  port1 bo 1n
 vport2 port2 0 dc 0 ac 1 portnum 2 z0 50
 cblk2  port2 co 1n
 
+* The RFBA cells are off, with every RF pin terminated.
+vbias_off vb_off 0 dc 0
+xt1c c1 term50
+xt1b b1 term50
+xt1p p1 term50
+xt1e e1 term50
+xt2c c2 term50
+xt2b b2 term50
+xt2p p2 term50
+xt2e e2 term50
+xt3c c3 term50
+xt3b b3 term50
+xt3p p3 term50
+xt3e e3 term50
+
 .control
 set num_threads=1
 op
@@ -44,7 +63,7 @@ op
 * stage operating point
 * A dead bias core leaves the stage off and the sweep meaningless, so the
 * run stops when the stage current is outside half to twice its 10 mA.
-let ic_ma = 1000 * (@q.xce.xq1.qnpn13g2[ic] + @q.xce.xq2.qnpn13g2[ic])
+let ic_ma = 1000 * i(vsense)
 let vce_v = v(c) - v(e)
 echo "ic_ma = $&ic_ma"
 echo "vce_v = $&vce_v"

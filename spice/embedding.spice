@@ -11,19 +11,22 @@
 * ----------------------------------------------------------------------------
 
 * Both inductors are ind_q15, so L_s carries w0 L / 150 of DC resistance
-* (0.182 ohm at 31 pH), which the RFBA bias replica copies four times.
+* (0.19 ohm at 33 pH), which the RFBA bias replica copies four times.
 * L_p and L_s were sized with C_ce of rfba_cell for the most MAG at 130 GHz
 * at slow_hot that keeps K at 1.05 or more from 100 to 150 GHz at every
-* corner, with the cell held at 5.1 to 6.9 mA and 0.85 to 1.05 V.
+* corner, with the cell held at 5.1 to 6.9 mA and 0.85 to 1.05 V. L_s and
+* the drawn lead give 36 pH in all, as sized with the estimated 5 pH lead.
 .param lp_rfba   = 36p
-.param ls_rfba   = 31p
+.param ls_rfba   = 33p
 
 * ----------------------------------------------------------------------------
 * CE stage
 * ----------------------------------------------------------------------------
 
-* boosting inductor, p to b
-.param lp_ce     = 148p
+* Boosting inductor, p to b. 175 pH puts the drawn stage's MAG peak at 124
+* to 128 GHz at every corner (extracted core, scratch two-port runs), where
+* 148 pH had put it at 135 to 138 GHz.
+.param lp_ce     = 175p
 
 * ----------------------------------------------------------------------------
 * Emitter leads
