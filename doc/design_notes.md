@@ -298,3 +298,59 @@ rf_out, where the earlier gear bench with a 10 ps step read 0.93 mV. The
 cause is the cell embedding: each RFBA cell alone passes K of 1 near
 135 GHz (K of 0.80 at 140 GHz, cell bench at tt), so the cascade's gain was
 regeneration.
+
+## 6 Drawn core
+
+### 6.1 Stability lost to the drawn parasitics
+
+The first drawn core gave K of 1.001 at 150 GHz at slow_cold and 1.088 at tt
+(core_cell testbench, extracted, cell at 5.78 mA), where the schematic gave
+1.162 at the same bias (same testbench, schematic). The cause was three
+parasitics. Added one at a time to the schematic (core_cell testbench,
+slow_cold), each moved K at 150 GHz as the table below gives.
+
+| added capacitor | change in K at 150 GHz |
+|---|---|
+| 3.6 fF on p | -0.10 |
+| 1.8 fF from c to e | -0.13 |
+| 1 fF from b to e | -0.05 |
+| 8 fF on c | -0.008 |
+| 1.7 fF on e | +0.10 |
+
+The collector metal now keeps 2.7 um and the base strip 1.1 um from the
+emitter between the HBTs, C_ce's top plate is reached in TopMetal2, and a
+Metal1 shield on the collector net lies under C_p. K became 1.0955 at
+slow_cold and 1.174 at tt (extracted).
+
+### 6.2 Layer of the C_p shield
+
+A shield under C_p moves the bottom-plate capacitance from p to c. On Metal1
+it gave K of 1.0955 at slow_cold (extracted). On Metal3 it gave 1.077, and
+on Metal4 1.052, because the c to p capacitance grows to 7.2 and 18.6 fF
+and acts as extra C_p. Metal1 was kept, at the cost of 20.5 fF from c to
+ground.
+
+### 6.3 rppd without EXTBlock
+
+Magic's rppd has no EXTBlock (111/0), so LVS saw no resistor.
+layout/extblock.py adds one box over every cell that holds PolyRes.
+
+### 6.4 Drawing-script failures
+
+Tcl integer division (7/2 = 3) placed C_D's MIM 0.2 um from C_P's (MIM.b)
+and drew Metal2 slivers (M2.a), so halves are divided by 2.0. A TopVia2 of
+1.5 um on the 2.9 um C_P got no cut, so C_P's top plate floated in LVS, and
+the via now covers the whole plate inside the bus. TopMetal1 gaps under
+1.64 um between same-net shapes were filled. The substrate-contact strip
+broke Cnt.c and Cnt.g2 at its ends and now has pSD drawn 0.1 um around it.
+
+### 6.5 Stages moved by the drawn core
+
+With the drawn leads (3 pH in each RFBA cell, 4 pH in the CE stage, in
+place of the estimated 5 pH) and the extracted wiring, the RFBA cell's K at
+fast_cold fell to 0.96 at 150 GHz, and the CE stage's MAG peak rose from
+125 to 135 to 138 GHz (scratch two-port runs of the extracted core at every
+corner). L_s went from 31 to 33 pH, so that L_s and its lead stay at 36 pH,
+which gives K of 1.19 to 1.28 from 100 to 150 GHz. The CE's L_p went from
+148 to 175 pH, which puts its peak at 124 to 128 GHz, with K of 1.21 or more
+from 100 to 300 GHz (ce testbench, extracted core).
