@@ -17,7 +17,7 @@ NS = 1e-9
 GHZ = 1e9
 EARLY = (0.8 * NS, 1.1 * NS)
 LATE = (1.7 * NS, 2.0 * NS)
-KICK_RING = (0.1 * NS, 0.4 * NS)
+KICK_RING = (0.03 * NS, 0.13 * NS)
 STEP = 0.1e-12
 
 # A late envelope under the floor is numerical noise, not growth.

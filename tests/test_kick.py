@@ -59,7 +59,7 @@ def test_settled_ring_under_the_floor_reads_zero(tmp_path):
     assert values["growth"] == 0
     assert values["late_uv_rf_out"] < 1
     assert values["ring_ghz"] == pytest.approx(150, abs=1)
-    assert values["ring_from_ns"] == pytest.approx(0.1)
+    assert values["ring_from_ns"] == pytest.approx(0.03)
 
 
 def test_drift_is_not_ringing(tmp_path):

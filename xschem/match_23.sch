@@ -14,14 +14,28 @@ C {iopin.sym} -380 -180 0 0 {name=p2 lab=b}
 C {iopin.sym} -380 -160 0 0 {name=p3 lab=feed}
 C {iopin.sym} -380 -140 0 0 {name=p4 lab=gnd}
 
-T {series C, shunt L at b} 0 -120 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=2.34e-6 l=2.34e-6 m=1 spiceprefix=X}
+T {series L, shunt C at b, low-pass so that the cell
+beyond sees a capacitive source above the band} 0 -120 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=25.77e-6 l=25.77e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=a}
-C {lab_pin.sym} 0 30 0 0 {name=l2 lab=b}
-T {9 fF, tunes out the
-inductive cell 2 base} 20 -10 0 0 0.2 0.2 {}
-C {ind_q15.sym} 240 0 0 0 {name=L1 l=149p spiceprefix=X}
-C {lab_pin.sym} 240 -30 0 0 {name=l3 lab=b}
-C {lab_pin.sym} 240 30 0 0 {name=l4 lab=feed}
-T {149 pH, also the collector
-feed from vcf3} 300 -10 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 30 0 0 {name=l2 lab=m}
+T {1 pF DC block, 1.1 ohm
+at 140 GHz} 20 -10 0 0 0.2 0.2 {}
+C {ind_q15.sym} 240 0 0 0 {name=L1 l=10.0p spiceprefix=X}
+C {lab_pin.sym} 240 -30 0 0 {name=l3 lab=m}
+C {lab_pin.sym} 240 30 0 0 {name=l4 lab=b}
+T {10 pH, a short strap as in
+match_12} 300 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 480 0 0 0 {name=C2 model=cap_cmim w=2.13e-6 l=2.13e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 480 -30 0 0 {name=l5 lab=b}
+C {lab_pin.sym} 480 30 0 0 {name=l6 lab=gnd}
+T {7.1 fF, smaller than in match_12
+to tilt the gain toward 130 GHz} 500 -10 0 0 0.2 0.2 {}
+
+T {collector feed} 0 160 0 0 0.25 0.25 {}
+C {ind_q15.sym} 0 260 0 0 {name=L2 l=400p spiceprefix=X}
+C {lab_pin.sym} 0 230 0 0 {name=l7 lab=b}
+C {lab_pin.sym} 0 290 0 0 {name=l8 lab=feed}
+T {400 pH choke from vcf3, 350 ohm
+at 140 GHz and a near short below 20 GHz,
+where a reversed cell has K under 1} 60 250 0 0 0.2 0.2 {}
