@@ -41,10 +41,13 @@ end
 * Stage currents and voltages
 * ----------------------------------------------------------------------------
 
-let ic_cell1 = 1000 * (@q.xamp.xcore.xcell1.xq1.qnpn13g2[ic] + @q.xamp.xcore.xcell1.xq2.qnpn13g2[ic])
-let ic_cell2 = 1000 * (@q.xamp.xcore.xcell2.xq1.qnpn13g2[ic] + @q.xamp.xcore.xcell2.xq2.qnpn13g2[ic])
-let ic_cell3 = 1000 * (@q.xamp.xcore.xcell3.xq1.qnpn13g2[ic] + @q.xamp.xcore.xcell3.xq2.qnpn13g2[ic])
-let ic_ce    = 1000 * (@q.xamp.xcore.xce.xq1.qnpn13g2[ic] + @q.xamp.xcore.xce.xq2.qnpn13g2[ic])
+* Collector currents are read in the feed inductors, the collector's only
+* DC path, because the extracted core keeps no device names. Their p pin is
+* at the collector, so the feed current is negative.
+let ic_cell1 = -1000 * @l.xamp.xmin.xl2.lcore[i]
+let ic_cell2 = -1000 * @l.xamp.xm12.xl2.lcore[i]
+let ic_cell3 = -1000 * @l.xamp.xm23.xl2.lcore[i]
+let ic_ce    = -1000 * @l.xamp.xmout.xl1.lcore[i]
 let vce_cell1 = v(xamp.c1) - v(xamp.e1)
 let vce_cell2 = v(xamp.c2) - v(xamp.e2)
 let vce_cell3 = v(xamp.c3) - v(xamp.e3)

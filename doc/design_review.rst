@@ -13,8 +13,12 @@ Koulane design review
 The plan was reviewed before any design work by reviewers who had no part in
 it and who had only the specification and the plan. They worked concrete cases
 by hand and on the kit's npn13G2 card. A second reading of the plan later added
-cases 10 to 12. Each fault below was fixed in the plan or in the design, and no
-limit of the specification was eased.
+cases 10 to 12. The first cut was then rerun (its S-parameters at every corner,
+a kicked transient, and bare npn13G2 sweeps over Vce and current), which gave
+cases 13 to 16, and the revised plan was read again by arithmetic, which gave
+cases 17 to 20. Case 21 is a bound on stage gain from simulated npn13G2
+three-ports. Each fault below was fixed in the plan or in the design, or is
+written down as open, and no limit of the specification was eased.
 
 2 Findings
 ==========
@@ -136,3 +140,94 @@ that covers it. Severity is blocker (the design cannot meet its rows), serious
      - row cell3_bias (cell 3 over cell 1 current within 5 percent at every
        corner). With cell 3's vb pin also on vb_rf it reads 1.063 at tt
        (startup testbench, schematic).
+   * - 13
+     - The first cut oscillates. Kicked from its tt operating point it grows
+       tenfold every 100 ps into a 172 GHz limit cycle of 0.26 V at rf_out,
+       while its S-parameter sweep gives K of 1.90, because each RFBA cell
+       alone passes K of 1 near 135 GHz.
+     - blocker
+     - Each cell with its own L_p, L_s and lines keeps K of at least 1.05
+       from 100 to 150 GHz at every corner, with its Gma peak at 152 to
+       162 GHz. The CE stage peaks at 124 to 128 GHz. The input-side
+       sections are low-pass, so the cells see capacitive terminations above
+       the band.
+     - rows kick_growth (every corner) and kick_mismatch (30 samples at tt);
+       planted fault cell2_ls_decade.patch, which must fail kick_growth;
+       rows cell_stability and ce_stability; sparam k_min and delta_max.
+       The kick testbench read the first cut's oscillation before the fix
+       (design notes 5.1).
+   * - 14
+     - A gear transient at a 10 ps step cannot see an oscillation above a
+       few GHz, so the start-up bench read 0.93 mV of ripple at tt on the
+       oscillating first cut.
+     - blocker
+     - Three start-up testbenches (10 ns ramp, 2 ns ramp, held core), one
+       bench each, trapezoidal at a step of at most 0.2 ps. On the first
+       cut they read 254 to 278 mV of ripple at tt.
+     - rows startup_ripple, startup_ripple_ramp2 and startup_ripple_held at
+       every corner; design notes 5.1
+   * - 15
+     - One collector ceiling for every stage with a PTAT drop on R_C leaves
+       every amplifying HBT at Vce 0.62 V at slow_hot, where the npn13G2
+       loses about 1.7 dB of Gmax at 140 GHz.
+     - serious
+     - The bias current goes as 1 / R of rppd, so the R_C drop tracks the
+       process. Cell R_C is 46 ohm, which gives Vce of 0.86 V or more at
+       every corner. Every collector's peak is printed by the swing bench.
+     - row cell_vce (bias testbench, every corner); vc_peak with each
+       collector printed (swing testbench)
+   * - 16
+     - A pure PTAT law with rppd's spread runs the stages 32 percent low at
+       slow_cold.
+     - serious
+     - A PTAT plus Vbe / R law, a cascoded replica mirror and base-current
+       compensation hold every stage within 0.85 to 1.15 of typical.
+     - rows cell1_current_corners to cell3_current_corners and
+       ce_current_corners (bias testbench, every corner), and their
+       mismatch rows over 30 samples
+   * - 17
+     - With Vce of at least 0.85 V, the CE collector would sit near 0.97 V at
+       1.26 V and swing past 1.5 V when it clips.
+     - blocker
+     - The CE collector DC is held at 0.88 V or less at 1.26 V (R_C of
+       39 ohm), and the 0.85 V rule applies to the RFBA cells only.
+     - row ce_collector_dc (bias testbench at 1.26 V, every corner); vc_peak
+   * - 18
+     - Gear damps a 170 GHz mode by about a factor of 2 per ns at 0.2 ps,
+       and the first window after a kick holds the through response.
+     - serious
+     - Trapezoidal integration in the start-up and kick testbenches, and
+       the kick judged by the envelope growth between 0.8 to 1.1 ns and 1.7
+       to 2.0 ns, with a late envelope under 1 uV taken as settled.
+     - rows kick_growth and kick_mismatch; planted fault
+       cell2_ls_decade.patch; pytest on the kick figures (test_kick.py)
+   * - 19
+     - Cells that are potentially unstable above their Gma peak still allow
+       an oscillation near 200 GHz, where the device keeps much gain.
+     - serious
+     - The CE stage is stable on its own from 100 to 300 GHz and each cell
+       from 100 to 150 GHz, and the input-side sections give the cells
+       capacitive terminations above the band. Holding every cell stable to
+       300 GHz was not taken, for the reason of case 21.
+     - rows ce_stability, cell_stability and core_cell_stability (every
+       corner), kick_growth and kick_mismatch
+   * - 20
+     - A 30-sample bias run on the 20 ns start-up deck would cost about 240
+       CPU minutes, and a swing bench waiting for the thermal tail 12 times
+       the kick.
+     - serious
+     - An op-only bias testbench carries the 30-sample run, the three starts
+       are separate benches, and the swing bench runs 3 ns and says that
+       the thermal tail is left out. The kick's CPU time was measured first
+       (31 s at tt).
+     - the bias testbench; the CI time printed by .ci/run
+   * - 21
+     - Under the stability rules, the stages' own gain at 130 GHz at
+       slow_hot bounds the amplifier below the 11 dB row.
+     - serious
+     - Open. The stages give 1.93 dB per cell and 4.17 dB for the CE stage
+       of MAG at 130 GHz at slow_hot, 9.96 dB in all before any network
+       loss, and the amplifier reaches 4.18 dB there. A fourth cell departs
+       from the specification and was not added.
+     - s21_band at slow_hot, on the pending list; cell and ce testbench
+       MAG figures; design notes 4.4 and 4.5

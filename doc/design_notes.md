@@ -282,6 +282,58 @@ now 46 ohm, which gives Vce 0.86 V at slow_hot and a cell 3 peak of
 1.492 V. The CE R_C went from 50 to 39 ohm, which gives at most 0.86 V of
 collector DC at 1.26 V and 0.74 V at slow_hot (bias testbench).
 
+### 4.3 High-pass interstage sections regenerate above the band
+
+With the re-embedded cells, the first cut's networks (series C, shunt L at
+the next collector) gave K of -5.4 near 199 GHz at tt and let the
+amplifier oscillate at 206 GHz at fast_cold (sparam and kick testbenches,
+schematic). A cell above its Gma peak regenerates into an inductive load at
+its base and an inductive source at its collector (input reflection of 1.3
+to 1.6 at 175 to 210 GHz with the base open, and of 0.7 to 0.9 with it
+shorted, extracted cell block at fast_cold), and a high-pass section
+presents exactly that. match_in, match_12 and match_23 are now low-pass
+sections (series L, shunt C at the collector) with a 1 pF DC block and a
+400 pH collector choke, so every cell sees capacitive terminations above the
+band. match_3o and match_out keep their high-pass form, because the CE
+stage is stable on its own from 100 to 300 GHz.
+
+### 4.4 Matching to the drawn core, three attempts at s21_band
+
+Each attempt sized the five sections by a seeded differential-evolution
+search (count-bounded) on a cascade of simulated blocks: cell 1 and the CE
+stage of the extracted core as two-ports with their outside embedding and
+lines (scratch block runs at every corner), and the sections from the
+ind_q15 and cap_cmim models. The cascade agreed with the whole amplifier's
+sparam testbench within 0.3 dB. Its figures are below, in the order tt,
+slow_hot, slow_cold, fast_cold, as the lowest S21 from 130 to 150 GHz.
+
+| attempt | sections | lowest S21 (dB) | K |
+|---|---|---|---|
+| 1 | first-cut high-pass sections, re-sized | 10.8, 5.9, 10.0, 12.2 | under 0 at tt, slow_cold and fast_cold |
+| 1, held stable | the same, with K of at least 1.05 (1.15 at fast_cold) and every interface loop under 0.85 | 0.4, -1.1, 0.4, 1.3 | above 1 |
+| 2 | all four input-side sections low-pass | 10.5, 3.7, 9.9, 11.4 | above 6 |
+| 3 | low-pass except match_3o, then a local search | 11.04, 4.25, 10.43, 11.8 | above 43 |
+
+Attempt 3 is the design. On the whole amplifier (sparam testbench,
+extracted core) it gives 11.05, 4.18, 10.41 and 11.84 dB. Cells with L_s of
+31 pH (more MAG at 130 GHz) and a CE L_p of 200 pH (its peak at 117 to
+120 GHz) were also tried in the cascade and gave 0.3 to 1 dB less at the
+band minimum, because the band's slope grew.
+
+### 4.5 The gain at slow_hot is out of reach with three cells
+
+At slow_hot the stages alone give at most 1.93 dB (each RFBA cell, cell
+testbench, schematic) and 4.17 dB (CE stage, ce testbench, extracted core)
+of MAG at 130 GHz, which is 9.96 dB for the four stages with lossless
+conjugate matching and no lines, under the 11 dB row before any network
+loss. The whole amplifier reaches 4.18 dB (sparam testbench, extracted
+core). The stability rules set the stage gains: each cell must keep K of at
+least 1.05 up to 150 GHz at every corner, and the fast_cold cell sets how
+close to the band its Gma peak may come (K of 0.96 at 150 GHz with 2 pH
+less of L_s, extracted core). s21_band stays unmet at slow_hot. A fourth
+RFBA cell would add at most 2 dB there and departs from the three cells of
+the specification, so it was not added.
+
 ## 5 Stability
 
 ### 5.1 The first cut oscillates at 172 GHz
