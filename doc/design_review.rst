@@ -227,7 +227,7 @@ that covers it. Severity is blocker (the design cannot meet its rows), serious
      - serious
      - Open. The stages give 1.93 dB per cell and 4.17 dB for the CE stage
        of MAG at 130 GHz at slow_hot, 9.96 dB in all before any network
-       loss, and the amplifier reaches 4.18 dB there. A fourth cell departs
+       loss, and the amplifier reaches 4.65 dB there. A fourth cell departs
        from the specification and was not added.
      - s21_band at slow_hot, on the pending list; cell and ce testbench
        MAG figures; design notes 4.4 and 4.5

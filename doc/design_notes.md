@@ -1,13 +1,12 @@
 # Koulane design notes
 
 Each entry is a failure met while designing, with its cause and its fix.
-"Model" means the Python cascade of simulated bare-device Y-parameters used
-while sizing, and "schematic" a transistor-level ngspice run of the xschem
-netlists. Figures in sections 1 to 3 come from block testbenches on the
-schematic (the cell testbench, a two-port testbench of the CE stage, and a
-bias testbench with DC stand-ins of the four stages) or, where named, from
-the start-up testbench of the whole amplifier. Figures in section 4 come
-from `signoff run signoff/koulane.toml` on the schematic.
+"Model" means a Python cascade of simulated blocks used while sizing,
+"schematic" a transistor-level ngspice run of the xschem netlists, and
+"extracted" a run with the drawn core's extracted netlist in place of
+spice/core.spice. Each figure names the testbench that gave it and its
+view. Entries before section 4.3, and 5.1, were met before the core was
+drawn.
 
 ## 1 RFBA cell
 
@@ -292,7 +291,7 @@ its base and an inductive source at its collector (input reflection of 1.3
 to 1.6 at 175 to 210 GHz with the base open, and of 0.7 to 0.9 with it
 shorted, extracted cell block at fast_cold), and a high-pass section
 presents exactly that. match_in, match_12 and match_23 are now low-pass
-sections (series L, shunt C at the collector) with a 1 pF DC block and a
+sections (series L, shunt C at the collector) with a DC block and a
 400 pH collector choke, so every cell sees capacitive terminations above the
 band. match_3o and match_out keep their high-pass form, because the CE
 stage is stable on its own from 100 to 300 GHz.
@@ -312,13 +311,14 @@ slow_hot, slow_cold, fast_cold, as the lowest S21 from 130 to 150 GHz.
 | 1 | first-cut high-pass sections, re-sized | 10.8, 5.9, 10.0, 12.2 | under 0 at tt, slow_cold and fast_cold |
 | 1, held stable | the same, with K of at least 1.05 (1.15 at fast_cold) and every interface loop under 0.85 | 0.4, -1.1, 0.4, 1.3 | above 1 |
 | 2 | all four input-side sections low-pass | 10.5, 3.7, 9.9, 11.4 | above 6 |
-| 3 | low-pass except match_3o, then a local search | 11.04, 4.25, 10.43, 11.8 | above 43 |
+| 3 | low-pass except match_3o, with the DC blocks sized too, then a local search | 11.48, 4.73, 10.85, 12.85 | above 41 |
 
 Attempt 3 is the design. On the whole amplifier (sparam testbench,
-extracted core) it gives 11.05, 4.18, 10.41 and 11.84 dB. Cells with L_s of
+extracted core) it gives 11.47, 4.65, 10.83 and 12.83 dB. Cells with L_s of
 31 pH (more MAG at 130 GHz) and a CE L_p of 200 pH (its peak at 117 to
 120 GHz) were also tried in the cascade and gave 0.3 to 1 dB less at the
-band minimum, because the band's slope grew.
+band minimum, because the band's slope grew. slow_cold stays 0.17 dB short
+of the row.
 
 ### 4.5 The gain at slow_hot is out of reach with three cells
 
@@ -326,13 +326,26 @@ At slow_hot the stages alone give at most 1.93 dB (each RFBA cell, cell
 testbench, schematic) and 4.17 dB (CE stage, ce testbench, extracted core)
 of MAG at 130 GHz, which is 9.96 dB for the four stages with lossless
 conjugate matching and no lines, under the 11 dB row before any network
-loss. The whole amplifier reaches 4.18 dB (sparam testbench, extracted
+loss. The whole amplifier reaches 4.65 dB (sparam testbench, extracted
 core). The stability rules set the stage gains: each cell must keep K of at
 least 1.05 up to 150 GHz at every corner, and the fast_cold cell sets how
 close to the band its Gma peak may come (K of 0.96 at 150 GHz with 2 pH
 less of L_s, extracted core). s21_band stays unmet at slow_hot. A fourth
 RFBA cell would add at most 2 dB there and departs from the three cells of
 the specification, so it was not added.
+
+### 4.6 A large interstage DC block slows the start
+
+With a 1 pF DC block in match_12 and match_23, the 10 ns ramp at slow_cold
+reached only 0.81 of the operating supply current at 20 ns, with 1.2 mV of
+settling at rf_out (start-up testbench, extracted core). The block hangs
+the next collector on the previous cell's base, which charges through R_B
+with the cell's Miller gain, about 1 kohm times 1 pF times 12. The blocks
+are now part of the matching (72 and 61 fF), and the ratio became 0.92.
+The output DC block went from 3 pF to 1 pF, because the CE collector still
+settles by a few mV per ns at 15 to 20 ns at slow_cold and its block
+coupled that into the load (1.19 mV at rf_out with 3 pF, 0.26 mV with
+1 pF).
 
 ## 5 Stability
 
