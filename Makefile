@@ -21,9 +21,10 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: amplifier
 
-amplifier: venv netlists
+# doc/sparam_tt.png is committed and made here.
+amplifier: venv netlists layout
 	signoff sim signoff/koulane.toml sparam --corner tt --samples 0
-	$(PYTHON) -m koulane.sparam build/signoff/koulane.sim.sparam/spec/sparam/tt/koulane.s2p --plot build/koulane_sparam_tt.png
+	$(PYTHON) -m koulane.sparam build/signoff/koulane.sim.sparam/spec/sparam/tt/koulane.s2p --plot doc/sparam_tt.png
 
 # ----------------------------------------------------------------------------
 # Python environment

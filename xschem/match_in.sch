@@ -21,16 +21,16 @@ C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=a}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=m}
 T {300 fF DC block, part
 of the series branch} 20 -10 0 0 0.2 0.2 {}
-C {ind_q15.sym} 240 0 0 0 {name=L1 l=53.6p spiceprefix=X}
+C {ind_q15.sym} 240 0 0 0 {name=L1 l=48.5p spiceprefix=X}
 C {lab_pin.sym} 240 -30 0 0 {name=l3 lab=m}
 C {lab_pin.sym} 240 30 0 0 {name=l4 lab=b}
-T {54 pH with the shunt C lifts
+T {48 pH with the shunt C lifts
 the 50 ohm source toward the
 cell's 90 + j50 ohm optimum} 300 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 480 0 0 0 {name=C2 model=cap_cmim w=2.89e-6 l=2.89e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 0 0 0 {name=C2 model=cap_cmim w=2.84e-6 l=2.84e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 -30 0 0 {name=l5 lab=b}
 C {lab_pin.sym} 480 30 0 0 {name=l6 lab=gnd}
-T {13.0 fF, also takes up part
+T {12.6 fF, also takes up part
 of the collector's wiring} 500 -10 0 0 0.2 0.2 {}
 
 T {collector feed} 0 160 0 0 0.25 0.25 {}

@@ -15,10 +15,10 @@ C {iopin.sym} -380 -160 0 0 {name=p3 lab=feed}
 C {iopin.sym} -380 -140 0 0 {name=p4 lab=gnd}
 
 T {shunt L at a, series C} 0 -120 0 0 0.25 0.25 {}
-C {ind_q15.sym} 0 0 0 0 {name=L1 l=52p spiceprefix=X}
+C {ind_q15.sym} 0 0 0 0 {name=L1 l=56p spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=a}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=feed}
-T {52 pH, also the collector
+T {56 pH, also the collector
 feed from the CE vcf} 60 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 240 0 0 0 {name=C1 model=cap_cmim w=25.77e-6 l=25.77e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 240 -30 0 0 {name=l3 lab=a}

@@ -5,7 +5,7 @@ radio. It sits between the up-converter and the driver at 50 ohm on both
 sides. Three reversed feedback amplifier (RFBA) cells of npn13G2 HBTs, each
 driven collector in and base out, give most of the gain, and a
 common-emitter stage with gain boosting follows them. Lumped L-sections
-match between the stages, a PTAT generator with stage replicas biases them,
+match between the stages, a bias generator with stage replicas biases them,
 and a cap_cmim bank decouples the 1.2 V supply. There is no control logic.
 
 ## 1 Block diagram
@@ -13,17 +13,24 @@ and a cap_cmim bank decouples the 1.2 V supply. There is no control logic.
 ```
  rf_in - match_in - rfba_cell 1 - match_12 - rfba_cell 2 - match_23 - rfba_cell 3 - match_3o - ce_stage - match_out - rf_out
                     (c in, b out)            (c in, b out)            (c in, b out)            (b in, c out)
-                    |<--------------------------------- core ------------------------------------------>|
+                    |<--------------------------- core, drawn in layout/core.tcl ------------------------>|
  vcc - decap        bias_gen: vb_rf to the RFBA bases, vb_ce to the CE base, trim0 and trim1 at default (low)
 ```
 
 Each RFBA cell has a parallel branch from collector to base (C_p in the cell
-and L_p outside it) and a series branch from emitter to ground (L_s with an
-estimated 5 pH lead), with C_ce as the capacitive pre-embedding. The
-embedding is checked against the cell's own Y-parameters by the equations
-of the reversed feedback amplifier (Wideband High-Gain Amplifiers in 45-nm
-CMOS SOI Operating at 0.56 fmax, Appendix A) through nodal reduction of the
-simulated bare HBT three-port.
+and L_p outside it) and a series branch from emitter to ground (the drawn
+emitter lead and L_s), with C_ce as the capacitive pre-embedding. Each cell
+with its own L_p, L_s and lines keeps K of at least 1.05 from 100 to
+150 GHz at every corner, so its gain peaks just above the band (152 to
+162 GHz) and rises across it. The CE stage peaks at the lower band edge
+(124 to 128 GHz) and is stable on its own from 100 to 300 GHz, so the
+cascade is flat, as in the staggered cascade of the reference paper
+(Wideband High-Gain Amplifiers in 45-nm CMOS SOI Operating at 0.56 fmax,
+section IV-F). The three input-side sections are low-pass, so each cell sees
+capacitive terminations above the band, where it would regenerate into
+inductive ones. The embedding is checked against the cell's own
+Y-parameters by the equations of the same paper (Appendix A) through nodal
+reduction of the simulated bare HBT three-port.
 
 The blocks and their files follow.
 
@@ -31,103 +38,129 @@ The blocks and their files follow.
 |---|---|---|
 | rfba_cell | xschem/rfba_cell.sch | two npn13G2 (Nx = 2), C_p, C_ce, R_B, R_C, decoupling |
 | ce_stage | xschem/ce_stage.sch | two npn13G2 (Nx = 4), boosting branch C_p with R_D and C_D, input stabilizer R_S and C_S, R_B, R_C |
-| bias_gen | xschem/bias_gen.sch | delta-Vbe PTAT core, start-up, trim, RFBA and CE replicas |
+| bias_gen | xschem/bias_gen.sch | PTAT plus Vbe / R reference, start-up, trim, cascoded RFBA and CE replicas |
 | decap | xschem/decap.sch | 20.3 pF cap_cmim bank with a 7 ohm damping branch |
-| match_in, match_12, match_23, match_3o, match_out | xschem/match_*.sch | one L-section each |
+| match_in, match_12, match_23 | xschem/match_*.sch | low-pass L-section with a DC block and a 400 pH collector choke |
+| match_3o, match_out | xschem/match_*.sch | high-pass L-section |
 | ind_q15, line | spice/ind_q15.spice, spice/line.spice | lumped inductor and 50 ohm line, Q of 15 at 140 GHz |
+| embedding | spice/embedding.spice | L_p, L_s and the drawn emitter leads, shared by the amplifier and the stage testbenches |
 | core, koulane | spice/core.spice, spice/koulane.spice | the four cells, and the whole amplifier |
+| core layout | layout/core.tcl | Magic drawing of the core, with layout/npn_cells.py (KLayout npn13G2 PCells) and layout/extblock.py |
 
-## 2 Results
+The drawn core is shown below (`make layout-picture`, drawn by
+layout/picture.py from build/layout/core.gds). It is 234.8 by 58.9 um, with
+rfba_cell drawn once and placed three times in one orientation.
 
-Every figure below comes from `signoff run signoff/koulane.toml` on the
-schematic view (xschem netlists of every block as transistors, with estimated
-wire loads). No layout is drawn yet, so there is no extracted figure, and the
-model rows are not built yet.
+![Drawn core](doc/core_layout.png)
+
+## 2 Testbenches
+
+Every testbench includes benches/testbed.inc, which holds the supply feed
+(0.2 ohm and 0.5 nH), the trim ties (10 kohm to ground) and the 50 ohm
+port terminations. The CPU column was measured with `signoff sim` at tt on
+this machine and includes about 1.5 s of set-up.
+
+| bench | analysis | figures | CPU per corner |
+|---|---|---|---|
+| sparam | .sp from 1 to 300 GHz, then the scikit-rf reduction | s21_min_db, s21_140_db, s11_max_db, s22_max_db, k_min, delta_max | 4 s |
+| kick | 0.1 mV, 1 ps kick into rf_in through 50 ohm, 2 ns, trapezoidal at 0.1 ps | growth, ring_ghz, early and late envelopes | 31 s |
+| startup | 10 ns supply ramp, 20 ns, trapezoidal at 0.2 ps | icc_ratio, ripple_mv, power_mw | 134 s |
+| startup_ramp2 | 2 ns supply ramp, as startup | as startup | about 135 s |
+| startup_held | full supply with the bias core held at zero, as startup | as startup | about 135 s |
+| bias | .op pinned by .nodeset, also over 30 samples | stage currents, Vce, CE collector DC, cell 3 ratio | 4 s |
+| swing | 0 dBm at 140 GHz, 3 ns, trapezoidal (the thermal tail is left out) | vc_peak_v and each collector's peak | 57 s |
+| noise | .noise at 140 GHz | nf_db (an estimate) | 3 s |
+| cell | one RFBA cell from 1 to 300 GHz and its bare HBT pair | k_min, MAG at 130, 140 and 150 GHz, Gma peak, eq_error_db, area_s21_db | 6 s |
+| ce | the CE stage of the core from 1 to 300 GHz | k_min, MAG at 130, 140 and 150 GHz, Gma peak | 4 s |
+| passives | ind_q15 and line at 140 GHz | inductor_q, line_q | 2 s |
+| core_cell (signoff/core.toml) | RFBA cell 1 of the extracted core, bench-biased | k_min, MAG, Gma peak | 4 s |
+
+## 3 Results
+
+Every figure below comes from `signoff run signoff/koulane.toml` (the run
+of the commit that last changed them), with the drawn core's extracted
+netlist (Magic, capacitance only) in place of spice/core.spice. bias_gen,
+decap and the networks are not drawn, so they run as schematics, and
+signoff labels such mixed runs "on the schematic". The cell testbench runs
+the schematic cell, because it compares it with its bare HBT pair. Figures
+of the 30-sample rows are given as their range.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| lowest S21, 130 to 150 GHz (dB) | at least 11 | 15.6 | 3.5 (open) | 9.9 (open) | 9.3 (open) |
-| S21 at 140 GHz, worst of 30 mismatch samples (dB) | at least 14 | 19.8 | | | |
-| highest S11, 130 to 150 GHz (dB) | at most -6 | -13.1 | -6.0 (open) | -12.3 | -4.7 (open) |
-| highest S22, 130 to 150 GHz (dB) | at most -6 | -10.0 | -9.7 | -9.3 | -8.7 |
-| lowest K, 1 to 300 GHz | above 1 | 1.90 | -3.44 (open) | -2.10 (open) | 5.51 |
-| highest determinant of S, 1 to 300 GHz | below 1 | 0.92 | 0.93 | 1.14 (open) | 0.92 |
-| start-up ripple, worst of three starts (mV) | at most 1 | 0.93 | 3.1 (open) | 7.7 (open) | 0.32 |
-| supply current at 20 ns over the operating point | 0.9 to 1.1 | 1.007 to 1.017 | 0.99 to 1.01 | 0.96 to 1.01 | 1.02 to 1.03 |
-| DC power at 1.2 V (mW) | at most 50 | 37.2 | | | |
-| peak collector voltage at 1.26 V, 0 dBm in (V) | at most 1.5 | 1.16 | 1.08 | 1.20 | 1.29 |
-| noise figure at 140 GHz by .noise (dB, an estimate) | reported | 8.1 | 11.7 | 8.4 | 7.0 |
-| RFBA cell against the nodal embedding (dB) | at most 0.25 | 0.001 | 0.001 | 0.001 | 0.001 |
-| RFBA cell 1 current at the operating point (mA) | 5.7 to 6.3 | 5.88 | | | |
-| CE current at the operating point (mA) | 9.5 to 10.5 | 9.70 | | | |
-| cell 3 over cell 1 current | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 |
-| Q of ind_q15 and of a matched line at 140 GHz | 14 to 16 | 15.0, 15.1 | | | |
+| lowest S21, 130 to 150 GHz (dB) | at least 11 | 11.36 | 4.49 (open) | 10.71 (open) | 12.49 |
+| S21 at 140 GHz, 30 mismatch samples (dB) | at least 14 | RUN_S21_140 | | | |
+| highest S11, 130 to 150 GHz (dB) | at most -6 | -8.95 | -7.00 | -7.47 | -7.06 |
+| highest S22, 130 to 150 GHz (dB) | at most -6 | -13.73 | -12.29 | -12.47 | -11.30 |
+| lowest K, 1 to 300 GHz | above 1 | 84.7 | 93.3 | 99.0 | 41.7 |
+| highest determinant of S, 1 to 300 GHz | below 1 | 0.955 | 0.941 | 0.945 | 0.968 |
+| kick growth, 0.9 ns apart | at most 0.1 | RUN_KICK | | | |
+| start-up ripple, 10 ns ramp (mV) | at most 1 | RUN_RIPPLE | | | |
+| supply current at 20 ns over the operating point, 10 ns ramp | 0.9 to 1.1 | RUN_ICC | | | |
+| DC power at 1.2 V (mW) | at most 50 | RUN_POWER | | | |
+| peak collector voltage at 1.26 V, 0 dBm in (V) | at most 1.5 | RUN_VCPEAK | | | |
+| noise figure at 140 GHz by .noise (dB, an estimate) | reported | RUN_NF | | | |
 
-The S21 at 140 GHz is 21.8 dB at tt without mismatch. Its 30 samples spread
-from 19.8 to 22.7 dB. Five of the same 30 samples have K under 1 near
-175 GHz, which is listed as open. The planted fault that removes the
-start-up branch of bias_gen fails startup_bias, as it must.
+The project's own rows follow, from the same run.
 
-The cell testbench of the same run, at tt, gives the figures below for one
-RFBA cell at 140 GHz. The cell is embedded away from the Gmax point of
-equation (2), with a larger X_S. Alone it has K under 1, so its maximum
-stable gain is given in place of MAG, and it is stable only inside the
-cascade, which is the open k_min item.
+| row | limit | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| K of one RFBA cell, 100 to 150 GHz (schematic cell) | at least 1.05 | RUN_CELLK | | | |
+| K of the CE stage of the core, 100 to 300 GHz | at least 1.05 | RUN_CEK | | | |
+| RFBA cell against the nodal embedding (dB) | at most 0.25 | RUN_EQ | | | |
+| start-up ripple, 2 ns ramp and held core (mV) | at most 1 | RUN_RIPPLE2 | | | |
+| supply current ratio, 2 ns ramp and held core | 0.9 to 1.1 | RUN_ICC2 | | | |
+| RFBA cell currents (mA) | 5.1 to 6.9 | RUN_ICELL | | | |
+| CE current (mA) | 8.5 to 11.5 | RUN_ICE | | | |
+| lowest RFBA cell Vce (V) | at least 0.85 | RUN_VCE | | | |
+| CE collector DC at 1.26 V (V) | at most 0.88 | RUN_VCCE | | | |
+| cell 3 over cell 1 current | 0.95 to 1.05 | RUN_RATIO | | | |
+| K over 30 mismatch samples, kick growth over 30 samples | above 1, at most 0.1 | RUN_KMM | | | |
+| RFBA cell and CE currents over 30 samples (mA) | 4.4 to 7.6, 7.3 to 12.7 | RUN_IMM | | | |
+| Q of ind_q15 and of a matched line at 140 GHz | 14 to 16 | RUN_Q | | | |
 
-| figure | value |
-|---|---|
-| U and Gmax of the bare HBT pair | 8.9 dB, 14.6 dB |
-| MSG and K of the embedded cell | 8.1 dB, 0.80 |
-| X_S and B_P from equation (2) | 26.6 ohm, -39.1 mS |
-| X_S and B_P of the cell | 42.4 ohm, -29.5 mS |
-| S21 change for 10 percent more HBT area | +0.13 dB |
+RUN_CORE
 
 The S-parameters at tt, from `make`, are shown below.
 
-![S-parameters at tt, schematic](doc/sparam_tt.png)
+![S-parameters at tt](doc/sparam_tt.png)
 
-## 3 Tools
+## 4 Tools
 
-The project needs ngspice 45, xschem, Python 3.11 with venv, GNU make, patch
-and the IHP SG13G2 PDK under `$PDK_ROOT`. Sign-off uses the `signoff`
+The project needs ngspice 45, xschem, Magic, KLayout, Python 3.11 with venv,
+GNU make, patch and the IHP SG13G2 PDK under `$PDK_ROOT`. The Python
+packages are pinned in requirements.txt. Sign-off uses the `signoff`
 command, which is installed on the build machine and is not part of this
 repository. Only a run that ends in SIGNOFF PASS is signed off. A run that
 ends in SIGNOFF OPEN has every failing item on the pending list below and
 is not a sign-off.
 
-## 4 Commands
+## 5 Commands
 
 ```
-make          # Python venv, netlists, the whole amplifier at tt and its S-parameter plot
-make check    # pytest, then signoff run on every configuration in signoff/
+make                 # Python venv, netlists, the whole amplifier at tt and its S-parameter plot
+make layout          # GDS of the drawn core and the netlist its LVS compares with
+make layout-picture  # doc/core_layout.png from the GDS
+make check           # pytest, then signoff run on every configuration in signoff/
 ```
 
 CI runs `.ci/run`, which installs what it uses and runs `make check` in a
 clean tree with an empty HOME.
 
-## 5 Pending
+## 6 Pending
 
 The open items are kept in `signoff/pending`, which `signoff run` reads and
 CI prints. At present they are the following.
 
-| key | reason |
-|---|---|
-| koulane:spec:s21_band | met at tt, 3.5 dB at slow_hot, 9.3 dB at fast_cold and 9.9 dB at slow_cold |
-| koulane:spec:s11_band | met at tt, -4.7 dB at fast_cold and -6.0 dB at slow_hot |
-| koulane:spec:k_min | met at tt and fast_cold, -3.44 at slow_hot and -2.10 at slow_cold |
-| koulane:spec:delta_max | met at three corners, 1.14 at slow_cold |
-| koulane:spec:startup_ripple | met at tt and fast_cold, 7.7 mV at slow_cold and 3.1 mV at slow_hot |
-| koulane:spec:k_mismatch | 5 of 30 samples at tt under K of 1 near 175 GHz |
-| koulane:spec:model_s21, goals on bw3db, op1db and nf_model | the model is not built yet |
-| core_layout, core_analog, core_emitter_leads | the core is not drawn yet |
-| model_bench, fault_no_l_s | the model and its planted fault are not built yet |
-| fault_c_p_via | the layout fault comes with the drawn core |
+RUN_PENDING
 
-## 6 Documents
+## 7 Documents
 
 The faults found in the plan and the test that covers each are in
 doc/design_review.rst. Design failures met while sizing, with cause and fix,
-are in doc/design_notes.md. The project's own rows are cell_equations (the
-RFBA cell against its nodal embedding, at most 0.25 dB at every corner),
-k_mismatch (K above 1 over the 30 mismatch samples at tt), the two stage
-currents, cell3_bias, inductor_q and line_q.
+are in doc/design_notes.md, which also records the three attempts at the
+band gain and the analysis that puts slow_hot out of reach with three cells.
+The planted faults are tests/faults/no_startup.patch (start-up branch
+removed, startup_bias must fail), tests/faults/cell2_ls_decade.patch
+(cell 2's L_s typed a decade low, kick_growth must fail) and
+tests/faults/c_p_via.patch (a C_p plate left without its via, the core's
+LVS must fail).
