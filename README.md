@@ -77,8 +77,8 @@ this machine and includes about 1.5 s of set-up.
 
 ## 3 Results
 
-Every figure below comes from `signoff run signoff/koulane.toml` (the run
-of the commit that last changed them), with the drawn core's extracted
+Every figure below comes from one `signoff run signoff/koulane.toml` of the
+design as committed here, with the drawn core's extracted
 netlist (Magic, capacitance only) in place of spice/core.spice. bias_gen,
 decap and the networks are not drawn, so they run as schematics, and
 signoff labels such mixed runs "on the schematic". The cell testbench runs
@@ -87,38 +87,51 @@ of the 30-sample rows are given as their range.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| lowest S21, 130 to 150 GHz (dB) | at least 11 | 11.36 | 4.49 (open) | 10.71 (open) | 12.49 |
-| S21 at 140 GHz, 30 mismatch samples (dB) | at least 14 | RUN_S21_140 | | | |
-| highest S11, 130 to 150 GHz (dB) | at most -6 | -8.95 | -7.00 | -7.47 | -7.06 |
-| highest S22, 130 to 150 GHz (dB) | at most -6 | -13.73 | -12.29 | -12.47 | -11.30 |
-| lowest K, 1 to 300 GHz | above 1 | 84.7 | 93.3 | 99.0 | 41.7 |
+| lowest S21, 130 to 150 GHz (dB) | at least 11 | 11.47 | 4.65 (open) | 10.83 (open) | 12.83 |
+| S21 at 140 GHz, 30 mismatch samples (dB) | at least 14 | 13.91 to 17.98 (open) | | | |
+| highest S11, 130 to 150 GHz (dB) | at most -6 | -8.98 | -7.49 | -7.81 | -7.03 |
+| highest S22, 130 to 150 GHz (dB) | at most -6 | -12.96 | -11.66 | -12.01 | -12.54 |
+| lowest K, 1 to 300 GHz | above 1 | 84.2 | 81.8 | 83.2 | 42.0 |
 | highest determinant of S, 1 to 300 GHz | below 1 | 0.955 | 0.941 | 0.945 | 0.968 |
-| kick growth, 0.9 ns apart | at most 0.1 | RUN_KICK | | | |
-| start-up ripple, 10 ns ramp (mV) | at most 1 | RUN_RIPPLE | | | |
-| supply current at 20 ns over the operating point, 10 ns ramp | 0.9 to 1.1 | RUN_ICC | | | |
-| DC power at 1.2 V (mW) | at most 50 | RUN_POWER | | | |
-| peak collector voltage at 1.26 V, 0 dBm in (V) | at most 1.5 | RUN_VCPEAK | | | |
-| noise figure at 140 GHz by .noise (dB, an estimate) | reported | RUN_NF | | | |
+| kick growth, 0.9 ns apart | at most 0.1 | 0 | 0 | 0 | 0 |
+| start-up ripple, 10 ns ramp (mV) | at most 1 | 0.13 | 0.22 | 0.30 | 0.13 |
+| supply current at 20 ns over the operating point, 10 ns ramp | 0.9 to 1.1 | 0.977 | 0.943 | 0.918 | 1.008 |
+| DC power at 1.2 V (mW) | at most 50 | 36.3 | | | |
+| peak collector voltage at 1.26 V, 0 dBm in (V) | at most 1.5 | 1.378 | 1.342 | 1.349 | 1.433 |
+| noise figure at 140 GHz by .noise (dB, an estimate) | reported | 8.5 | 11.1 | 9.0 | 6.7 |
 
 The project's own rows follow, from the same run.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| K of one RFBA cell, 100 to 150 GHz (schematic cell) | at least 1.05 | RUN_CELLK | | | |
-| K of the CE stage of the core, 100 to 300 GHz | at least 1.05 | RUN_CEK | | | |
-| RFBA cell against the nodal embedding (dB) | at most 0.25 | RUN_EQ | | | |
-| start-up ripple, 2 ns ramp and held core (mV) | at most 1 | RUN_RIPPLE2 | | | |
-| supply current ratio, 2 ns ramp and held core | 0.9 to 1.1 | RUN_ICC2 | | | |
-| RFBA cell currents (mA) | 5.1 to 6.9 | RUN_ICELL | | | |
-| CE current (mA) | 8.5 to 11.5 | RUN_ICE | | | |
-| lowest RFBA cell Vce (V) | at least 0.85 | RUN_VCE | | | |
-| CE collector DC at 1.26 V (V) | at most 0.88 | RUN_VCCE | | | |
-| cell 3 over cell 1 current | 0.95 to 1.05 | RUN_RATIO | | | |
-| K over 30 mismatch samples, kick growth over 30 samples | above 1, at most 0.1 | RUN_KMM | | | |
-| RFBA cell and CE currents over 30 samples (mA) | 4.4 to 7.6, 7.3 to 12.7 | RUN_IMM | | | |
-| Q of ind_q15 and of a matched line at 140 GHz | 14 to 16 | RUN_Q | | | |
+| K of one RFBA cell, 100 to 150 GHz (schematic cell) | at least 1.05 | 1.258 | 1.290 | 1.276 | 1.227 |
+| K of the CE stage of the core, 100 to 300 GHz | at least 1.05 | 1.385 | 1.667 | 1.415 | 1.206 |
+| RFBA cell against the nodal embedding (dB) | at most 0.25 | 0.0008 | 0.0008 | 0.0008 | 0.0009 |
+| start-up ripple, 2 ns ramp and held core (mV) | at most 1 | 0.05, 0.05 | 0.06, 0.07 | 0.10, 0.07 | 0.04, 0.04 |
+| supply current ratio, 2 ns ramp and held core | 0.9 to 1.1 | 0.997, 1.019 | 0.969, 1.032 | 0.969, 1.033 | 1.019, 1.014 |
+| RFBA cell currents (mA), within 5 percent of 6 mA at tt | 5.1 to 6.9 | 5.95 | 5.30 | 5.20 | 6.79 |
+| CE current (mA), within 5 percent of 10 mA at tt | 8.5 to 11.5 | 10.04 | 8.98 | 8.83 | 11.37 |
+| lowest RFBA cell Vce (V) | at least 0.85 | 0.903 | 0.853 | 0.860 | 0.948 |
+| CE collector DC at 1.26 V (V) | at most 0.88 | 0.850 | 0.855 | 0.864 | 0.843 |
+| cell 3 over cell 1 current | 0.95 to 1.05 | 1.000 | 0.999 | 1.000 | 1.000 |
+| K over 30 mismatch samples, kick growth over 30 samples | above 1, at most 0.1 | 52.1 to 86.1, 0 | | | |
+| RFBA cell and CE currents over 30 samples (mA) | 4.4 to 7.6, 7.3 to 12.7 | 4.30 to 8.06 (open), 8.22 to 12.29 | | | |
+| Q of ind_q15 and of a matched line at 140 GHz | 14 to 16 | 15.02, 15.07 | | | |
 
-RUN_CORE
+A kick growth of 0 means that the late envelope is under the 1 uV floor
+(the kick response falls from about 85 uV at 50 ps to nV by 1 ns). S21 at
+140 GHz without mismatch is 16.15, 8.86, 14.13 and 19.27 dB at the four
+corners. At fast_cold and 1.26 V the collector peaks are 1.352, 1.355 and
+1.365 V at cells 1 to 3 and 1.433 V at the CE stage. The planted faults
+no_startup and cell2_ls_decade are both caught in the same run.
+
+The drawn core has its own configuration, signoff/core.toml, of kind
+analog. `signoff run signoff/core.toml` ends in SIGNOFF PASS: the kit's
+KLayout DRC deck finds no error, Magic and Netgen match the layout to its
+schematic, the layout fault c_p_via fails LVS, and RFBA cell 1 of the
+extracted core, with its outside embedding, keeps K of 1.247, 1.285, 1.205
+and 1.212 from 100 to 150 GHz at tt, slow_hot, slow_cold and fast_cold
+(row core_cell_stability, at least 1.05).
 
 The S-parameters at tt, from `make`, are shown below.
 
@@ -151,7 +164,15 @@ clean tree with an empty HOME.
 The open items are kept in `signoff/pending`, which `signoff run` reads and
 CI prints. At present they are the following.
 
-RUN_PENDING
+The table below lists them.
+
+| key | reason |
+|---|---|
+| koulane:spec:s21_band | met at tt and fast_cold; 4.65 dB at slow_hot, out of reach with three cells (the four stages give at most 9.96 dB of MAG at 130 GHz there), and 10.83 dB at slow_cold, after three recorded attempts |
+| koulane:spec:s21_140 | 13.91 dB in the worst of 30 samples (16.15 dB without mismatch), after three recorded attempts |
+| koulane:spec:cell1_current_mismatch to cell3_current_mismatch | one or two of 30 samples per cell outside 4.4 to 7.6 mA, from the kit's area mismatch on the replica and the cells |
+| koulane:spec:model_s21, goals on bw3db, op1db and nf_model | the model is not built yet |
+| model_bench, fault_no_l_s | the model and its planted fault are not built yet |
 
 ## 7 Documents
 

@@ -347,6 +347,40 @@ settles by a few mV per ns at 15 to 20 ns at slow_cold and its block
 coupled that into the load (1.19 mV at rf_out with 3 pF, 0.26 mV with
 1 pF).
 
+### 4.7 Stage-current windows over mismatch
+
+S21 at 140 GHz moves with the RFBA cells' current: with all three cells'
+current raised by 15 percent and lowered by 13 percent (replica area
+altered, sparam testbench at tt, extracted core) it moved by +0.62 and
+-0.65 dB, about 0.045 dB per percent. The CE current moved it by only
+0.03 dB for 15 percent. Half of the 2.4 dB between the typical 16.4 dB and
+the 14 dB row, 1.2 dB, was given to the bias, which allows 27 percent on the
+cells, so each stage's current over the 30 samples is held to 0.73 to 1.27
+of its typical value. Over the samples the cells spread from 4.30 to
+8.06 mA (sigma 0.68 to 0.79 mA, bias testbench), so cells 1 to 3 each have
+one or two samples outside, and the rows are open. The spread comes from the
+kit's 10 percent area mismatch on the replica QRF and on each cell, whose two
+HBTs the extracted core merges into one device with one draw. Over the same
+samples S21 at 140 GHz follows the cells' total current with a slope of
+0.53 dB per mA (correlation 0.73), twice the bias-only sensitivity, because
+the area draw also moves each cell's capacitances.
+
+### 4.8 S21 at 140 GHz over mismatch, three attempts
+
+| attempt | design | typical (dB) | worst of 30 (dB) |
+|---|---|---|---|
+| 1 | the sections of attempt 2 in 4.4, with 1 pF interstage DC blocks | 16.4 | 13.49 |
+| 2 | DC blocks sized into the matching (the design) | 16.15 | 13.91 |
+| 3 | sections re-sized for the most gain at 140 GHz | 16.36 | 13.86 |
+
+All from `signoff run signoff/koulane.toml` (extracted core, tt). Attempt 3
+raised the typical figure but not the worst sample, and cost 0.11 dB of the
+band minimum at tt, so the design returned to attempt 2. The worst sample
+(sample 16) has cells 2 and 3 at 4.3 and 5.0 mA. The remaining levers are a
+replica built of several HBT instances and emitter degeneration of the
+cells, which would take most of the 67 mV left under the vc_peak row at
+fast_cold.
+
 ## 5 Stability
 
 ### 5.1 The first cut oscillates at 172 GHz
