@@ -52,7 +52,7 @@ that covers it. Severity is blocker (the design cannot meet its rows), serious
      - blocker
      - Each shunt inductor returns to the feed node of the stage it sits at.
        The CE collector is fed through match_out.
-     - startup bench, collector current and Vce of every stage at the
+     - bias testbench, collector current and Vce of every stage at the
        reference operating point
    * - 3
      - Replicas that miss the R_B and emitter drops run every stage 15 to 30
@@ -60,7 +60,7 @@ that covers it. Severity is blocker (the design cannot meet its rows), serious
      - serious
      - The RFBA replica carries 4 R_B and four times the L_s resistance, the
        CE replica 8 R_B and eight times its emitter resistance.
-     - rows stage_currents_rfba and stage_currents_ce (startup testbench,
+     - rows stage_currents_rfba and stage_currents_ce (bias testbench,
        within 5 percent of 6 and 10 mA at tt)
    * - 4
      - A dead bias core can pass the start-up rows, because the supply
@@ -77,7 +77,8 @@ that covers it. Severity is blocker (the design cannot meet its rows), serious
      - serious
      - Collector DC at most 0.85 V at 1.26 V at every corner (R_C sized at
        fast_cold), and the low end checked at slow_hot.
-     - vc_peak row at 1.26 V, startup bench Vce figures
+     - vc_peak row at 1.26 V, bias testbench Vce figures (the collector
+       rule itself was revised by cases 15 and 17)
    * - 6
      - Area mismatch of 10 percent moves each HBT's capacitances,
        resistances and current, and the shared replica moves three cells
@@ -183,8 +184,9 @@ that covers it. Severity is blocker (the design cannot meet its rows), serious
      - A PTAT plus Vbe / R law, a cascoded replica mirror and base-current
        compensation hold every stage within 0.85 to 1.15 of typical.
      - rows cell1_current_corners to cell3_current_corners and
-       ce_current_corners (bias testbench, every corner), and their
-       mismatch rows over 30 samples
+       ce_current_corners (bias testbench, every corner). The mismatch rows
+       over 30 samples at tt are open, with one or two samples per cell
+       outside their window (design notes 4.7)
    * - 17
      - With Vce of at least 0.85 V, the CE collector would sit near 0.97 V at
        1.26 V and swing past 1.5 V when it clips.
