@@ -13,7 +13,8 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv netlists layout layout-picture amplifier test check clean
+.PHONY: all venv netlists layout layout-picture amplifier test check clean \
+        records record-inductor-q record-process datasheet-plots
 
 # ----------------------------------------------------------------------------
 # Whole amplifier at typical
@@ -84,6 +85,29 @@ build/layout/core.spice: build/xschem/rfba_cell.spice build/xschem/ce_stage.spic
 # Picture of the core for the README, drawn by layout/picture.py
 layout-picture: build/layout/core.gds
 	$(KLAYOUT) -rd source=$< -rd output=doc/core_layout.png -r layout/picture.py
+
+# ----------------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------------
+
+# The PNG files under doc/datasheet are committed and made here.
+datasheet-plots: venv netlists layout
+	signoff sim signoff/koulane.toml sparam kick noise model --samples 0 --out build/datasheet
+	$(PYTHON) -m koulane.plots build/datasheet doc/datasheet
+
+# ----------------------------------------------------------------------------
+# Records too long for CI
+# ----------------------------------------------------------------------------
+
+# Each writes its table under doc/records, failed runs included, and exits
+# non-zero after writing it when any run failed.
+records: record-inductor-q record-process
+
+record-inductor-q: venv netlists layout
+	$(PYTHON) -m koulane.records inductor-q
+
+record-process: venv netlists layout
+	$(PYTHON) -m koulane.records process
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

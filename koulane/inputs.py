@@ -190,3 +190,50 @@ def read_wrdata(path, ports):
     check_sweep(path, frequency)
     s = (data[:, 1::2] + 1j * data[:, 2::2]).reshape(-1, ports, ports)
     return frequency, s
+
+
+# ----------------------------------------------------------------------------
+# wrdata waveforms and port runs
+# ----------------------------------------------------------------------------
+
+def read_columns(path, expected):
+    """Rows of a wrdata file (wr_singlescale, wr_vecnames) whose header is expected."""
+    text = read_text(path)
+    rows = []
+    header_seen = False
+    for line_number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if not header_seen:
+            if fields[0].startswith("*"):
+                continue
+            if [field.lower() for field in fields] != expected:
+                raise InputError(f"{path}:{line_number}: header is not "
+                                 f"'{' '.join(expected)}'")
+            header_seen = True
+            continue
+        rows.append(parse_row(path, line_number, fields, len(expected)))
+
+    if not header_seen:
+        raise InputError(f"{path}: no header line")
+    if len(rows) < 2:
+        raise InputError(f"{path}: no data rows")
+    return np.array(rows)
+
+
+def read_waveform(path, names):
+    """Real vectors over time, with time strictly increasing."""
+    data = read_columns(path, ["time", *names])
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise InputError(f"{path}: time is not strictly increasing")
+    return data[:, 0], {name: data[:, column] for column, name in enumerate(names, start=1)}
+
+
+def read_port_run(path, ports):
+    """Complex voltages v(port1) to v(portN) of one ac run, over frequency."""
+    names = [f"v(port{port})" for port in range(1, ports + 1)]
+    data = read_columns(path, ["frequency", *[name for name in names for _ in "ri"]])
+    frequency = data[:, 0]
+    check_sweep(path, frequency)
+    return frequency, data[:, 1::2] + 1j * data[:, 2::2]

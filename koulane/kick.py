@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from koulane.inputs import InputError, parse_row, read_text
+from koulane.inputs import InputError, read_waveform
 from koulane.report import run
 
 NS = 1e-9
@@ -29,36 +29,12 @@ FLOOR = 1e-6
 # ----------------------------------------------------------------------------
 
 def read_transient(path, names):
-    """Read wrdata output (wr_singlescale, wr_vecnames) of real vectors over time."""
-    text = read_text(path)
-    expected = ["time", *names]
-    rows = []
-    header_seen = False
-    for line_number, line in enumerate(text.splitlines(), start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        if not header_seen:
-            if fields[0].startswith("*"):
-                continue
-            if [field.lower() for field in fields] != expected:
-                raise InputError(f"{path}:{line_number}: header is not "
-                                 f"'{' '.join(expected)}'")
-            header_seen = True
-            continue
-        rows.append(parse_row(path, line_number, fields, len(expected)))
-
-    if not header_seen:
-        raise InputError(f"{path}: no header line")
-    if len(rows) < 2:
-        raise InputError(f"{path}: no data rows")
-    data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise InputError(f"{path}: time is not strictly increasing")
-    if data[-1, 0] < LATE[1] * (1 - 1e-6):
-        raise InputError(f"{path}: run ends at {data[-1, 0] / NS:g} ns, "
+    """Read the kick's wrdata output, which must reach the end of the late window."""
+    time, values = read_waveform(path, names)
+    if time[-1] < LATE[1] * (1 - 1e-6):
+        raise InputError(f"{path}: run ends at {time[-1] / NS:g} ns, "
                          f"before {LATE[1] / NS:g} ns")
-    return data[:, 0], {name: data[:, column] for column, name in enumerate(names, start=1)}
+    return time, values
 
 
 # ----------------------------------------------------------------------------

@@ -36,8 +36,8 @@ xls1  e1l gnd ind_q15 l={ls_rfba}
 xls2  e2l gnd ind_q15 l={ls_rfba}
 xls3  e3l gnd ind_q15 l={ls_rfba}
 
-* Emitter leads, estimated at 5 pH each. These stay after the core is drawn,
-* because its extraction is capacitance only and keeps no lead inductance.
+* Emitter leads, sized from the drawn core. They stay outside it, because its
+* extraction is capacitance only and keeps no lead inductance.
 * The CE emitter has no inductor of its own, since every pH there costs
 * about 0.2 dB at 130 GHz, so its lead goes straight to ground.
 llead1  e1  e1l  {lead_rfba}
