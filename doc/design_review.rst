@@ -101,7 +101,9 @@ that covers it. Severity is blocker (the design cannot meet its rows), serious
      - serious
      - The second fault removes cell 3's L_s instead, sized with the model
        before it is listed.
-     - the model's fault entry (not built yet, listed as pending)
+     - the fault tests/faults/cell3_no_ls.patch, which moves the whole
+       amplifier's S21 at 140 GHz by 6.0 to 7.5 dB while the model stays,
+       and must fail model_s21 at every corner
    * - 9
      - The substrate network of the four-terminal npn13G2 makes the
        equations of the reversed feedback amplifier, applied to the bare
@@ -119,9 +121,9 @@ that covers it. Severity is blocker (the design cannot meet its rows), serious
      - The emitter-lead inductance is not part of the cell schematics. It
        sits at the core's emitter pins in koulane.spice and stays there after
        the core is drawn, sized from the drawn lengths.
-     - sparam rows, with the leads in koulane.spice. The drawn core is not
-       built yet, and keeping its leads is on the pending list
-       (core_emitter_leads)
+     - sparam rows on the extracted core, with the leads in koulane.spice
+       sized from the drawn lengths (3 pH at each RFBA cell, 4 pH at the CE
+       stage)
    * - 11
      - A lossless line model lets the interstage lines cost nothing, where a
        Q of 15 costs about 0.2 dB per 100 um.

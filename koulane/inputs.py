@@ -153,14 +153,9 @@ def is_s_header(names, ports):
             and pairs == [(row, column) for row in numbers for column in numbers])
 
 
-def read_wrdata(path, ports):
-    """Read wrdata output (wr_singlescale, wr_vecnames) of S_i_j, row-major.
-
-    The port numbers may be any block of a larger sweep (S_3_3 to S_5_5).
-    Returns the frequencies and S with shape (points, ports, ports).
-    """
+def read_rows(path, header_ok, header_text, columns, least_rows=1):
+    """Rows of a wrdata file (wr_singlescale, wr_vecnames) whose header header_ok accepts."""
     text = read_text(path)
-    columns = 1 + 2 * ports**2
     rows = []
     header_seen = False
     for line_number, line in enumerate(text.splitlines(), start=1):
@@ -172,9 +167,8 @@ def read_wrdata(path, ports):
         if not header_seen:
             if fields[0].startswith("*"):
                 continue
-            if not is_s_header([field.lower() for field in fields], ports):
-                raise InputError(f"{path}:{line_number}: header is not frequency "
-                                 f"and S_i_j pairs of {ports} ports in row-major order")
+            if not header_ok([field.lower() for field in fields]):
+                raise InputError(f"{path}:{line_number}: header is not {header_text}")
             header_seen = True
             continue
 
@@ -182,10 +176,20 @@ def read_wrdata(path, ports):
 
     if not header_seen:
         raise InputError(f"{path}: no header line")
-    if not rows:
+    if len(rows) < least_rows:
         raise InputError(f"{path}: no data rows")
+    return np.array(rows)
 
-    data = np.array(rows)
+
+def read_wrdata(path, ports):
+    """Read wrdata output of S_i_j, row-major.
+
+    The port numbers may be any block of a larger sweep (S_3_3 to S_5_5).
+    Returns the frequencies and S with shape (points, ports, ports).
+    """
+    data = read_rows(path, lambda names: is_s_header(names, ports),
+                     f"frequency and S_i_j pairs of {ports} ports in row-major order",
+                     1 + 2 * ports**2)
     frequency = data[:, 0]
     check_sweep(path, frequency)
     s = (data[:, 1::2] + 1j * data[:, 2::2]).reshape(-1, ports, ports)
@@ -197,29 +201,9 @@ def read_wrdata(path, ports):
 # ----------------------------------------------------------------------------
 
 def read_columns(path, expected):
-    """Rows of a wrdata file (wr_singlescale, wr_vecnames) whose header is expected."""
-    text = read_text(path)
-    rows = []
-    header_seen = False
-    for line_number, line in enumerate(text.splitlines(), start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        if not header_seen:
-            if fields[0].startswith("*"):
-                continue
-            if [field.lower() for field in fields] != expected:
-                raise InputError(f"{path}:{line_number}: header is not "
-                                 f"'{' '.join(expected)}'")
-            header_seen = True
-            continue
-        rows.append(parse_row(path, line_number, fields, len(expected)))
-
-    if not header_seen:
-        raise InputError(f"{path}: no header line")
-    if len(rows) < 2:
-        raise InputError(f"{path}: no data rows")
-    return np.array(rows)
+    """Rows of a wrdata file whose header is exactly the expected names."""
+    return read_rows(path, lambda names: names == expected, f"'{' '.join(expected)}'",
+                     len(expected), least_rows=2)
 
 
 def read_waveform(path, names):

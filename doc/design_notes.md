@@ -453,3 +453,82 @@ corner). L_s went from 31 to 33 pH, so that L_s and its lead stay at 36 pH,
 which gives K of 1.19 to 1.28 from 100 to 150 GHz. The CE's L_p went from
 148 to 175 pH, which puts its peak at 124 to 128 GHz, with K of 1.21 or more
 from 100 to 300 GHz (ce testbench, extracted core).
+
+## 7 Cascade model
+
+### 7.1 Noise analysis on a node that does not exist
+
+The first stage_140 deck named its sources and loads by stage number (vsrc1,
+load1) while its noise loop used the stage names (vsrc_cell1). ngspice
+accepted `noise v(loadcell1) vsrccell1`, stepped gmin and then stopped with
+an internal CKTunsetup error, with no word about the missing node. The deck
+now names every element by stage name, and the model reads every inoise
+value it needs from the deck's output or fails.
+
+### 7.2 Transients that could not start at slow_hot
+
+With every inductor at Q = 12.5 (inductor-Q record), the drive transients of
+stage_140 at slow_hot and slow_cold stopped at 3 to 18 fs with "timestep too
+small" in the bias generator's HBT QA, for 13 of the 26 drive levels, and
+for all of them once the drive was delayed by 1 ps. The direct Newton
+operating point of each transient was a poor start for the first
+trapezoidal step. With `noopiter`, which takes the operating point by gmin
+stepping alone, all 26 runs complete, and at tt the waveforms agree with the
+earlier ones to nine digits. ngspice writes what it has after an aborted
+transient, so the model now also fails on "timestep too small" and
+"simulation(s) aborted" in the log, where it had failed only later, on a
+waveform shorter than its Fourier window.
+
+### 7.3 Drive curve above the chain's lowest drive
+
+The drive levels are fixed source amplitudes, so a stage fed from a low
+source resistance gets more available power. At tt the CE stage sees
+19.9 ohm, and its lowest level was -26.0 dBm while the chain's lowest drive
+reached it at -27.3 dBm, so the first chain sweep refused to extrapolate.
+The sweep now covers only the inputs at which every stage is inside its
+driven range, and checks that each stage is still within 0.05 dB of its
+small-signal gain at the start. The chain's small-signal gain from the
+drive curves (16.24 dB at tt) equals the cascaded S21 at 140 GHz to
+0.01 dB, which checks the terminations and power definitions used.
+
+### 7.4 Fundamental read by resampling
+
+The first Fourier step interpolated each transient onto an even grid of 40
+points a period, which read the fundamental of a cubic 0.26 percent low (a
+test with a closed-form answer). A least-squares fit of DC and the first
+five harmonics to the samples themselves gives it to 0.01 percent.
+
+### 7.5 Sizing of the L_s fault
+
+Leaving cell 3's L_s out of koulane.spice takes the cell's emitter off
+ground, so the cell carries no current. The model bench with that patch
+applied (`signoff sim signoff/koulane.toml model` in a patched copy,
+extracted core) gives the whole amplifier 8.75, 2.99, 6.80 and 12.11 dB at
+140 GHz at tt, slow_hot, slow_cold and fast_cold, against the model's
+unchanged 16.24, 8.97, 14.20 and 19.38 dB, an error of 5.97 to 7.49 dB
+against the 1 dB row. The design review's concern (finding 8) was a slip
+that moves S21 by under 1 dB, which this one does not, so it is listed as
+the model's planted fault.
+
+### 7.6 Drive transients at a fixed bias
+
+The drive transients last 150 ps, so the stage bias nodes, which settle in
+about 2 ns under drive (swing testbench), stay near their operating point.
+At tt, running cell 3 and the CE stage for 1 ns at the two levels around
+their compression (`stage_140.sp` with a 1 ns transient, extracted core)
+moved the fundamental at the load by +0.17 and +0.04 dB (cell 3) and by
+-0.03 and -0.02 dB (CE stage) from its 150 ps value. The OP1dB figure is
+taken at the operating-point bias and is good to about 0.2 dB on that
+account.
+
+### 7.7 3-dB bandwidth under the stretch row
+
+The model gives a 3-dB bandwidth of 18.2 GHz at tt (134.9 to 153.1 GHz,
+model testbench, extracted core), under the 30 GHz stretch row, and 14.5 to
+23.0 GHz at the other corners. The cascade was sized for the band gain at
+slow_hot (section 4.4), with each RFBA cell peaking just above the band and
+the CE stage at its lower edge, so the model's S21 at tt falls from its
+peak of 17.1 dB at 145 GHz to 11.6 dB at 130 GHz. A flat 30 GHz span would
+take gain from the band edges at slow_hot, where s21_band is already unmet
+(section 4.5), so no attempt at the bandwidth was made. The row is a
+stretch row and gates nothing, and it is printed as missed.
