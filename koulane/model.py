@@ -12,7 +12,7 @@ import sys
 
 import numpy as np
 
-from koulane.cascade import (DriveCurve, Z0, available_gain, bandwidth_3db,
+from koulane.cascade import (DriveCurve, available_gain, bandwidth_3db,
                              cascaded_noise_factor, chain, chain_sweep, db_power,
                              embed_stage, impedance, input_reflection,
                              mismatch_factor, network, noise_factor_from_input_noise,

@@ -10,7 +10,7 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import CASES, ROOT, s_of_y, y_of_s
+from conftest import CASES, ROOT, s_of_y
 from koulane.cascade import (BOLTZMANN, T0, DriveCurve, bandwidth_3db,
                              cascaded_noise_factor, chain, chain_sweep, db_power,
                              embed_stage, noise_factor_from_input_noise,

@@ -16,6 +16,11 @@ vport2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
 
 xamp rf_in rf_out vcc 0 trim0 trim1 koulane
 
+* The direct Newton operating point failed for some of the kit's
+* statistical process draws, and its fallbacks then ran for minutes, so the
+* operating point is taken by gmin stepping alone.
+.option noopiter
+
 .control
 set num_threads=1
 op

@@ -15,6 +15,11 @@ xdecap  vcc 0 decap
 * point cannot settle at zero current. The stage currents are checked below.
 .nodeset v(xbias.core)=0.78 v(xbias.gate)=0.5
 
+* The direct Newton operating point failed for some of the kit's
+* statistical process draws, and its fallbacks then ran for minutes, so the
+* operating point is taken by gmin stepping alone.
+.option noopiter
+
 * ----------------------------------------------------------------------------
 * Core, every stage biased as in the amplifier
 * ----------------------------------------------------------------------------

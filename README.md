@@ -45,6 +45,7 @@ The blocks and their files follow.
 | ind_q15, line | spice/ind_q15.spice, spice/line.spice | lumped inductor and 50 ohm line, Q of 15 at 140 GHz |
 | embedding | spice/embedding.spice | L_p, L_s and the drawn emitter leads, shared by the amplifier and the stage testbenches |
 | core, koulane | spice/core.spice, spice/koulane.spice | the four cells, and the whole amplifier |
+| model | koulane/model.py, koulane/cascade.py, benches/model/ | cascade of same-corner block runs: S21, 3-dB bandwidth, noise figure and compression |
 | core layout | layout/core.tcl | Magic drawing of the core, with layout/npn_cells.py (KLayout npn13G2 PCells) and layout/extblock.py |
 
 The drawn core is shown below (`make layout-picture`, drawn by
@@ -74,6 +75,7 @@ this machine and includes about 1.5 s of set-up.
 | ce | the CE stage of the core from 1 to 300 GHz | k_min, MAG at 130, 140 and 150 GHz, Gma peak | 4 s |
 | passives | ind_q15 and line at 140 GHz | inductor_q, line_q | 2 s |
 | core_cell (signoff/core.toml) | RFBA cell 1 of the extracted core, bench-biased | k_min, MAG, Gma peak | 4 s |
+| model | the cascade model: stage four-ports (16 ac runs), networks, the whole amplifier, then .noise and 26 drive transients of 150 ps at 140 GHz (benches/model) | s21_error_db, bw3db_ghz, op1db_dbm, nf_db, and the model's and amplifier's S21 at 140 GHz | 45 s |
 
 ## 3 Results
 
@@ -154,6 +156,8 @@ make                 # Python venv, netlists, the whole amplifier at tt and its 
 make layout          # GDS of the drawn core and the netlist its LVS compares with
 make layout-picture  # doc/core_layout.png from the GDS
 make check           # pytest, then signoff run on every configuration in signoff/
+make datasheet-plots # the PNG files of doc/datasheet from sparam, kick, noise and model at every corner
+make records         # the inductor-Q and process records under doc/records (not run in CI)
 ```
 
 CI runs `.ci/run`, which installs what it uses and runs `make check` in a
