@@ -79,9 +79,11 @@ this machine and includes about 1.5 s of set-up.
 
 ## 3 Results
 
-Every figure below comes from one `signoff run signoff/koulane.toml` of the
-design as committed here, with the drawn core's extracted
-netlist (Magic, capacitance only) in place of spice/core.spice. bias_gen,
+Every figure below comes from one `signoff run signoff/koulane.toml` of
+2026-12-20 (commit f2db312; later commits change documents and plots only),
+with the drawn core's extracted netlist (Magic, capacitance only) in place
+of spice/core.spice. The model rows come from the model testbench in the
+same run, which cascades block runs on the same extracted core. bias_gen,
 decap and the networks are not drawn, so they run as schematics, and
 signoff labels such mixed runs "on the schematic". The cell testbench runs
 the schematic cell, because it compares it with its bare HBT pair. Figures
@@ -100,7 +102,11 @@ of the 30-sample rows are given as their range.
 | supply current at 20 ns over the operating point, 10 ns ramp | 0.9 to 1.1 | 0.977 | 0.943 | 0.918 | 1.008 |
 | DC power at 1.2 V (mW) | at most 50 | 36.3 | | | |
 | peak collector voltage at 1.26 V, 0 dBm in (V) | at most 1.5 | 1.378 | 1.342 | 1.349 | 1.433 |
-| noise figure at 140 GHz by .noise (dB, an estimate) | reported | 8.5 | 11.1 | 9.0 | 6.7 |
+| noise figure at 140 GHz by .noise (dB, an estimate) | reported | 8.46 | 11.13 | 9.00 | 6.72 |
+| model S21 at 140 GHz against the transistors (dB) | at most 1 | 0.09 | 0.10 | 0.08 | 0.11 |
+| 3-dB bandwidth of S21, model (GHz), stretch | at least 30 | 18.15 (missed) | | | |
+| output 1-dB compression at 140 GHz, model (dBm), stretch | at least -2 | 0.90 | -1.86 | -0.07 | 2.46 |
+| noise figure at 140 GHz by the cascade formula, model (dB) | reported | 8.43 | 11.06 | 8.97 | 6.70 |
 
 The project's own rows follow, from the same run.
 
@@ -124,8 +130,9 @@ A kick growth of 0 means that the late envelope is under the 1 uV floor
 (the kick response falls from about 85 uV at 50 ps to nV by 1 ns). S21 at
 140 GHz without mismatch is 16.15, 8.86, 14.13 and 19.27 dB at the four
 corners. At fast_cold and 1.26 V the collector peaks are 1.352, 1.355 and
-1.365 V at cells 1 to 3 and 1.433 V at the CE stage. The planted faults
-no_startup and cell2_ls_decade are both caught in the same run.
+1.365 V at cells 1 to 3 and 1.433 V at the CE stage. The model's S21 at
+140 GHz is 16.24, 8.97, 14.20 and 19.38 dB. The three planted faults,
+no_startup, cell2_ls_decade and cell3_no_ls, are all caught in the same run.
 
 The drawn core has its own configuration, signoff/core.toml, of kind
 analog. `signoff run signoff/core.toml` ends in SIGNOFF PASS: the kit's
@@ -135,7 +142,9 @@ extracted core, with its outside embedding, keeps K of 1.247, 1.285, 1.205
 and 1.212 from 100 to 150 GHz at tt, slow_hot, slow_cold and fast_cold
 (row core_cell_stability, at least 1.05).
 
-The S-parameters at tt, from `make`, are shown below.
+The S-parameters at tt, from `make`, are shown below. The datasheet,
+doc/datasheet.md, gives the curves at every corner, the noise figure,
+compression and the model's agreement.
 
 ![S-parameters at tt](doc/sparam_tt.png)
 
@@ -166,17 +175,17 @@ clean tree with an empty HOME.
 ## 6 Pending
 
 The open items are kept in `signoff/pending`, which `signoff run` reads and
-CI prints. At present they are the following.
-
-The table below lists them.
+CI prints. They are listed in the table below.
 
 | key | reason |
 |---|---|
 | koulane:spec:s21_band | met at tt and fast_cold; 4.65 dB at slow_hot, out of reach with three cells (the four stages give at most 9.96 dB of MAG at 130 GHz there), and 10.83 dB at slow_cold, after three recorded attempts |
 | koulane:spec:s21_140 | 13.91 dB in the worst of 30 samples (16.15 dB without mismatch), after three recorded attempts |
 | koulane:spec:cell1_current_mismatch to cell3_current_mismatch | one or two of 30 samples per cell outside 4.4 to 7.6 mA, from the kit's area mismatch on the replica and the cells |
-| koulane:spec:model_s21, goals on bw3db, op1db and nf_model | the model is not built yet |
-| model_bench, fault_no_l_s | the model and its planted fault are not built yet |
+
+The stretch row bw3db is missed (18.15 GHz at tt against 30 GHz). A stretch
+row gates nothing, so it is not on the pending list, and signoff prints it
+as missed. Design notes 7.7 give the reason.
 
 ## 7 Documents
 
@@ -186,6 +195,14 @@ are in doc/design_notes.md, which also records the three attempts at the
 band gain and the analysis that puts slow_hot out of reach with three cells.
 The planted faults are tests/faults/no_startup.patch (start-up branch
 removed, startup_bias must fail), tests/faults/cell2_ls_decade.patch
-(cell 2's L_s typed a decade low, kick_growth must fail) and
-tests/faults/c_p_via.patch (a C_p plate left without its via, the core's
-LVS must fail).
+(cell 2's L_s typed a decade low, kick_growth must fail),
+tests/faults/cell3_no_ls.patch (cell 3's L_s left out of koulane.spice,
+which moves S21 at 140 GHz by 6.0 to 7.5 dB while the model's block runs
+do not see it, so model_s21 must fail) and tests/faults/c_p_via.patch (a
+C_p plate left without its via, the core's LVS must fail).
+
+The datasheet is doc/datasheet.md, with its plots under doc/datasheet made
+by `make datasheet-plots`. The records too long for CI are under
+doc/records: the model over inductor Q from 10 to 20 at every corner
+(`make record-inductor-q`) and over 100 draws of the kit's statistical
+process libraries at tt (`make record-process`).
