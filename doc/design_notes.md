@@ -1,12 +1,12 @@
 # Koulane design notes
 
 Each entry is a failure met while designing, with its cause and its fix.
-"Model" means a Python cascade of simulated blocks used while sizing,
-"schematic" a transistor-level ngspice run of the xschem netlists, and
-"extracted" a run with the drawn core's extracted netlist in place of
-spice/core.spice. Each figure names the testbench that gave it and its
-view. Entries before section 4.3, and 5.1, were met before the core was
-drawn.
+"Model" means a Python cascade of simulated blocks (the model testbench of
+section 7, or a scratch cascade used while sizing), "schematic" a
+transistor-level ngspice run of the xschem netlists, and "extracted" a run
+with the drawn core's extracted netlist in place of spice/core.spice. Each
+figure names the testbench that gave it and its view. Entries before
+section 4.3, and 5.1, were met before the core was drawn.
 
 ## 1 RFBA cell
 
