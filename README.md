@@ -75,7 +75,7 @@ this machine and includes about 1.5 s of set-up.
 | ce | the CE stage of the core from 1 to 300 GHz | k_min, MAG at 130, 140 and 150 GHz, Gma peak | 4 s |
 | passives | ind_q15 and line at 140 GHz | inductor_q, line_q | 2 s |
 | core_cell (signoff/core.toml) | RFBA cell 1 of the extracted core, bench-biased | k_min, MAG, Gma peak | 4 s |
-| model | the cascade model: stage four-ports (16 ac runs), networks, the whole amplifier, then .noise and 26 drive transients of 150 ps at 140 GHz (benches/model) | s21_error_db, bw3db_ghz, op1db_dbm, nf_db, and the model's and amplifier's S21 at 140 GHz | 45 s |
+| model | the cascade model: stage four-ports (16 ac runs), networks, the whole amplifier, then .noise and 26 drive transients of 150 ps at 140 GHz (benches/model) | s21_error_db, bw3db_ghz, op1db_dbm, nf_db, and the model's and amplifier's S21 at 140 GHz | 42 s |
 
 ## 3 Results
 
@@ -198,7 +198,7 @@ removed, startup_bias must fail), tests/faults/cell2_ls_decade.patch
 (cell 2's L_s typed a decade low, kick_growth must fail),
 tests/faults/cell3_no_ls.patch (cell 3's L_s left out of koulane.spice,
 which moves S21 at 140 GHz by 6.0 to 7.5 dB while the model's block runs
-do not see it, so model_s21 must fail) and tests/faults/c_p_via.patch (a
+do not see it, so model_s21 must fail, design notes 7.5) and tests/faults/c_p_via.patch (a
 C_p plate left without its via, the core's LVS must fail).
 
 The datasheet is doc/datasheet.md, with its plots under doc/datasheet made

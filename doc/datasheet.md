@@ -100,10 +100,11 @@ from `make datasheet-plots` (run of 2026-12-20).
 
 ![S-parameters at the four corners](datasheet/sparameters.png)
 
-S21 at 140 GHz without mismatch is 16.15, 8.86, 14.13 and 19.27 dB at tt,
-slow_hot, slow_cold and fast_cold. The model's 3-dB band at tt runs from
-134.9 to 153.1 GHz, and its 3-dB bandwidth is 23.0, 18.7 and 14.5 GHz at
-slow_hot, slow_cold and fast_cold, where the stretch row does not apply.
+S21 at 140 GHz of the whole amplifier without mismatch, as the model
+testbench printed it in the sign-off run, is 16.15, 8.86, 14.13 and 19.27 dB
+at tt, slow_hot, slow_cold and fast_cold. The model's 3-dB band at tt runs
+from 134.9 to 153.1 GHz, and its 3-dB bandwidth is 23.0, 18.7 and 14.5 GHz
+at slow_hot, slow_cold and fast_cold, where the stretch row does not apply.
 
 ## 7 Stability
 
@@ -160,10 +161,10 @@ The output power against the input power at 140 GHz is shown below (model,
 `make datasheet-plots`). The model takes cell 3 and the CE stage from 150 ps
 transients at the source and load impedances of the chain, and treats cells
 1 and 2 and the networks as linear. The stage bias stays at its operating
-point over such a short run; a 1 ns run moved the stages' output by at most
-0.17 dB near compression at tt. Each stage's drive curve is interpolated
-between 3 dB steps of source amplitude, which gives the curves their
-corners.
+point over such a short run; a 1 ns run (design notes 7.6) moved the stages'
+output by at most 0.17 dB near compression at tt. Each stage's drive curve
+is interpolated between 3 dB steps of source amplitude, which gives the
+curves their corners.
 
 ![Output against input power at 140 GHz](datasheet/compression.png)
 
