@@ -14,7 +14,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all venv netlists layout layout-picture amplifier test check clean \
-        records record-inductor-q record-process datasheet-plots
+        records record-inductor-q record-process record-crossed datasheet-plots
 
 # ----------------------------------------------------------------------------
 # Whole amplifier at typical
@@ -103,13 +103,16 @@ datasheet-plots: venv netlists layout
 
 # Each writes its table under doc/records, failed runs included, and exits
 # non-zero after writing it when any run failed.
-records: record-inductor-q record-process
+records: record-inductor-q record-process record-crossed
 
 record-inductor-q: venv netlists layout
 	$(PYTHON) -m koulane.records inductor-q
 
 record-process: venv netlists layout
 	$(PYTHON) -m koulane.records process
+
+record-crossed: venv netlists layout
+	$(PYTHON) -m koulane.records crossed
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -532,3 +532,86 @@ peak of 17.1 dB at 145 GHz to 11.6 dB at 130 GHz. A flat 30 GHz span would
 take gain from the band edges at slow_hot, where s21_band is already unmet
 (section 4.5), so no attempt at the bandwidth was made. The row is a
 stretch row and gates nothing, and it is printed as missed.
+
+## 8 Crossed corners
+
+The sign-off corners move passives with transistors and pair slow with low
+supply. Eight crossed corners, within the specification's supply and
+temperature ranges, were run once outside CI (`make record-crossed`, each
+block's shortest testbench and the whole amplifier's, extracted core). They
+are defined in benches/crossed_corners.toml. Slow and fast are crossed with
+the other end of the supply (slow_hot_high, slow_cold_high, fast_hot_low,
+fast_hot_high, fast_cold_low), and the resistors and capacitors are crossed
+against the transistors (slow_hot_fast_rc, slow_cold_fast_rc,
+fast_cold_slow_rc). The figures are in the crossed-corner record under
+doc/records. Every row not met there stands on the pending list under the
+crossed configurations' names. S11, S22, K and the S determinant, start-up,
+the collector peak, the bias currents, the model's agreement and the kick
+hold at every crossed corner.
+
+### 8.1 Stages under K of 1.05 with fast HBTs and slow passives
+
+At fast_cold_slow_rc (ff, 1.26 V, -20 C, cap_cmim and rppd at their
+worst-case, high ends, HBTs at best case) an RFBA cell with its embedding
+has K of 0.907 at 150 GHz (cell testbench, schematic cell), RFBA cell 1 of
+the core 0.951 (core_cell testbench, extracted) and the CE stage 0.911 at
+114 GHz (ce testbench, extracted). The fast HBTs move the cell's Gma peak
+down, and 10 percent more C_ce moves it further, to 149 GHz. In the CE
+stage the boosting branch has 10 percent more C_P and R_D. The whole
+amplifier stays stable there. Its K from 1 to 300 GHz is at least 54, and
+the kick testbench reads a growth of 0 with the response ringing at
+147.5 GHz and dying out (sparam and kick testbenches, extracted core).
+
+Each stage can be brought back over 1.05 alone, at a price in gain. Scratch
+runs of the cell and ce testbench decks with edited netlists gave the
+figures below (the cell as a schematic, the CE stage in the extracted core).
+C_ce drawn at 2.95 um in place of 3.125 um gives the cell K of 1.097 at the
+crossed corner, and lowers each cell's MAG at 130 GHz from 3.15 to 3.04 dB
+at tt and from 2.75 to 2.63 dB at slow_cold. R_D drawn 1.1 um long in place
+of 1.79 um gives the CE stage K of 1.092, and lowers its MAG at 130 GHz from
+6.88 to 6.66 dB at tt and from 5.88 to 5.65 dB at slow_cold. Together they
+take about 0.55 dB of MAG at 130 GHz at tt, where the lowest S21 of the
+whole amplifier is 11.47 dB against the 11 dB row, and they deepen the
+slow_cold miss. Neither was applied, and the three rows stand on the
+pending list. A way out is an embedding capacitance that tracks the HBT
+rather than the MIM, or more gain margin at the band edge from a fourth
+stage, and both change the architecture.
+
+### 8.2 Cell Vce at low supply with fast HBTs or fast rppd
+
+The lowest RFBA cell Vce falls to 0.833 V at fast_hot_low, 0.839 V at
+fast_cold_low, 0.845 V at slow_hot_fast_rc and 0.84999 V at
+slow_cold_fast_rc (bias testbench, extracted core), under the 0.85 V row.
+Fast HBTs or low rppd raise each cell's current to 6.3 to 6.7 mA, and the
+drop on R_C with it. R_C was shortened from 1.85 to 1.55 um (46 to 39.5
+ohm), which lifted the lowest Vce to 0.870 V at every crossed corner. The
+cell currents rose with Vce too, through the Early effect and self-heating,
+because the replica's collector sits at vb whatever the cell's Vce, and
+cell 1 then drew 6.914 mA at fast_hot_high, over the 6.9 mA of its current
+row (bias testbench, extracted core). The value of R_C that keeps both rows
+lies between about 41.3 and 43.0 ohm, with under 10 mV and 0.01 mA to
+spare, so R_C went back to 46 ohm and the row stands on the pending list. A
+replica whose collector follows the cell's Vce, or a bias law with less
+process spread, would open that window.
+
+### 8.3 Band gain with passives at their low end
+
+At slow_cold_fast_rc the lowest S21 from 130 to 150 GHz is 8.26 dB, against
+10.83 dB at slow_cold (sparam testbench, extracted core). With cap_cmim at
+its low end each RFBA cell peaks at 160 GHz in place of 155 GHz and has
+2.40 dB of MAG at 130 GHz in place of 2.75 dB (cell testbench), and the CE
+stage peaks at 131 GHz in place of 124 GHz with 5.32 dB in place of 5.88 dB
+(ce testbench). The networks' capacitors move with them. slow_hot_high
+(5.71 dB) and slow_hot_fast_rc (5.54 dB) are the slow_hot case of section
+4.5. fast_hot_low (11.20 dB) and slow_cold_high (11.01 dB) meet the row with
+little to spare.
+
+### 8.4 Late kick envelope rising at slow_hot_fast_rc
+
+The kick testbench's late envelope at slow_hot_fast_rc (10.6 pV) is three
+times its early one (3.4 pV), both far under the 1 uV floor. The waveform
+shows no ringing late in the run. rf_out drifts by about 1 uV over the
+2 ns as the operating point settles, and the straight-line fit that the
+envelope removes leaves its curvature, which peaks at the lowest frequency
+of the window. With a quadratic fit the residue is about 0.1 nV in each
+window from 1.1 to 2.0 ns, and it does not grow.
