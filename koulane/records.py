@@ -303,7 +303,7 @@ def crossed_record(output):
                 value = values.get((name, where))
                 if value is None:
                     failures.append(f"{config}: no value of {name} at {where}")
-                cells.append("failed" if value is None else f"{float(value):.4g}")
+                cells.append("failed" if value is None else f"{float(value):.5g}")
             lines.append(row([name, limit_text(spec), *cells]))
         # signoff's table, on the same rows
         abouts = {spec["about"] for spec in specs.values()}
