@@ -182,13 +182,13 @@ CI prints. They are listed in the table below.
 | koulane:spec:s21_band | met at tt and fast_cold; 4.65 dB at slow_hot, out of reach with three cells (the four stages give at most 9.96 dB of MAG at 130 GHz there), and 10.83 dB at slow_cold, after three recorded attempts |
 | koulane:spec:s21_140 | 13.91 dB in the worst of 30 samples (16.15 dB without mismatch), after three recorded attempts |
 | koulane:spec:cell1_current_mismatch to cell3_current_mismatch | one or two of 30 samples per cell outside 4.4 to 7.6 mA, from the kit's area mismatch on the replica and the cells |
-| crossed:spec:s21_band | 8.26 dB at slow_cold_fast_rc and 5.54 to 5.71 dB at the crossed slow_hot corners, because cap_cmim at its low end lifts every stage's gain peak away from 130 GHz |
+| crossed:spec:s21_band | 8.26 dB at slow_cold_fast_rc, because cap_cmim at its low end lifts every stage's gain peak away from 130 GHz, and 5.54 to 6.42 dB at the three crossed corners with slow HBTs at 85 C |
 | crossed:spec:cell_stability, crossed:spec:ce_stability, crossed_core:spec:core_cell_stability | 0.907, 0.911 and 0.951 at fast_cold_slow_rc; restoring them takes more gain at 130 GHz than the band minimum at tt has to spare |
 | crossed:spec:cell_vce | 0.833 V at fast_hot_low; a shorter R_C lifts it but takes the cell currents over 6.9 mA at fast_hot_high |
 
 The crossed rows come from the crossed-corner record, which runs each
-block's shortest testbench outside CI at eight corners that cross process,
-supply, temperature and passives (benches/crossed_corners.toml). Their keys
+block's shortest testbench outside CI at ten corners that cross process,
+supply, temperature, passives and the MOS against the HBTs (benches/crossed_corners.toml). Their keys
 name the configurations benches/crossed.toml and benches/crossed_core.toml,
 which add those corners to signoff/koulane.toml and signoff/core.toml.
 Design notes section 8 gives each one's cause and the mends that were tried.
@@ -216,4 +216,4 @@ by `make datasheet-plots`. The records too long for CI are under
 doc/records: the model over inductor Q from 10 to 20 at every corner
 (`make record-inductor-q`), over 100 draws of the kit's statistical
 process libraries at tt (`make record-process`), and every block's shortest
-testbench at eight crossed corners (`make record-crossed`).
+testbench at ten crossed corners (`make record-crossed`).

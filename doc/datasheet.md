@@ -62,9 +62,10 @@ worst-case resistors, capacitors and HBTs, 1.14 V, 85 C), slow_cold (the
 same at -20 C) and fast_cold (ff with best-case resistors, capacitors and
 HBTs, 1.26 V, -20 C).
 
-Eight crossed corners were also run once, outside sign-off: slow and fast
-transistors at the other end of the supply and at both temperatures, and
-resistors and capacitors at the opposite end from the transistors. Their
+Ten crossed corners were also run once, outside sign-off: slow and fast
+transistors at the other end of the supply and at both temperatures,
+resistors and capacitors at the opposite end from the transistors, and the
+MOS devices at the opposite end from the HBTs. Their
 figures are in the crossed-corner record (`make record-crossed`, extracted
 core), and the rows they miss are listed in section 13.
 
@@ -209,7 +210,7 @@ best figure, or is a stretch row that signoff prints as missed.
 | lowest S21, 130 to 150 GHz | 4.65 dB at slow_hot, 10.83 dB at slow_cold | At slow_hot the four stages give at most 9.96 dB of MAG at 130 GHz before any network loss, under the 11 dB row, after three recorded attempts. |
 | S21 at 140 GHz over 30 mismatch samples | 13.91 dB in the worst of 30 samples | The kit's 10 percent area mismatch moves each cell's current through its replica by about 12 percent (sigma), after three recorded attempts. |
 | RFBA cell currents over 30 mismatch samples | 4.30 to 8.06 mA, one or two of 30 samples per cell outside 4.4 to 7.6 mA | The same area mismatch, on the replica and on each cell. |
-| lowest S21, 130 to 150 GHz, crossed corners | 8.26 dB at slow_cold_fast_rc, 5.54 dB at slow_hot_fast_rc | cap_cmim at its low end lifts every stage's gain peak away from 130 GHz, on top of the slow_hot bound. |
+| lowest S21, 130 to 150 GHz, crossed corners | 8.26 dB at slow_cold_fast_rc, 5.54 dB at slow_hot_fast_rc | cap_cmim at its low end lifts every stage's gain peak away from 130 GHz. The crossed corners with slow HBTs at 85 C are bound as slow_hot is. |
 | K of an RFBA cell and of the CE stage alone, crossed corners | 0.907 (cell), 0.951 (cell 1 of the core) and 0.911 (CE) at fast_cold_slow_rc | Fast HBTs with cap_cmim and rppd at their high end. The whole amplifier stays stable there (K of at least 54, kick growth 0). Restoring both stages takes about 0.55 dB of MAG at 130 GHz at tt, more than the 0.47 dB that the band minimum has to spare. |
 | lowest RFBA cell Vce, crossed corners | 0.833 V at fast_hot_low | A shorter R_C lifts it but takes the cell currents over 6.9 mA at fast_hot_high. |
 | 3-dB bandwidth (stretch) | 18.15 GHz at tt | The cascade is sized for the band gain at slow_hot; a flat 30 GHz span would take gain from the band edges there. |

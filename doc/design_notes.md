@@ -536,14 +536,16 @@ stretch row and gates nothing, and it is printed as missed.
 ## 8 Crossed corners
 
 The sign-off corners move passives with transistors and pair slow with low
-supply. Eight crossed corners, within the specification's supply and
+supply. Ten crossed corners, within the specification's supply and
 temperature ranges, were run once outside CI (`make record-crossed`, each
 block's shortest testbench and the whole amplifier's, extracted core). They
 are defined in benches/crossed_corners.toml. Slow and fast are crossed with
 the other end of the supply (slow_hot_high, slow_cold_high, fast_hot_low,
-fast_hot_high, fast_cold_low), and the resistors and capacitors are crossed
+fast_hot_high, fast_cold_low), the resistors and capacitors are crossed
 against the transistors (slow_hot_fast_rc, slow_cold_fast_rc,
-fast_cold_slow_rc). The figures are in the crossed-corner record under
+fast_cold_slow_rc), and the MOS devices against the HBTs with typical
+passives (slow_mos_fast_hbt at 1.14 V and -20 C, fast_mos_slow_hbt at
+1.26 V and 85 C). The figures are in the crossed-corner record under
 doc/records. Every row not met there stands on the pending list under the
 crossed configurations' names. S11, S22, K and the S determinant, start-up,
 the collector peak, the bias currents, the model's agreement and the kick
@@ -602,8 +604,8 @@ its low end each RFBA cell peaks at 160 GHz in place of 155 GHz and has
 2.40 dB of MAG at 130 GHz in place of 2.75 dB (cell testbench), and the CE
 stage peaks at 131 GHz in place of 124 GHz with 5.32 dB in place of 5.88 dB
 (ce testbench). The networks' capacitors move with them. slow_hot_high
-(5.71 dB) and slow_hot_fast_rc (5.54 dB) are the slow_hot case of section
-4.5. fast_hot_low (11.20 dB) and slow_cold_high (11.01 dB) meet the row with
+(5.71 dB), slow_hot_fast_rc (5.54 dB) and fast_mos_slow_hbt (6.42 dB) have
+slow HBTs at 85 C and are the slow_hot case of section 4.5. fast_hot_low (11.20 dB) and slow_cold_high (11.01 dB) meet the row with
 little to spare.
 
 ### 8.4 Late kick envelope rising at slow_hot_fast_rc
