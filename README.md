@@ -186,12 +186,14 @@ CI prints. They are listed in the table below.
 | crossed:spec:cell_stability, crossed:spec:ce_stability, crossed_core:spec:core_cell_stability | 0.907, 0.911 and 0.951 at fast_cold_slow_rc; restoring them takes more gain at 130 GHz than the band minimum at tt has to spare |
 | crossed:spec:cell_vce | 0.833 V at fast_hot_low; a shorter R_C lifts it but takes the cell currents over 6.9 mA at fast_hot_high |
 
-The crossed rows come from the crossed-corner record, which runs each
-block's shortest testbench outside CI at ten corners that cross process,
-supply, temperature, passives and the MOS against the HBTs (benches/crossed_corners.toml). Their keys
-name the configurations benches/crossed.toml and benches/crossed_core.toml,
-which add those corners to signoff/koulane.toml and signoff/core.toml.
-Design notes section 8 gives each one's cause and the mends that were tried.
+The crossed rows come from the crossed-corner record (`make record-crossed`
+at commit 227687b, extracted core), which runs each block's shortest
+testbench outside CI at ten corners that cross process, supply,
+temperature, passives, and the MOS against the HBTs
+(benches/crossed_corners.toml). Their keys name the configurations
+benches/crossed.toml and benches/crossed_core.toml, which add those corners
+to signoff/koulane.toml and signoff/core.toml. Design notes section 8 gives
+each one's cause and the mends that were tried.
 
 The stretch row bw3db is missed (18.15 GHz at tt against 30 GHz). A stretch
 row gates nothing, so it is not on the pending list, and signoff prints it

@@ -65,8 +65,8 @@ HBTs, 1.26 V, -20 C).
 Ten crossed corners were also run once, outside sign-off: slow and fast
 transistors at the other end of the supply and at both temperatures,
 resistors and capacitors at the opposite end from the transistors, and the
-MOS devices at the opposite end from the HBTs. Their
-figures are in the crossed-corner record (`make record-crossed`, extracted
+MOS devices at the opposite end from the HBTs. Their figures are in the
+crossed-corner record (`make record-crossed` at commit 227687b, extracted
 core), and the rows they miss are listed in section 13.
 
 ## 5 Electrical characteristics

@@ -537,8 +537,9 @@ stretch row and gates nothing, and it is printed as missed.
 
 The sign-off corners move passives with transistors and pair slow with low
 supply. Ten crossed corners, within the specification's supply and
-temperature ranges, were run once outside CI (`make record-crossed`, each
-block's shortest testbench and the whole amplifier's, extracted core). They
+temperature ranges, were run once outside CI (`make record-crossed` at
+commit 227687b, each block's shortest testbench and the whole amplifier's,
+extracted core). They
 are defined in benches/crossed_corners.toml. Slow and fast are crossed with
 the other end of the supply (slow_hot_high, slow_cold_high, fast_hot_low,
 fast_hot_high, fast_cold_low), the resistors and capacitors are crossed
