@@ -611,9 +611,11 @@ little to spare.
 
 ### 8.4 Late kick envelope rising at slow_hot_fast_rc
 
-The kick testbench's late envelope at slow_hot_fast_rc (10.6 pV) is three
-times its early one (3.4 pV), both far under the 1 uV floor. The waveform
-shows no ringing late in the run. rf_out drifts by about 1 uV over the
+The kick testbench's late envelope at slow_hot_fast_rc (10.6 nV) is three
+times its early one (3.4 nV), both far under the 1 uV floor (kick
+testbench, extracted core, crossed-corner record run). Its waveform, read
+again in 0.3 ns windows with a straight-line and a quadratic fit, shows no
+ringing late in the run. rf_out drifts by about 1 uV over the
 2 ns as the operating point settles, and the straight-line fit that the
 envelope removes leaves its curvature, which peaks at the lowest frequency
 of the window. With a quadratic fit the residue is about 0.1 nV in each
