@@ -14,7 +14,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all venv netlists layout layout-picture amplifier test check clean \
-        records record-inductor-q record-process record-crossed datasheet-plots
+        records record-inductor-q record-process record-crossed record-budget datasheet-plots
 
 # ----------------------------------------------------------------------------
 # Whole amplifier at typical
@@ -63,8 +63,9 @@ KLAYOUT    := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 HBT_NX     := $(shell awk '$$2 == "npn13G2" {print $$5}' layout/core.tcl | sort -u)
 HBT_GDS    := $(HBT_NX:%=build/layout/npn13G2_nx%.gds)
 
-# The GDS for LVS and DRC, and the core schematic that LVS compares with it
-layout: build/layout/core.gds build/layout/core.spice
+# The GDS for LVS and DRC, the core schematic that LVS compares with it, and
+# the extracted netlist that the testbenches simulate
+layout: build/layout/core.gds build/layout/core.spice build/layout/core_extracted.spice
 
 build/layout/npn13G2_nx%.gds: layout/npn_cells.py
 	@mkdir -p build/layout
@@ -81,6 +82,18 @@ build/layout/core.gds: layout/core.tcl layout/extblock.py $(HBT_GDS)
 build/layout/core.spice: build/xschem/rfba_cell.spice build/xschem/ce_stage.spice spice/core.spice
 	@mkdir -p build/layout
 	cat $^ > $@
+
+# Magic's flat extraction with each drawn HBT kept as one device, in place of
+# the netlist that signoff would otherwise build with parallel HBTs merged
+build/layout/core_extracted.spice: build/layout/core.gds spice/core.spice layout/extract.tcl \
+        layout/hbt_sites.py layout/extracted.py
+	rm -rf build/layout/extract
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > build/layout/extract.log 2>&1 \
+	    || { tail -20 build/layout/extract.log; exit 1; }
+	@test -s build/layout/extract/core_flat.spice || { tail -20 build/layout/extract.log; exit 1; }
+	$(KLAYOUT) -rd source=build/layout/core.gds -rd output=build/layout/hbt_sites.txt -r layout/hbt_sites.py
+	$(PYTHON_SYSTEM) layout/extracted.py build/layout/extract/core_flat.ext \
+	    build/layout/extract/core_flat.spice build/layout/hbt_sites.txt spice/core.spice $@
 
 # Picture of the core for the README, drawn by layout/picture.py
 layout-picture: build/layout/core.gds
@@ -103,7 +116,7 @@ datasheet-plots: venv netlists layout
 
 # Each writes its table under doc/records, failed runs included, and exits
 # non-zero after writing it when any run failed.
-records: record-inductor-q record-process record-crossed
+records: record-inductor-q record-process record-crossed record-budget
 
 record-inductor-q: venv netlists layout
 	$(PYTHON) -m koulane.records inductor-q
@@ -113,6 +126,9 @@ record-process: venv netlists layout
 
 record-crossed: venv netlists layout
 	$(PYTHON) -m koulane.records crossed
+
+record-budget: venv netlists layout
+	$(PYTHON) -m koulane.records budget
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
