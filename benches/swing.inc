@@ -1,0 +1,70 @@
+* ----------------------------------------------------------------------------
+* swing.inc
+* Collector peaks and DC under 0 dBm drive
+* ----------------------------------------------------------------------------
+.include spice/core.spice
+.include spice/koulane.spice
+.include benches/testbed.inc
+
+* supply feed and trim pins
+vsupply vsupply 0 {vdd}
+xfeed   vsupply vcc supply_feed
+xtrim   trim0 trim1 trim_default
+
+* 0 dBm available from 50 ohm is 0.632 V open-circuit amplitude
+vsource source 0 dc 0 sin(0 0.632 {drive_frequency} 0 0 0)
+rsource source rf_in 50
+xload   rf_out term50
+
+xamp rf_in rf_out vcc 0 trim0 trim1 koulane
+
+* The bias nodes settle electrically within about 2 ns under drive. The
+* 5 to 11 ns thermal tail of the HBTs is left out, so the peaks are taken
+* at the operating point's junction temperatures.
+.option method=trap
+.tran 0.2p 3n 0 0.2p
+
+.control
+set num_threads=1
+save v(xamp.vb_rf) v(xamp.c1) v(xamp.c2) v(xamp.c3) v(xamp.cce) v(rf_out)
+run
+
+* bias check
+meas tran vb_rf_start find v(xamp.vb_rf) at=1p
+if vb_rf_start < 0.7
+  echo "error: RFBA base bias is down at the start, vb_rf = $&vb_rf_start"
+  quit 1
+end
+
+* collector peaks over the last 0.5 ns
+meas tran vc1  max v(xamp.c1)  from=2.5n to=3n
+meas tran vc2  max v(xamp.c2)  from=2.5n to=3n
+meas tran vc3  max v(xamp.c3)  from=2.5n to=3n
+meas tran vcce max v(xamp.cce) from=2.5n to=3n
+meas tran vout_pp pp v(rf_out) from=2.5n to=3n
+let vc_peak = max(max(vc1, vc2), max(vc3, vcce))
+echo "vc_peak_v = $&vc_peak"
+echo "vc_cell1_v = $&vc1"
+echo "vc_cell2_v = $&vc2"
+echo "vc_cell3_v = $&vc3"
+echo "vc_ce_v = $&vcce"
+echo "vout_pp_v = $&vout_pp"
+
+* The last 0.5 ns holds exactly 65, 70 and 75 periods at 130, 140 and
+* 150 GHz, so the average over it is each collector's DC under drive, with
+* the shift that the drive itself rectifies, and sits beside its peak.
+meas tran dc1  avg v(xamp.c1)  from=2.5n to=3n
+meas tran dc2  avg v(xamp.c2)  from=2.5n to=3n
+meas tran dc3  avg v(xamp.c3)  from=2.5n to=3n
+meas tran dcce avg v(xamp.cce) from=2.5n to=3n
+echo "dc_cell1_v = $&dc1"
+echo "dc_cell2_v = $&dc2"
+echo "dc_cell3_v = $&dc3"
+echo "dc_ce_v = $&dcce"
+
+* bias settling under drive, last two half nanoseconds
+meas tran vb_rf_early avg v(xamp.vb_rf) from=2n to=2.5n
+meas tran vb_rf_late avg v(xamp.vb_rf) from=2.5n to=3n
+let vb_rf_drift = 1000 * (vb_rf_late - vb_rf_early)
+echo "vb_rf_drift_mv = $&vb_rf_drift"
+.endc
