@@ -160,20 +160,22 @@ C {lab_pin.sym} 2320 -1360 0 1 {name=l218 lab=gnd}
 T {takes back the current of QV,
 so ncopy gets 0.25 x the core
 current plus Vbe / RV} 2270 -1315 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2300 -1160 0 0 {name=QBETA1 model=npn13G2 spiceprefix=X Nx=10}
+C {sg13g2_pr/npn13G2.sym} 2300 -1160 0 0 {name=QBETA1 model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 2320 -1190 0 1 {name=l219 lab=vcc}
 C {lab_pin.sym} 2280 -1160 0 0 {name=l220 lab=ctat}
 C {lab_pin.sym} 2320 -1130 0 1 {name=l221 lab=gnd}
 C {lab_pin.sym} 2320 -1160 0 1 {name=l222 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 2460 -1160 0 0 {name=QBETA2 model=npn13G2 spiceprefix=X Nx=10}
+C {sg13g2_pr/npn13G2.sym} 2460 -1160 0 0 {name=QBETA2 model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 2480 -1190 0 1 {name=l223 lab=vcc}
 C {lab_pin.sym} 2440 -1160 0 0 {name=l224 lab=ctat}
 C {lab_pin.sym} 2480 -1130 0 1 {name=l225 lab=gnd}
 C {lab_pin.sym} 2480 -1160 0 1 {name=l226 lab=gnd}
-T {Their base current, 20 I(QV) / beta,
+T {Their base current, 6 I(QV) / beta,
 adds to ncopy and stands in for the
 cell base currents drawn from vb_rf.
-They carry 0.65 mA at tt (bias bench).} 2270 -1115 0 0 0.2 0.2 {}
+Nx = 3 each keeps cell Vce at 0.853 V
+at slow_hot with the half-cell replica.
+They carry 0.20 mA at tt (bias bench).} 2270 -1115 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1740 -560 0 0 {name=MN1 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=3p ad=3p ps=20.6u pd=20.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -206,8 +208,8 @@ C {lab_pin.sym} 2040 -730 0 1 {name=l239 lab=pdrain}
 C {lab_pin.sym} 2000 -760 0 0 {name=l240 lab=pgate}
 C {lab_pin.sym} 2040 -790 0 1 {name=l241 lab=vcc}
 C {lab_pin.sym} 2040 -760 0 1 {name=l242 lab=vcc}
-T {replica gate diode, one tenth of
-the finger count of MRF and MCE} 1990 -715 0 0 0.2 0.2 {}
+T {replica gate diode, 10 fingers
+against 122 of MRF and 104 of MCE} 1990 -715 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -760 0 0 {name=MCAS l=0.5u w=125u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X
 as=37.5p ad=37.5p ps=250.6u pd=250.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -221,8 +223,10 @@ at every supply and corner} 2270 -715 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2580 -560 0 0 {name=CCG model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2580 -590 0 1 {name=l300 lab=cgate}
 C {lab_pin.sym} 2580 -530 0 1 {name=l301 lab=gnd}
-T {2 pF holds cgate low while vcc ramps,
-so MCAS conducts and MREF clamps pgate} 2550 -515 0 0 0.2 0.2 {}
+T {2 pF holds cgate
+low while vcc ramps,
+so MCAS conducts and
+MREF clamps pgate} 2550 -515 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -560 0 0 {name=MNF l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -294,75 +298,83 @@ T {pulls the core mirror on
 while the core is off} 850 285 0 0 0.2 0.2 {}
 T {kick sits below 60 mV once the core runs, so MKICK is off
 in normal operation.} 0 560 0 0 0.2 0.2 {}
-T {RFBA replica (quarter of one cell)
---------------------------------------} 2700 -900 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2740 -760 0 0 {name=MRF l=0.2u w=305u ng=61 m=1 model=sg13_lv_pmos spiceprefix=X
-as=91.5p ad=91.5p ps=610.6u pd=610.6u
+T {RFBA replica (half of one cell)
+-----------------------------------} 2700 -900 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2740 -760 0 0 {name=MRF l=0.2u w=610u ng=122 m=1 model=sg13_lv_pmos spiceprefix=X
+as=183p ad=183p ps=1220.6u pd=1220.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2760 -730 0 1 {name=l103 lab=vb_rf}
 C {lab_pin.sym} 2720 -760 0 0 {name=l104 lab=pgate}
 C {lab_pin.sym} 2760 -790 0 1 {name=l105 lab=vcc}
 C {lab_pin.sym} 2760 -760 0 1 {name=l106 lab=vcc}
-T {61 fingers give 1.5 mA plus the base
-currents of three cells at tt, with
-Vsd of 0.18 V at slow_cold
-(bias bench, schematic)} 2710 -715 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2740 -560 0 0 {name=QRF model=npn13G2 spiceprefix=X Nx=1}
+T {122 fingers give 2 x 1.47 mA plus the
+base currents of three cells at tt, with
+Vsd of 0.18 V against Vdsat of 0.17 V
+at slow_cold (bias bench, schematic)} 2710 -715 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2740 -560 0 0 {name=QRF1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2760 -590 0 1 {name=l107 lab=vb_rf}
 C {lab_pin.sym} 2720 -560 0 0 {name=l108 lab=rf_b}
 C {lab_pin.sym} 2760 -530 0 1 {name=l109 lab=rf_e}
 C {lab_pin.sym} 2760 -560 0 1 {name=l110 lab=gnd}
 T {Nx = 1 at 1.5 mA, the density
 of a cell (nx 4 at 6 mA)} 2710 -515 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 3040 -560 0 0 {name=QRF2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3060 -590 0 1 {name=l115 lab=vb_rf}
+C {lab_pin.sym} 3020 -560 0 0 {name=l116 lab=rf_b}
+C {lab_pin.sym} 3060 -530 0 1 {name=l117 lab=rf_e}
+C {lab_pin.sym} 3060 -560 0 1 {name=l118 lab=gnd}
+T {separate instance, so the
+replica averages two area draws} 3010 -515 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3040 -760 0 0 {name=RBRF1 w=1e-6 l=3.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3040 -790 0 1 {name=l111 lab=vb_rf}
 C {lab_pin.sym} 3040 -730 0 1 {name=l112 lab=rf_b1}
-T {1 kohm, 4 R_B in all} 3010 -715 0 0 0.2 0.2 {}
+T {1 kohm, 2 R_B in all} 3010 -715 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3200 -760 0 0 {name=RBRF2 w=1e-6 l=3.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3200 -790 0 1 {name=l113 lab=rf_b1}
-C {lab_pin.sym} 3200 -730 0 1 {name=l114 lab=rf_b2}
+C {lab_pin.sym} 3200 -730 0 1 {name=l114 lab=rf_b}
 T {1 kohm} 3170 -715 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3360 -760 0 0 {name=RBRF3 w=1e-6 l=3.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3360 -790 0 1 {name=l115 lab=rf_b2}
-C {lab_pin.sym} 3360 -730 0 1 {name=l116 lab=rf_b3}
-T {1 kohm} 3330 -715 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3520 -760 0 0 {name=RBRF4 w=1e-6 l=3.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3520 -790 0 1 {name=l117 lab=rf_b3}
-C {lab_pin.sym} 3520 -730 0 1 {name=l118 lab=rf_b}
-T {1 kohm} 3490 -715 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 2760 -380 0 0 {name=RERF w=40e-6 l=3.13e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 2760 -380 0 0 {name=RERF w=80e-6 l=3.13e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2760 -410 0 1 {name=l119 lab=rf_e}
 C {lab_pin.sym} 2760 -350 0 1 {name=l120 lab=gnd}
-T {4 x the DC resistance of L_s,
-4 x 2 pi 140 GHz L_s / 150,
-0.77 ohm for L_s of 33 pH} 2730 -335 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3040 -560 0 0 {name=CRF model=cap_cmim w=25e-6 l=25e-6 m=2 spiceprefix=X}
-C {lab_pin.sym} 3040 -590 0 1 {name=l121 lab=vb_rf}
-C {lab_pin.sym} 3040 -530 0 1 {name=l122 lab=gnd}
-T {1.9 pF bypass} 3010 -515 0 0 0.2 0.2 {}
-T {CE replica (eighth of the stage)
-------------------------------------} 2700 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2740 40 0 0 {name=MCE l=0.2u w=260u ng=52 m=1 model=sg13_lv_pmos spiceprefix=X
-as=78p ad=78p ps=520.6u pd=520.6u
+T {2 x the DC resistance of L_s,
+2 x 2 pi 140 GHz L_s / 150,
+0.39 ohm for L_s of 33 pH} 2730 -335 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3360 -560 0 0 {name=CRF model=cap_cmim w=25e-6 l=25e-6 m=2 spiceprefix=X}
+C {lab_pin.sym} 3360 -590 0 1 {name=l121 lab=vb_rf}
+C {lab_pin.sym} 3360 -530 0 1 {name=l122 lab=gnd}
+T {1.9 pF bypass} 3330 -515 0 0 0.2 0.2 {}
+T {CE replica (quarter of the stage)
+-------------------------------------} 2700 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2740 40 0 0 {name=MCE l=0.2u w=520u ng=104 m=1 model=sg13_lv_pmos spiceprefix=X
+as=156p ad=156p ps=1040.6u pd=1040.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2760 70 0 1 {name=l123 lab=vb_ce}
 C {lab_pin.sym} 2720 40 0 0 {name=l124 lab=pgate}
 C {lab_pin.sym} 2760 10 0 1 {name=l125 lab=vcc}
 C {lab_pin.sym} 2760 40 0 1 {name=l126 lab=vcc}
-T {52 fingers give 1.25 mA plus the
-CE base current at tt} 2710 85 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2740 240 0 0 {name=QCE model=npn13G2 spiceprefix=X Nx=1}
+T {104 fingers give 2 x 1.25 mA plus
+the CE base current at tt} 2710 85 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2740 240 0 0 {name=QCE1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2760 210 0 1 {name=l127 lab=vb_ce}
 C {lab_pin.sym} 2720 240 0 0 {name=l128 lab=ce_b}
 C {lab_pin.sym} 2760 270 0 1 {name=l129 lab=gnd}
 C {lab_pin.sym} 2760 240 0 1 {name=l130 lab=gnd}
 T {Nx = 1 at 1.25 mA, the density
 of the CE stage (nx 8 at 10 mA)} 2710 285 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 3040 240 0 0 {name=QCE2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3060 210 0 1 {name=l139 lab=vb_ce}
+C {lab_pin.sym} 3020 240 0 0 {name=l140 lab=ce_b}
+C {lab_pin.sym} 3060 270 0 1 {name=l141 lab=gnd}
+C {lab_pin.sym} 3060 240 0 1 {name=l142 lab=gnd}
+T {separate instance, so the
+replica averages two area draws} 3010 285 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3040 40 0 0 {name=RBCE1 w=1e-6 l=5.27e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3040 10 0 1 {name=l131 lab=vb_ce}
 C {lab_pin.sym} 3040 70 0 1 {name=l132 lab=ce_b1}
-T {1.43 kohm, 8 x (R_B + R_S) in all,
-R_S being the CE input stabilizer} 3010 85 0 0 0.2 0.2 {}
+T {1.43 kohm, R_B + R_S,
+four in series, R_S
+being the CE input
+stabilizer} 3010 85 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3200 40 0 0 {name=RBCE2 w=1e-6 l=5.27e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3200 10 0 1 {name=l133 lab=ce_b1}
 C {lab_pin.sym} 3200 70 0 1 {name=l134 lab=ce_b2}
@@ -373,25 +385,9 @@ C {lab_pin.sym} 3360 70 0 1 {name=l136 lab=ce_b3}
 T {1.43 kohm} 3330 85 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3520 40 0 0 {name=RBCE4 w=1e-6 l=5.27e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3520 10 0 1 {name=l137 lab=ce_b3}
-C {lab_pin.sym} 3520 70 0 1 {name=l138 lab=ce_b4}
+C {lab_pin.sym} 3520 70 0 1 {name=l138 lab=ce_b}
 T {1.43 kohm} 3490 85 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3680 40 0 0 {name=RBCE5 w=1e-6 l=5.27e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3680 10 0 1 {name=l139 lab=ce_b4}
-C {lab_pin.sym} 3680 70 0 1 {name=l140 lab=ce_b5}
-T {1.43 kohm} 3650 85 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3840 40 0 0 {name=RBCE6 w=1e-6 l=5.27e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3840 10 0 1 {name=l141 lab=ce_b5}
-C {lab_pin.sym} 3840 70 0 1 {name=l142 lab=ce_b6}
-T {1.43 kohm} 3810 85 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4000 40 0 0 {name=RBCE7 w=1e-6 l=5.27e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4000 10 0 1 {name=l143 lab=ce_b6}
-C {lab_pin.sym} 4000 70 0 1 {name=l144 lab=ce_b7}
-T {1.43 kohm} 3970 85 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4160 40 0 0 {name=RBCE8 w=1e-6 l=5.27e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4160 10 0 1 {name=l145 lab=ce_b7}
-C {lab_pin.sym} 4160 70 0 1 {name=l146 lab=ce_b}
-T {1.43 kohm} 4130 85 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3040 240 0 0 {name=CCE model=cap_cmim w=25e-6 l=25e-6 m=2 spiceprefix=X}
-C {lab_pin.sym} 3040 210 0 1 {name=l149 lab=vb_ce}
-C {lab_pin.sym} 3040 270 0 1 {name=l150 lab=gnd}
-T {1.9 pF bypass} 3010 285 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3360 240 0 0 {name=CCE model=cap_cmim w=25e-6 l=25e-6 m=2 spiceprefix=X}
+C {lab_pin.sym} 3360 210 0 1 {name=l149 lab=vb_ce}
+C {lab_pin.sym} 3360 270 0 1 {name=l150 lab=gnd}
+T {1.9 pF bypass} 3330 285 0 0 0.2 0.2 {}
