@@ -189,29 +189,32 @@ C {lab_pin.sym} 1760 -440 0 1 {name=l232 lab=gnd}
 T {NMOS mirror input, 1.6 kohm of
 degeneration against the Vds
 step to MN2} 1710 -415 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2020 -560 0 0 {name=MN2 l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-as=12p ad=12p ps=80.6u pd=80.6u
+C {sg13g2_pr/sg13_lv_nmos.sym} 2020 -560 0 0 {name=MN2 l=1u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+as=24p ad=24p ps=160.6u pd=160.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2040 -590 0 1 {name=l233 lab=pgate}
 C {lab_pin.sym} 2000 -560 0 0 {name=l234 lab=ncopy}
 C {lab_pin.sym} 2040 -530 0 1 {name=l235 lab=ns2}
 C {lab_pin.sym} 2040 -560 0 1 {name=l236 lab=gnd}
-C {sg13g2_pr/rppd.sym} 2040 -470 0 0 {name=RS2 w=4e-06 l=6e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2040 -470 0 0 {name=RS2 w=8e-06 l=6e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2040 -500 0 1 {name=l237 lab=ns2}
 C {lab_pin.sym} 2040 -440 0 1 {name=l238 lab=gnd}
-T {four fingers of the same width
-give 4 x 59 uA at tt} 1990 -415 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2020 -760 0 0 {name=MREF l=0.2u w=50u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
-as=15p ad=15p ps=100.6u pd=100.6u
+T {eight fingers of the same width
+give 8 x 59 uA at tt. With four,
+pgate lagged the 10 ns ramp under
+the doubled replica gates, and the
+ripple at slow_cold tripled.} 1990 -415 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2020 -760 0 0 {name=MREF l=0.2u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X
+as=30p ad=30p ps=200.6u pd=200.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2040 -730 0 1 {name=l239 lab=pdrain}
 C {lab_pin.sym} 2000 -760 0 0 {name=l240 lab=pgate}
 C {lab_pin.sym} 2040 -790 0 1 {name=l241 lab=vcc}
 C {lab_pin.sym} 2040 -760 0 1 {name=l242 lab=vcc}
-T {replica gate diode, 10 fingers
+T {replica gate diode, 20 fingers
 against 122 of MRF and 104 of MCE} 1990 -715 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -760 0 0 {name=MCAS l=0.5u w=125u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X
-as=37.5p ad=37.5p ps=250.6u pd=250.6u
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -760 0 0 {name=MCAS l=0.5u w=250u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X
+as=75p ad=75p ps=500.6u pd=500.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2320 -730 0 1 {name=l243 lab=pgate}
 C {lab_pin.sym} 2280 -760 0 0 {name=l244 lab=cgate}
@@ -219,7 +222,8 @@ C {lab_pin.sym} 2320 -790 0 1 {name=l245 lab=pdrain}
 C {lab_pin.sym} 2320 -760 0 1 {name=l246 lab=vcc}
 T {holds the drain of MREF near vb_rf,
 so MREF and MRF see the same Vsd
-at every supply and corner} 2270 -715 0 0 0.2 0.2 {}
+at every supply and corner, 2.5 x
+the width of MREF} 2270 -715 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2580 -560 0 0 {name=CCG model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2580 -590 0 1 {name=l300 lab=cgate}
 C {lab_pin.sym} 2580 -530 0 1 {name=l301 lab=gnd}
