@@ -17,7 +17,10 @@ cases 10 to 12. The first cut was then rerun (its S-parameters at every corner,
 a kicked transient, and bare npn13G2 sweeps over Vce and current), which gave
 cases 13 to 16, and the revised plan was read again by arithmetic, which gave
 cases 17 to 20. Case 21 is a bound on stage gain from simulated npn13G2
-three-ports. Each fault below was fixed in the plan or in the design, or is
+three-ports. The landed design was then rerun from a clean clone, its
+netlists were read and single testbenches were rerun with one change each,
+which gave cases 22 to 25, and the revised plan was read once more by
+arithmetic, which gave cases 26 to 30. Each fault below was fixed in the plan or in the design, or is
 written down as open, and no limit of the specification was eased.
 
 2 Findings
@@ -235,3 +238,94 @@ that covers it. Severity is blocker (the design cannot meet its rows), serious
        from the specification and was not added.
      - s21_band at slow_hot, on the pending list; cell and ce testbench
        MAG figures; design notes 4.4 and 4.5
+   * - 22
+     - The netlist that signoff simulates for the drawn core merges each
+       RFBA cell's two drawn Nx = 2 HBTs into one Nx = 4 device, with
+       another substrate network and one area draw, while the CE pair stays
+       two. The mismatch rows then judge devices that are not drawn.
+     - serious
+     - The testbenches simulate the project's own extraction of the drawn
+       core (Magic, capacitance only, every drawn HBT one device), given to
+       signoff by its extracted key, and each replica is built of two
+       Nx = 1 instances. s21_140 and the cell current mismatch rows are met
+       on it (design notes 4.9 and 6.6).
+     - s21_140, cell1_current_mismatch to cell3_current_mismatch and
+       ce_current_mismatch (30 samples at tt); the simulated netlist read
+       for its HBTs (eight npn13G2, six of Nx = 2)
+   * - 23
+     - The out-of-reach analysis of s21_band at slow_hot bounds 130 GHz,
+       but the band minimum lies at 150 GHz at slow_hot and slow_cold, where
+       most of the gain is lost to mismatch between the stages as the
+       networks drift with cap_cmim.
+     - serious
+     - Open in the design. The budget at the band minimum of every corner
+       is now recorded from the model's block runs, and the pending reason
+       of s21_band names the binding frequency and that budget. The
+       networks are to be sized against the worst band point over every
+       corner, crossed corners included.
+     - s21_band at every corner, on the pending list; the budget record
+       (make record-budget)
+   * - 24
+     - With every lever that the stability rules leave, slow_hot stays under
+       11 dB. The bias, Vce and CE collector levers together buy about
+       1.3 dB.
+     - serious
+     - Open. The bias and collector levers are restated in cases 26 to 28,
+       and the row stays on the pending list with its bound and best
+       figure.
+     - s21_band at every corner; cell and ce testbench rows
+   * - 25
+     - The kick rows read a growth of 0 for any late envelope under 1 uV,
+       so the planted oscillation fault passed once its kick was 1 uV.
+     - serious
+     - An unkicked twin of the same run is subtracted, the floor is set from
+       the numerical noise that remains, the kick is as large as stays
+       linear, and every cell base and collector and the CE collector are
+       judged beside rf_out, each with its figures printed.
+     - kick_growth and kick_mismatch; the planted fault cell2_ls_decade
+       with its kick cut 1000-fold (design notes 5.2); test_kick.py
+   * - 26
+     - No linear temperature law of the reference holds slow_cold at 0.85
+       of its typical current and brings slow_hot to typical.
+     - serious
+     - Open in the design. The law is to keep slow_cold at 0.85 or more and
+       take slow_hot toward 0.98 of typical.
+     - cell and CE current rows at every corner; s21_band at slow_hot
+   * - 27
+     - Once slow_hot has at least fast_cold's current, a cell collector set
+       for Vce of 1.0 V at slow_hot peaks at 1.55 V at fast_cold and
+       1.26 V.
+     - serious
+     - The Vce lever is dropped. The swing testbench drives 130, 140 and
+       150 GHz as three testbenches and prints each collector's DC beside
+       its peak, and vc_peak_band holds the highest peak over the three.
+     - vc_peak, vc_peak_band_130 and vc_peak_band_150 (every corner at
+       1.26 V); cell_vce
+   * - 28
+     - With an R_C feed the CE collector follows vcc one to one, so it
+       cannot sit at 0.86 V at slow_hot and stay under 0.88 V at 1.26 V.
+     - serious
+     - The lever is dropped. The CE collector stays at 0.88 V or less at
+       1.26 V.
+     - ce_collector_dc; vc_peak_band rows
+   * - 29
+     - A replica of one Nx = 1 device moves all three cells together by its
+       single area draw, and it cannot be split.
+     - serious
+     - Each replica is two Nx = 1 instances, half a cell (3.0 mA) and a
+       quarter of the CE stage (2.5 mA), with resistor copies of 2 R_B and
+       4 (R_B + R_S) and replica PMOS of twice the width.
+     - power at tt; the three start-up testbenches and the no_startup
+       fault; the cell current mismatch rows
+   * - 30
+     - A high-pass above 20 GHz leaves 1 to 20 GHz unjudged, while a pV
+       floor on the subtracted response would fail a stable amplifier on
+       the bench supply's slowly decaying 1.6 GHz ring.
+     - serious
+     - Above 20 GHz the kick rows judge the envelope growth, and from 1 to
+       20 GHz an own row requires every component of the response to
+       decay. Known-answer tests cover a growing mode 60 dB under a
+       decaying response, a growing mode 10 dB under a slowly decaying one,
+       a sagging limit cycle, and drift with a decaying 1.6 GHz ring.
+     - kick rows and the low-frequency rows at every corner and over 30
+       samples; test_kick.py; the CI time printed by .ci/run

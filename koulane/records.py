@@ -39,7 +39,8 @@ WORKERS = 6
 CROSSED_CORNERS = "benches/crossed_corners.toml"
 CROSSED_RUNS = (
     ("benches/crossed.toml",
-     ("sparam", "kick", "bias", "startup", "swing", "noise", "cell", "ce", "model")),
+     ("sparam", "kick", "bias", "startup", "swing", "swing_130", "swing_150", "noise", "cell",
+      "ce", "model")),
     ("benches/crossed_core.toml", ("core_cell",)),
 )
 

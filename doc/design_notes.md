@@ -381,6 +381,36 @@ replica built of several HBT instances and emitter degeneration of the
 cells, which would take most of the 67 mV left under the vc_peak row at
 fast_cold.
 
+### 4.9 Mismatch rows on the drawn devices
+
+The rows of 4.7 and 4.8 were judged on a netlist that merged each cell's
+two HBTs into one device (6.6), with one-instance replicas. With the drawn
+devices simulated and each replica built of two Nx = 1 instances (half a
+cell and a quarter of the CE stage, with 2 R_B and 4 (R_B + R_S) copies and
+replica PMOS of twice the width), the same 30 seeds give the figures below
+(`signoff sim signoff/koulane.toml bias sparam --corner tt --samples 30`,
+extracted core).
+
+| figure | one-instance replicas | two-instance replicas |
+|---|---|---|
+| S21 at 140 GHz, worst of 30 (dB) | 14.11 | 14.12 |
+| sigma of S21 at 140 GHz (dB) | 0.86 | 0.81 |
+| RFBA cell currents (mA) | 4.43 to 7.06 | 4.42 to 7.07 |
+| sigma of the cell 1, 2 and 3 currents (mA) | 0.70, 0.57, 0.64 | 0.61, 0.55, 0.60 |
+| CE current (mA), sigma | 8.12 to 12.32, 0.97 | 7.59 to 12.43, 1.2 |
+| reference current (uA), sigma | 44.4 to 54.7, 2.4 | 44.4 to 54.6, 2.4 |
+
+s21_140 and the three cell current mismatch rows are met. The worst sample
+(26) has cells 1 and 3 at 4.42 and 4.44 mA with cell 2 at 5.07 mA and a
+typical reference, so the replica's and the cells' own area draws set it.
+The reference current's own spread (4.8 percent, from its single-instance
+diode QU against eight QA to QH) now stands beside them. The margin to the
+4.4 mA limit is small, so a later change that moves the cells' typical
+current down will show there first. The CE current's spread did not fall
+with its two-instance replica (sigma 1.2 against 0.97 mA, still inside
+7.3 to 12.7 mA). Its cause was not traced, and 30 samples estimate a sigma
+only to about 13 percent.
+
 ## 5 Stability
 
 ### 5.1 The first cut oscillates at 172 GHz
@@ -453,6 +483,45 @@ corner). L_s went from 31 to 33 pH, so that L_s and its lead stay at 36 pH,
 which gives K of 1.19 to 1.28 from 100 to 150 GHz. The CE's L_p went from
 148 to 175 pH, which puts its peak at 124 to 128 GHz, with K of 1.21 or more
 from 100 to 300 GHz (ce testbench, extracted core).
+
+### 6.6 Parallel HBTs merged in the simulated netlist
+
+The netlist that signoff extracts for the drawn core merged each RFBA
+cell's two drawn Nx = 2 HBTs into one Nx = 4 device, while the CE stage's
+two Nx = 4 HBTs stayed two (`signoff extract signoff/core.toml core`,
+read device by device). Its LVS classes the RFBA pair and the CE pair
+alike (4 and 8 emitters), so the difference lies in signoff's own netlist
+writer and is not under the project's control. The merge mattered, because
+the kit scales each HBT's substrate network with Nx and draws one 10
+percent area mismatch per instance. The testbenches now simulate the
+project's own extraction (`make layout`, layout/extract.tcl,
+layout/hbt_sites.py and layout/extracted.py), which is Magic's flat
+capacitance extraction with each drawn npn13G2 kept as one device of its
+drawn Nx and its emitter on its stage's emitter port. signoff takes it
+through the `extracted` key of both configurations and matches it to the
+schematic before each run. It holds the same 288.6 fF of wiring as
+signoff's own. The netlist read in build/signoff/koulane.sim.sparam holds
+eight npn13G2 (six of Nx = 2, two of Nx = 4).
+
+On the drawn devices (sparam testbench, extracted core, `signoff sim`)
+the lowest S21 from 130 to 150 GHz went from 11.47, 4.65, 10.83 and
+12.83 dB to 11.82, 4.14, 10.25 and 13.17 dB at tt, slow_hot, slow_cold and
+fast_cold, and the worst of the 30 samples of S21 at 140 GHz from 13.91 to
+14.11 dB (sigma 0.86 dB), with the one-instance replicas. The RFBA cell
+currents over the same samples went from 4.30 to 8.06 mA to 4.43 to
+7.06 mA (bias testbench). RFBA cell 1 of the extracted core keeps K of
+1.175 at slow_cold (core_cell testbench, `signoff run signoff/core.toml`).
+
+### 6.7 Floating metal in the extraction
+
+The first own netlist left ten pieces of drawn metal that touch no device
+(shield and stub pieces) on nets with capacitors only. The model's stage
+deck then met a singular matrix at one of them, its operating point fell
+back to a transient one, and the stages ran 13 percent low in current,
+which put the model 0.70 dB under the amplifier at tt and stopped the
+slow_cold run (model testbench, extracted core). Each such net now gets
+1e15 ohm to ground, as signoff's own netlist does, and the model agrees
+within 0.11 dB at every corner.
 
 ## 7 Cascade model
 
