@@ -1,6 +1,6 @@
 # ----------------------------------------------------------------------------
 # kick.py
-# Envelope growth and ringing frequency of the kick bench
+# Growth of every mode of the kicked amplifier
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -9,66 +9,128 @@ import pathlib
 import sys
 
 import numpy as np
+from numpy.lib.stride_tricks import sliding_window_view
+from scipy import signal
 
 from koulane.inputs import InputError, read_waveform
 from koulane.report import run
 
 NS = 1e-9
 GHZ = 1e9
+PV = 1e-12
+UV = 1e-6
+
+# Timing of benches/kick.sp
+STEP = 0.1e-12
+KICK_AT = 20e-12
+RUN_END = 2.2 * NS
+
+# Envelope windows, 0.9 ns apart, and the window where the kick itself rings
 EARLY = (0.8 * NS, 1.1 * NS)
 LATE = (1.7 * NS, 2.0 * NS)
 KICK_RING = (0.03 * NS, 0.13 * NS)
-STEP = 0.1e-12
+SPAN = LATE[0] - EARLY[0]
 
-# A late envelope under the floor is numerical noise, not growth.
-FLOOR = 1e-6
+# Bands
+DRIFT_EDGE = 1 * GHZ
+SPLIT = 20 * GHZ
+TOP = 1000 * GHZ
+
+# Component fit of the low band, on samples 10 ps apart that are low-passed
+# at 30 GHz by a Kaiser-windowed sinc over 0.1 ns either side
+LOW_PASS = 30 * GHZ
+KERNEL_SPAN = 0.1 * NS
+KAISER_BETA = 8
+FIT = (0.3 * NS, RUN_END - KERNEL_SPAN)
+FIT_STEP = 10e-12
+
+# Peak-to-peak floor of every envelope and component. The subtracted runs of
+# the amplifier at the four corners leave at most 1.6 pV above 20 GHz from
+# 1.7 to 2.0 ns, where the kick response has died (cce at fast_cold, 0.24 pV
+# at the other corners), and the low-band fit leaves at most 0.7 pV.
+FLOOR = 10 * PV
+
+# A node that stays under the floor is only read as settled if a growing mode
+# excited 60 dB under its own peak response would have risen above the floor.
+RANGE_DB = 60
+
+NODES = {
+    "v(rf_out)": "rf_out",
+    "v(rf_in)": "rf_in",
+    "v(xamp.b1)": "b1",
+    "v(xamp.c1)": "c1",
+    "v(xamp.b2)": "b2",
+    "v(xamp.c2)": "c2",
+    "v(xamp.b3)": "b3",
+    "v(xamp.c3)": "c3",
+    "v(xamp.cce)": "cce",
+}
+
+# The sharp 20 GHz edge keeps the low band out of the envelopes, and the
+# 1 THz edge removes the trapezoidal rule's own ringing near the Nyquist
+# frequency of the 0.1 ps step, far above any frequency where the HBTs have
+# gain. A steeper edge at 20 GHz rings long enough after the kick to reach
+# the early window.
+HIGH_BAND = signal.butter(8, [SPLIT, TOP], "bandpass", fs=1 / STEP, output="sos")
+
+# Odd extension over 0.2 ns, so that the filter sees the drift go on past the
+# ends of the run rather than stop. The run goes on 0.2 ns past the late
+# window, so that the filter's transient at the end has died out there.
+PAD = 2000
 
 
 # ----------------------------------------------------------------------------
 # Input
 # ----------------------------------------------------------------------------
 
-def read_transient(path, names):
-    """Read the kick's wrdata output, which must reach the end of the late window."""
-    time, values = read_waveform(path, names)
-    if time[-1] < LATE[1] * (1 - 1e-6):
-        raise InputError(f"{path}: run ends at {time[-1] / NS:g} ns, "
-                         f"before {LATE[1] / NS:g} ns")
+def read_run(path):
+    """One transient of the bench, covering the whole run."""
+    time, values = read_waveform(path, list(NODES))
+    if time[0] != 0 or time[-1] < RUN_END * (1 - 1e-6):
+        raise InputError(f"{path}: run covers {time[0] / NS:g} to {time[-1] / NS:g} ns, "
+                         f"not 0 to {RUN_END / NS:g} ns")
     return time, values
 
 
+def kick_responses(folder):
+    """Kicked less unkicked run of every node, on an even 0.1 ps grid."""
+    kicked_time, kicked = read_run(folder / "kick.txt")
+    still_time, still = read_run(folder / "kick_still.txt")
+    grid = np.arange(0, RUN_END + STEP / 2, STEP)
+
+    responses = {}
+    for name, label in NODES.items():
+        response = (np.interp(grid, kicked_time, kicked[name])
+                    - np.interp(grid, still_time, still[name]))
+
+        # Both runs must leave the same operating point
+        before = response[grid < KICK_AT]
+        if np.max(np.abs(before)) > FLOOR:
+            raise InputError(f"{folder}: kicked and unkicked runs differ by "
+                             f"{np.max(np.abs(before)) / PV:.4g} pV at {name} before the kick")
+        responses[label] = response
+    return grid, responses
+
+
 # ----------------------------------------------------------------------------
-# Envelope and spectrum
+# High band: envelope growth
 # ----------------------------------------------------------------------------
 
-def resample(time, values, start, stop):
-    """Values on an even 0.1 ps grid from start to stop, linearly interpolated."""
-    grid = np.arange(start, stop + STEP / 2, STEP)
-    return grid, np.interp(grid, time, values)
+def in_window(grid, window):
+    return (grid >= window[0] - STEP / 2) & (grid <= window[1] + STEP / 2)
 
 
-def envelope(time, values, start, stop):
-    """Peak-to-peak value in a window, after removing a straight-line drift."""
-    grid, window = resample(time, values, start, stop)
-    slope, offset = np.polyfit(grid - start, window, 1)
-    ringing = window - (offset + slope * (grid - start))
-    return float(ringing.max() - ringing.min())
+def envelope(grid, values, window):
+    return float(np.ptp(values[in_window(grid, window)]))
 
 
-def growth(early, late):
-    """Late over early envelope, 0 where the late envelope is under the floor."""
-    if late < FLOOR:
-        return 0.0
-    return late / early
-
-
-def ring_frequency(time, values, start, stop):
+def ring_frequency(grid, values, window):
     """Strongest frequency in a window, by a Hann-windowed FFT with peak interpolation."""
-    grid, window = resample(time, values, start, stop)
-    window = (window - window.mean()) * np.hanning(len(window))
-    spectrum = np.abs(np.fft.rfft(window, n=8 * len(window)))
-    frequency = np.fft.rfftfreq(8 * len(window), STEP)
-    spectrum[frequency < 1 * GHZ] = 0
+    ringing = values[in_window(grid, window)]
+    ringing = (ringing - ringing.mean()) * np.hanning(len(ringing))
+    spectrum = np.abs(np.fft.rfft(ringing, n=8 * len(ringing)))
+    frequency = np.fft.rfftfreq(8 * len(ringing), STEP)
+    spectrum[frequency < SPLIT] = 0
     peak = int(np.argmax(spectrum))
     if 0 < peak < len(spectrum) - 1:
         left, centre, right = np.log(spectrum[peak - 1:peak + 2] + 1e-300)
@@ -77,47 +139,211 @@ def ring_frequency(time, values, start, stop):
     return float(frequency[peak])
 
 
+def high_band_growth(grid, response):
+    """Late over early envelope above 20 GHz, with its judgment and ring frequency.
+
+    Under the floor an envelope is numerical noise. A late envelope over the
+    floor after an early one under it is growth of at least late / floor.
+    """
+    high = signal.sosfiltfilt(HIGH_BAND, response, padlen=PAD)
+    early = envelope(grid, high, EARLY)
+    late = envelope(grid, high, LATE)
+
+    if early >= FLOOR:
+        growth, window = late / early, (LATE if late >= FLOOR else EARLY)
+    elif late >= FLOOR:
+        growth, window = late / FLOOR, LATE
+    else:
+        growth, window = 0.0, KICK_RING
+    settled = early < FLOOR and late < FLOOR
+    return {
+        "early": early,
+        "late": late,
+        "growth": growth,
+        "settled": settled,
+        "window": window,
+        "ring": ring_frequency(grid, high, window),
+    }
+
+
+# ----------------------------------------------------------------------------
+# Low band: damped exponentials
+# ----------------------------------------------------------------------------
+
+def damped_exponentials(samples):
+    """Poles z and amplitudes a with samples[n] = sum of a z**n (matrix pencil).
+
+    The model order is the count of singular values of the Hankel matrix over
+    a tenth of the floor, so every component that could reach the floor is
+    fitted and the numerical noise under it is left out.
+    """
+    count = len(samples)
+    pencil = count // 2
+    hankel = sliding_window_view(samples, pencil + 1)
+    _, singular, right = np.linalg.svd(hankel, full_matrices=False)
+    order = int(np.count_nonzero(singular > FLOOR / 10))
+    if order == 0:
+        return np.empty(0, complex), np.empty(0, complex), samples
+
+    basis = right[:order].T
+    poles = np.linalg.eigvals(np.linalg.pinv(basis[:-1]) @ basis[1:])
+    powers = poles[np.newaxis, :] ** np.arange(count)[:, np.newaxis]
+    amplitudes = np.linalg.lstsq(powers, samples.astype(complex), rcond=None)[0]
+    residue = samples - (powers @ amplitudes).real
+    return poles, amplitudes, residue
+
+
+def low_pass_kernel():
+    """Windowed sinc with unit gain at DC.
+
+    Its span is finite, so the samples hold nothing from the kick itself or
+    from the ends of the run, and a damped exponential passes with its own
+    rate, only scaled.
+    """
+    half = int(round(KERNEL_SPAN / STEP))
+    taps = np.arange(-half, half + 1)
+    kernel = np.sinc(2 * LOW_PASS * STEP * taps) * np.kaiser(len(taps), KAISER_BETA)
+    return kernel / kernel.sum()
+
+
+LOW_BAND = low_pass_kernel()
+
+
+def low_band_samples(grid, response):
+    """The response under 30 GHz, every 10 ps of the fit window."""
+    times = np.arange(FIT[0], FIT[1] + FIT_STEP / 2, FIT_STEP)
+    centres = np.rint(times / STEP).astype(int)
+    half = len(LOW_BAND) // 2
+    spans = sliding_window_view(response, len(LOW_BAND))
+    return spans[centres - half] @ LOW_BAND
+
+
+def low_band_components(grid, response):
+    """Frequency, growth per 0.9 ns and peak-to-peak size of each component under 20 GHz."""
+    samples = low_band_samples(grid, response)
+    poles, amplitudes, residue = damped_exponentials(samples)
+
+    components = []
+    for pole, amplitude in zip(poles, amplitudes):
+        rate = np.log(complex(pole)) / FIT_STEP
+        if rate.imag < 0:
+            continue
+
+        # A conjugate pair is one real ring of twice the amplitude
+        pair = 2 if rate.imag > 0 else 1
+        peak = pair * abs(amplitude) * max(1.0, abs(pole) ** (len(samples) - 1))
+        components.append({
+            "frequency": rate.imag / (2 * np.pi),
+            "growth": float(np.exp(rate.real * SPAN)),
+            "size": 2 * peak,
+        })
+    return components, float(np.ptp(residue))
+
+
+def slowest(components, low, high):
+    """The component from low to high over the floor that decays least, or None."""
+    judged = [component for component in components
+              if low <= component["frequency"] < high and component["size"] >= FLOOR]
+    return max(judged, key=lambda component: component["growth"], default=None)
+
+
+# ----------------------------------------------------------------------------
+# Judgment of one node
+# ----------------------------------------------------------------------------
+
+def judge_node(grid, response):
+    """Both bands of one node, each with the reason it cannot be judged, if any."""
+    peak = float(np.max(np.abs(response)))
+    node_range = 20 * np.log10(peak / FLOOR) if peak > 0 else -np.inf
+    high = high_band_growth(grid, response)
+    components, residue = low_band_components(grid, response)
+    band = slowest(components, DRIFT_EDGE, SPLIT)
+
+    # Nothing over the floor is only a judgment with the range behind it
+    weak = f"peaks only {node_range:.1f} dB over the floor"
+    high_doubt = weak if high["settled"] and node_range < RANGE_DB else None
+    low_doubt = weak if band is None and node_range < RANGE_DB else None
+    if residue > FLOOR:
+        low_doubt = f"low band leaves {residue / PV:.4g} pV unfitted"
+
+    return {
+        "peak": peak,
+        "range": node_range,
+        "high": high,
+        "high_doubt": high_doubt,
+        "band": band,
+        "growth_high": high["growth"],
+        "low_growth": band["growth"] if band else 0.0,
+        "low_doubt": low_doubt,
+        "drift": slowest(components, 0.0, DRIFT_EDGE),
+    }
+
+
+def report_node(report, label, node):
+    high, band, drift = node["high"], node["band"], node["drift"]
+    report.figure(f"peak_uv_{label}", node["peak"] / UV)
+    report.figure(f"early_pv_{label}", high["early"] / PV)
+    report.figure(f"late_pv_{label}", high["late"] / PV)
+    report.figure(f"growth_{label}", high["growth"])
+    report.figure(f"ring_ghz_{label}", high["ring"] / GHZ)
+    report.figure(f"lf_growth_{label}", node["low_growth"])
+    report.figure(f"lf_ghz_{label}", band["frequency"] / GHZ if band else 0.0)
+    report.figure(f"lf_pv_{label}", band["size"] / PV if band else 0.0)
+    report.figure(f"drift_growth_{label}", drift["growth"] if drift else 0.0)
+    report.figure(f"drift_pv_{label}", drift["size"] / PV if drift else 0.0)
+
+
+def worst_judged(report, nodes, growth_of, doubt_of, band_name):
+    """The node that decays least, or None where a node that cannot be judged could be worse.
+
+    A judged growth over 1 already fails every limit, so it stands whatever
+    the other nodes hold.
+    """
+    judged = {label: node for label, node in nodes.items() if not node[doubt_of]}
+    worst = max(judged, key=lambda label: nodes[label][growth_of], default=None)
+    doubts = [f"{label} {node[doubt_of]}" for label, node in nodes.items() if node[doubt_of]]
+    for doubt in doubts:
+        report.note(f"{band_name} cannot be judged at {doubt}")
+    if doubts and (worst is None or nodes[worst][growth_of] <= 1):
+        report.note(f"{band_name} figure withheld")
+        return None
+    return worst
+
+
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
 
 def measure(report, argv):
     parser = argparse.ArgumentParser(prog="python3 -m koulane.kick")
-    parser.add_argument("file", nargs="?", help="wrdata file, $SIGNOFF_DIR/kick.txt by default")
+    parser.add_argument("folder", nargs="?",
+                        help="run folder with kick.txt and kick_still.txt, $SIGNOFF_DIR by default")
     arguments = parser.parse_args(argv)
 
-    path = arguments.file
-    if path is None:
-        if not os.environ.get("SIGNOFF_DIR"):
-            raise InputError("no file given and SIGNOFF_DIR is not set")
-        path = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "kick.txt"
+    folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise InputError("no folder given and SIGNOFF_DIR is not set")
+    grid, responses = kick_responses(pathlib.Path(folder))
 
-    time, nodes = read_transient(path, ["v(rf_out)", "v(rf_in)"])
+    nodes = {label: judge_node(grid, response) for label, response in responses.items()}
+    for label, node in nodes.items():
+        report_node(report, label, node)
+    report.figure("range_db", min(node["range"] for node in nodes.values()))
 
-    worst = None
-    for name, values in nodes.items():
-        early = envelope(time, values, *EARLY)
-        late = envelope(time, values, *LATE)
-        label = name[2:-1]
-        report.figure(f"early_uv_{label}", early * 1e6)
-        report.figure(f"late_uv_{label}", late * 1e6)
-        ratio = growth(early, late)
-        if worst is None or ratio > worst[0]:
-            worst = (ratio, name, early, late)
+    # A figure that rests on a node that cannot be judged is withheld, so that
+    # its rows fail as not measured.
+    worst = worst_judged(report, nodes, "growth_high", "high_doubt", "above 20 GHz")
+    if worst is not None:
+        high = nodes[worst]["high"]
+        report.figure("growth", high["growth"])
+        report.figure("ring_ghz", high["ring"] / GHZ)
+        report.figure("ring_from_ns", high["window"][0] / NS)
 
-    ratio, name, early, late = worst
-    report.figure("growth", ratio)
-
-    # Ringing of the worst node, from the late window where it still rings
-    values = nodes[name]
-    if late >= FLOOR:
-        window = LATE
-    elif early >= FLOOR:
-        window = EARLY
-    else:
-        window = KICK_RING
-    report.figure("ring_ghz", ring_frequency(time, values, *window) / GHZ)
-    report.figure("ring_from_ns", window[0] / NS)
+    worst = worst_judged(report, nodes, "low_growth", "low_doubt", "1 to 20 GHz")
+    if worst is not None:
+        band = nodes[worst]["band"]
+        report.figure("lf_growth", nodes[worst]["low_growth"])
+        report.figure("lf_ghz", band["frequency"] / GHZ if band else 0.0)
 
 
 def main(argv=None):

@@ -1,119 +1,316 @@
 # ----------------------------------------------------------------------------
 # test_kick.py
-# Envelope growth and ringing of known waveforms
+# Mode growth of known kicked and unkicked waveforms
 # ----------------------------------------------------------------------------
+
+import contextlib
+import io
 
 import numpy as np
 import pytest
 
 from conftest import printed_figures, run_module
+from koulane import kick
 
+NS = 1e-9
+GHZ = 1e9
 STEP = 0.1e-12
-TIME = np.arange(0, 2.0e-9 + STEP / 2, STEP)
-RING = 170e9
+KICK_AT = 20e-12
+TIME = np.arange(0, 2.2 * NS + STEP / 2, STEP)
+SINCE = np.clip(TIME - KICK_AT, 0, None)
+EARLY = (0.8 * NS, 1.1 * NS)
+LATE = (1.7 * NS, 2.0 * NS)
+
+# Nodes with their operating points and a settling drift that the kicked and
+# unkicked runs share, so that only the subtraction removes them.
+NODES = {
+    "v(rf_out)": 0.0,
+    "v(rf_in)": 0.0,
+    "v(xamp.b1)": 0.901171507968,
+    "v(xamp.c1)": 0.903885038389,
+    "v(xamp.b2)": 0.901171507967,
+    "v(xamp.c2)": 0.903885038393,
+    "v(xamp.b3)": 0.901145693472,
+    "v(xamp.c3)": 0.903988837554,
+    "v(xamp.cce)": 0.794365191969,
+}
+SHARED_DRIFT = 4e-9 * (1 - np.exp(-TIME / (3 * NS)))
 
 
-def write(path, out, into, time=TIME, header=" time v(rf_out) v(rf_in)"):
-    rows = "".join(f" {t:.10e} {a:.10e} {b:.10e}\n" for t, a, b in zip(time, out, into))
-    path.write_text(header + "\n" + rows)
-    return path
+def mode(growth, amplitude, frequency):
+    """A ring from the kick on, growing by growth every 0.9 ns."""
+    rate = np.log(growth) / (0.9 * NS)
+    return amplitude * np.exp(rate * SINCE) * np.sin(2 * np.pi * frequency * SINCE)
 
 
-def ringing(growth_per_ns, amplitude, frequency=RING):
-    rate = np.log(growth_per_ns) / 1e-9
-    return amplitude * np.exp(rate * TIME) * np.sin(2 * np.pi * frequency * TIME)
+# The amplifier's own in-band response, which has died long before 0.8 ns
+IN_BAND = mode(1e-30, 1e-3, 146 * GHZ)
 
 
-def figures(path):
-    result = run_module("koulane.kick", path)
-    assert result.returncode == 0, result.stderr
-    return printed_figures(result.stdout)
+def write_runs(folder, responses=None, still_offset=0.0, nodes=NODES, time=TIME):
+    """kick.txt and kick_still.txt, every node's response added to the kicked run."""
+    responses = responses or {}
+    kicked, still = [time], [time]
+    for name, operating_point in nodes.items():
+        base = operating_point + SHARED_DRIFT[:len(time)]
+        kicked.append(base + responses.get(name, IN_BAND)[:len(time)])
+        still.append(base + still_offset)
+
+    header = " time " + " ".join(nodes)
+    for name, columns in (("kick.txt", kicked), ("kick_still.txt", still)):
+        np.savetxt(folder / name, np.column_stack(columns), fmt=" %.17e", header=header,
+                   comments="", delimiter="")
+    return folder
+
+
+def run_kick(folder):
+    """Exit status, figures and messages of the post script, run in this process."""
+    stdout, stderr = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(stdout), contextlib.redirect_stderr(stderr):
+        status = kick.main([str(folder)])
+    return status, stdout.getvalue(), stderr.getvalue()
+
+
+def figures(folder):
+    status, stdout, stderr = run_kick(folder)
+    assert status == 0, stderr
+    return printed_figures(stdout)
+
+
+def envelope(values, window):
+    inside = (TIME >= window[0] - STEP / 2) & (TIME <= window[1] + STEP / 2)
+    return np.ptp(values[inside])
+
+
+def envelope_growth(values):
+    return envelope(values, LATE) / envelope(values, EARLY)
 
 
 # ----------------------------------------------------------------------------
-# Known answers
+# Above 20 GHz
 # ----------------------------------------------------------------------------
 
 def test_growing_ring_gives_its_growth_and_frequency(tmp_path):
     # 0.9 ns apart, so a growth of 10 per 0.9 ns reads 10
-    out = ringing(10 ** (1 / 0.9), 1e-5)
-    values = figures(write(tmp_path / "kick.txt", out, 0.1 * out))
+    out = IN_BAND + mode(10, 1e-8, 170 * GHZ)
+    values = figures(write_runs(tmp_path, {"v(rf_out)": out, "v(rf_in)": IN_BAND + 0.1 * out}))
 
     assert values["growth"] == pytest.approx(10, rel=0.02)
+    assert values["growth_rf_out"] == pytest.approx(10, rel=0.02)
     assert values["ring_ghz"] == pytest.approx(170, abs=0.5)
     assert values["ring_from_ns"] == pytest.approx(1.7)
 
 
 def test_slow_decay_above_the_floor(tmp_path):
-    out = ringing(0.5 ** (1 / 0.9), 1e-3, frequency=183e9)
-    values = figures(write(tmp_path / "kick.txt", out, 0.5 * out))
+    out = mode(0.5, 1e-3, 183 * GHZ)
+    values = figures(write_runs(tmp_path, {"v(rf_out)": out}))
 
     assert values["growth"] == pytest.approx(0.5, rel=0.02)
+    assert values["early_pv_rf_out"] == pytest.approx(envelope(out, EARLY) / 1e-12, rel=0.01)
     assert values["ring_ghz"] == pytest.approx(183, abs=0.5)
 
 
+def test_fast_decay_over_the_floor_reads_its_growth(tmp_path):
+    out = mode(1e-6, 1e-3, 150 * GHZ)
+    values = figures(write_runs(tmp_path, {"v(rf_out)": out}))
+
+    assert values["early_pv_rf_out"] > 1000
+    assert values["growth"] == pytest.approx(1e-6, abs=2e-7)
+
+
 def test_settled_ring_under_the_floor_reads_zero(tmp_path):
-    out = ringing(1e-6, 1e-3, frequency=150e9)
-    values = figures(write(tmp_path / "kick.txt", out, out))
+    out = mode(1e-20, 1e-3, 150 * GHZ)
+    values = figures(write_runs(tmp_path, {"v(rf_out)": out}))
 
     assert values["growth"] == 0
-    assert values["late_uv_rf_out"] < 1
-    assert values["ring_ghz"] == pytest.approx(150, abs=1)
+    assert values["late_pv_rf_out"] < 0.1
+    assert values["peak_uv_b1"] == pytest.approx(np.max(np.abs(IN_BAND)) / 1e-6, rel=1e-3)
+    assert values["ring_ghz_rf_out"] == pytest.approx(150, abs=1)
     assert values["ring_from_ns"] == pytest.approx(0.03)
 
 
-def test_drift_is_not_ringing(tmp_path):
-    # A bias still settling by 20 uV a nanosecond, with no ringing at all
-    drift = 20e-6 * TIME / 1e-9
-    values = figures(write(tmp_path / "kick.txt", drift, drift))
+def test_growing_mode_60_db_under_the_in_band_response(tmp_path):
+    growing = mode(1.42, 1e-6, 150 * GHZ)
+    values = figures(write_runs(tmp_path, {"v(xamp.c2)": IN_BAND + growing}))
 
-    assert values["growth"] == 0
-    assert values["late_uv_rf_out"] < 0.01
+    assert values["growth"] == pytest.approx(envelope_growth(growing), rel=0.02)
+    assert values["growth"] == pytest.approx(1.42, rel=0.03)
+    assert values["ring_ghz"] == pytest.approx(150, abs=0.5)
 
 
-@pytest.mark.parametrize("growing", ["out", "in"])
+def test_growing_mode_10_db_under_a_slowly_decaying_one(tmp_path):
+    # Equal to each other 10 dB apart at 0.8 ns
+    decaying = mode(0.05, 1e-6 * 0.05 ** (-0.8 / 0.9), 150 * GHZ)
+    growing = mode(1.2, 1e-6 / np.sqrt(10) * 1.2 ** (-0.8 / 0.9), 175 * GHZ)
+    out = IN_BAND + decaying + growing
+    values = figures(write_runs(tmp_path, {"v(rf_out)": out}))
+
+    assert values["growth"] == pytest.approx(envelope_growth(decaying + growing), rel=0.02)
+    assert values["growth"] > 0.1
+
+
+def test_sagging_limit_cycle_fails_the_limit(tmp_path):
+    # A 10 mV limit cycle that loses 1 percent of its swing every ns
+    cycle = 10e-3 * (1 - 0.01 * SINCE / NS) * np.sin(2 * np.pi * 170 * GHZ * SINCE)
+    values = figures(write_runs(tmp_path, {"v(xamp.cce)": cycle}))
+
+    assert values["growth"] == pytest.approx(envelope_growth(cycle), rel=0.002)
+    assert values["growth"] == pytest.approx(0.991, abs=0.002)
+    assert values["growth"] > 0.1
+
+
+def test_late_rise_from_under_the_floor_is_growth(tmp_path):
+    # Under the floor at 0.8 to 1.1 ns and over it at 1.7 to 2.0 ns
+    rising = mode(100, 1e-14, 160 * GHZ)
+    values = figures(write_runs(tmp_path, {"v(xamp.b2)": IN_BAND + rising}))
+
+    assert values["early_pv_b2"] < 10
+    assert values["late_pv_b2"] > 10
+    assert values["growth"] == pytest.approx(values["late_pv_b2"] / 10, rel=1e-6)
+    assert values["growth"] > 1
+
+
+@pytest.mark.parametrize("growing", ["v(rf_out)", "v(xamp.c2)"])
 def test_worst_node_in_either_order(tmp_path, growing):
-    rising = ringing(3 ** (1 / 0.9), 1e-5)
-    falling = ringing(0.2 ** (1 / 0.9), 1e-2, frequency=120e9)
-    out, into = (rising, falling) if growing == "out" else (falling, rising)
-    values = figures(write(tmp_path / "kick.txt", out, into))
+    rising = IN_BAND + mode(3, 1e-8, 170 * GHZ)
+    falling = mode(0.2, 1e-2, 120 * GHZ)
+    other = "v(xamp.c2)" if growing == "v(rf_out)" else "v(rf_out)"
+    values = figures(write_runs(tmp_path, {growing: rising, other: falling}))
 
     assert values["growth"] == pytest.approx(3, rel=0.02)
     assert values["ring_ghz"] == pytest.approx(170, abs=0.5)
 
 
 # ----------------------------------------------------------------------------
+# From 1 to 20 GHz
+# ----------------------------------------------------------------------------
+
+def test_drift_and_supply_ring_pass_both_rows(tmp_path):
+    # A bias shift that the kick leaves behind for a while, and the supply
+    # feed ringing
+    drift = 30e-9 * (np.exp(-SINCE / (1.5 * NS)) - np.exp(-SINCE / (0.2 * NS)))
+    supply = mode(0.75, 20e-9, 1.6 * GHZ)
+    out = IN_BAND + drift + supply
+    values = figures(write_runs(tmp_path, {"v(rf_out)": out, "v(xamp.cce)": out}))
+
+    assert values["growth"] == 0
+    assert values["lf_growth"] == pytest.approx(0.75, rel=0.01)
+    assert values["lf_ghz"] == pytest.approx(1.6, abs=0.01)
+    assert values["drift_growth_rf_out"] == pytest.approx(np.exp(-0.9 / 1.5), rel=0.01)
+    assert values["drift_pv_rf_out"] > 1000
+    assert values["drift_growth_cce"] == pytest.approx(np.exp(-0.9 / 1.5), rel=0.01)
+    assert values["growth"] <= 0.1 and values["lf_growth"] < 1
+
+
+def test_growing_mode_10_db_under_the_supply_ring(tmp_path):
+    supply = mode(0.75, 20e-9, 1.6 * GHZ)
+    growing = mode(1.1, 20e-9 / np.sqrt(10), 4.3 * GHZ)
+    values = figures(write_runs(tmp_path, {"v(xamp.b3)": IN_BAND + supply + growing}))
+
+    assert values["lf_growth"] == pytest.approx(1.1, rel=0.01)
+    assert values["lf_ghz"] == pytest.approx(4.3, abs=0.01)
+    assert values["lf_growth_b3"] == pytest.approx(1.1, rel=0.01)
+    assert values["growth"] == 0
+
+
+def test_growing_low_mode_60_db_under_the_in_band_response(tmp_path):
+    growing = mode(1.2, 1e-9, 7 * GHZ)
+    values = figures(write_runs(tmp_path, {"v(xamp.c1)": IN_BAND + growing}))
+
+    assert values["lf_growth"] == pytest.approx(1.2, rel=0.01)
+    assert values["lf_ghz"] == pytest.approx(7, abs=0.01)
+
+
+@pytest.mark.parametrize("worse", ["v(xamp.b1)", "v(xamp.c3)"])
+def test_worst_low_mode_in_either_order(tmp_path, worse):
+    other = "v(xamp.c3)" if worse == "v(xamp.b1)" else "v(xamp.b1)"
+    responses = {worse: IN_BAND + mode(0.9, 5e-9, 3 * GHZ),
+                 other: IN_BAND + mode(0.3, 5e-8, 12 * GHZ)}
+    values = figures(write_runs(tmp_path, responses))
+
+    assert values["lf_growth"] == pytest.approx(0.9, rel=0.01)
+    assert values["lf_ghz"] == pytest.approx(3, abs=0.01)
+
+
+def test_numerical_noise_under_the_floor_is_neither_growth_nor_a_mode(tmp_path):
+    noise = 0.5e-12 * np.random.default_rng(1).standard_normal(len(TIME))
+    values = figures(write_runs(tmp_path, {"v(rf_out)": IN_BAND + noise}))
+
+    assert values["growth"] == 0
+    assert values["lf_growth"] == 0
+    assert 0.5 < values["late_pv_rf_out"] < 10
+
+
+# ----------------------------------------------------------------------------
 # Inputs that must fail
 # ----------------------------------------------------------------------------
 
-def test_missing_file_fails(tmp_path):
-    result = run_module("koulane.kick", tmp_path / "kick.txt")
+def failed(folder):
+    status, stdout, stderr = run_kick(folder)
+    assert status != 0
+    return stdout, stderr
+
+
+@pytest.mark.parametrize("name", ["kick.txt", "kick_still.txt"])
+def test_missing_file_fails(tmp_path, name):
+    (write_runs(tmp_path) / name).unlink()
+    result = run_module("koulane.kick", signoff_dir=tmp_path)
     assert result.returncode != 0
-    assert "growth" not in result.stdout
+    assert "growth =" not in result.stdout
+    assert name in result.stderr
 
 
 def test_truncated_file_fails(tmp_path):
-    path = write(tmp_path / "kick.txt", ringing(1, 1e-5), ringing(1, 1e-5))
+    path = write_runs(tmp_path) / "kick.txt"
     path.write_text(path.read_text()[:-7])
-    assert run_module("koulane.kick", path).returncode != 0
+    failed(tmp_path)
 
 
 def test_short_run_fails(tmp_path):
-    short = TIME < 1.5e-9
-    path = write(tmp_path / "kick.txt", ringing(1, 1e-5)[short], ringing(1, 1e-5)[short],
-                 time=TIME[short])
-    assert run_module("koulane.kick", path).returncode != 0
+    short = TIME < 1.5 * NS
+    write_runs(tmp_path, time=TIME[short])
+    failed(tmp_path)
 
 
 def test_garbled_row_fails(tmp_path):
-    path = write(tmp_path / "kick.txt", ringing(1, 1e-5), ringing(1, 1e-5))
+    path = write_runs(tmp_path) / "kick_still.txt"
     lines = path.read_text().splitlines(keepends=True)
     lines[5000] = lines[5000].replace("e", "x", 1)
     path.write_text("".join(lines))
-    assert run_module("koulane.kick", path).returncode != 0
+    failed(tmp_path)
 
 
-def test_wrong_nodes_fail(tmp_path):
-    path = write(tmp_path / "kick.txt", ringing(1, 1e-5), ringing(1, 1e-5),
-                 header=" time v(out) v(in)")
-    assert run_module("koulane.kick", path).returncode != 0
+def test_missing_node_fails(tmp_path):
+    nodes = {name: value for name, value in NODES.items() if name != "v(xamp.c3)"}
+    write_runs(tmp_path, nodes=nodes)
+    failed(tmp_path)
+
+
+@pytest.mark.parametrize("offset", [1e-3, 50e-12])
+def test_unkicked_twin_from_another_operating_point_fails(tmp_path, offset):
+    write_runs(tmp_path, still_offset=offset)
+    _, stderr = failed(tmp_path)
+    assert "before the kick" in stderr
+
+
+def test_node_too_weak_to_judge_withholds_both_figures(tmp_path):
+    # Settled under the floor, but only 40 dB over it at its peak
+    weak = mode(1e-30, 1e-9, 146 * GHZ)
+    status, stdout, stderr = run_kick(write_runs(tmp_path, {"v(xamp.b2)": weak}))
+    values = printed_figures(stdout)
+
+    assert "growth" not in values and "lf_growth" not in values
+    assert "above 20 GHz cannot be judged at b2" in stderr
+    assert "1 to 20 GHz cannot be judged at b2" in stderr
+    assert values["range_db"] == pytest.approx(20 * np.log10(np.max(np.abs(weak)) / 10e-12),
+                                               abs=0.01)
+    assert values["range_db"] < 40
+
+
+def test_growth_over_one_stands_beside_a_node_too_weak_to_judge(tmp_path):
+    weak = mode(1e-30, 1e-9, 146 * GHZ)
+    growing = IN_BAND + mode(1.42, 1e-6, 150 * GHZ)
+    values = figures(write_runs(tmp_path, {"v(xamp.b2)": weak, "v(rf_out)": growing}))
+
+    assert values["growth"] == pytest.approx(1.42, rel=0.03)
+    assert "lf_growth" not in values
