@@ -256,6 +256,29 @@ Cascoding MN1 and MN2 with their gates on the core node failed the operating
 point at fast_cold and slow_cold and starved the chain at slow_hot. It was
 dropped.
 
+### 3.15 Replicas of one instance
+
+A replica at a quarter of a cell or an eighth of the CE stage was one
+Nx = 1 npn13G2, and the kit's single 10 percent area draw on it moved all
+three cells together. Each replica is now two separate Nx = 1 instances.
+The RFBA replica is half a cell with 2 R_B and 0.39 ohm in its emitter, the
+CE replica a quarter of the stage with 4 (R_B + R_S), and MRF and MCE have
+twice their width. The half-cell replica loses 6 / beta of its current to
+the cell bases instead of 12 / beta, so with the old base-current
+stand-in the cells rose to 5.43 mA at slow_hot and the lowest cell Vce fell
+to 0.845 V (bias testbench, extracted core). QBETA1 and QBETA2 went from
+Nx = 10 to Nx = 3 each, which gives 5.29 mA and 0.853 V. The doubled
+replica gates also made pgate lag the 10 ns ramp, because MN2 pulled twice
+the capacitance with the same current. The start-up ripple at slow_cold
+rose from 0.30 to 0.91 mV and icc_ratio fell from 0.918 to 0.909 (startup
+testbench). MN2, RS2, MREF and MCAS were doubled, which keeps MRF over MREF
+at 6.1 and gives 0.32 mV and 0.926. The power at tt is 39.5 mW (startup
+testbench). MRF and MCE keep 0.176 and 0.173 V of Vsd at slow_cold against
+a Vdsat of 0.166 V, as before, because their current density is unchanged.
+With the no_startup fault the patched circuit's operating point no longer
+solves at slow_cold, so startup_bias reads no value there. It reads 0.0038
+to 0.015 at the other corners, and the row fails in either case.
+
 ## 4 Whole amplifier
 
 ### 4.1 Cascade sized at tt only
