@@ -240,11 +240,21 @@ def low_band_components(grid, response):
     return components, float(np.ptp(residue))
 
 
+def judged(components, low, high):
+    return [component for component in components
+            if low <= component["frequency"] < high and component["size"] >= FLOOR]
+
+
 def slowest(components, low, high):
     """The component from low to high over the floor that decays least, or None."""
-    judged = [component for component in components
-              if low <= component["frequency"] < high and component["size"] >= FLOOR]
-    return max(judged, key=lambda component: component["growth"], default=None)
+    return max(judged(components, low, high), key=lambda component: component["growth"],
+               default=None)
+
+
+def largest(components, low, high):
+    """The component from low to high over the floor with the largest size, or None."""
+    return max(judged(components, low, high), key=lambda component: component["size"],
+               default=None)
 
 
 # ----------------------------------------------------------------------------
@@ -275,7 +285,7 @@ def judge_node(grid, response):
         "growth_high": high["growth"],
         "low_growth": band["growth"] if band else 0.0,
         "low_doubt": low_doubt,
-        "drift": slowest(components, 0.0, DRIFT_EDGE),
+        "drift": largest(components, 0.0, DRIFT_EDGE),
     }
 
 
