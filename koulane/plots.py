@@ -10,7 +10,8 @@ import sys
 
 import numpy as np
 
-from koulane.inputs import InputError, read_text, read_touchstone, read_waveform
+from koulane.inputs import InputError, read_text, read_touchstone
+from koulane.kick import kick_responses
 from koulane.twoport import db20, rollett_k
 
 GHZ = 1e9
@@ -83,9 +84,8 @@ def stability(runs, path):
     for corner in CORNERS:
         network = read_touchstone(run_folder(runs, "sparam", corner) / "koulane.s2p")
         axes[0].plot(network.f / GHZ, rollett_k(network.s), color=COLOURS[corner], label=corner)
-        time, values = read_waveform(run_folder(runs, "kick", corner) / "kick.txt",
-                                     ["v(rf_out)", "v(rf_in)"])
-        axes[1].plot(time / PS, 1e6 * values["v(rf_out)"], color=COLOURS[corner],
+        time, responses = kick_responses(run_folder(runs, "kick", corner))
+        axes[1].plot(time / PS, 1e3 * responses["rf_out"], color=COLOURS[corner],
                      linewidth=0.6, label=corner)
     axes[0].axhline(1, color="0.5", linewidth=0.8)
     axes[0].set_yscale("log")
@@ -94,8 +94,8 @@ def stability(runs, path):
     axes[0].set_title("K from 1 to 300 GHz")
     axes[1].set_xlim(0, 300)
     axes[1].set_xlabel("time (ps)")
-    axes[1].set_ylabel("rf_out (uV)")
-    axes[1].set_title("output after a 0.1 mV, 1 ps kick at 20 ps")
+    axes[1].set_ylabel("rf_out less its unkicked run (mV)")
+    axes[1].set_title("output after a 5 mV, 1 ps kick at 20 ps")
     for panel in axes:
         panel.grid(True, linewidth=0.3)
         panel.legend(fontsize=8)
