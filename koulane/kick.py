@@ -218,6 +218,27 @@ def low_band_samples(grid, response):
     return spans[centres - half] @ LOW_BAND
 
 
+def refit_residue(samples, poles):
+    """Peak-to-peak residue of the samples fitted with these poles alone."""
+    powers = poles[np.newaxis, :] ** np.arange(len(samples))[:, np.newaxis]
+    amplitudes = np.linalg.lstsq(powers, samples.astype(complex), rcond=None)[0]
+    return float(np.ptp(samples - (powers @ amplitudes).real))
+
+
+def needed(samples, poles, pole):
+    """Whether the data need this pole and its conjugate.
+
+    Without them the refit must miss by the floor and by 60 dB under the
+    node's low-band swing. A drift of tens of nV is a sum of many slow poles
+    that a short fit only approximates, and the last 0.1 percent of it can
+    draw a pole of a few tens of pV near 1 GHz that no mode of the circuit
+    has, growing or not (seen on a 278 nV drift of the CE collector).
+    """
+    others = poles[(np.abs(poles - pole) > 1e-12) & (np.abs(poles - np.conj(pole)) > 1e-12)]
+    margin = max(FLOOR, np.ptp(samples) * 10 ** (-RANGE_DB / 20))
+    return refit_residue(samples, others) > margin
+
+
 def low_band_components(grid, response):
     """Frequency, growth per 0.9 ns and peak-to-peak size of each component under 20 GHz."""
     samples = low_band_samples(grid, response)
@@ -227,6 +248,8 @@ def low_band_components(grid, response):
     for pole, amplitude in zip(poles, amplitudes):
         rate = np.log(complex(pole)) / FIT_STEP
         if rate.imag < 0:
+            continue
+        if not needed(samples, poles, pole):
             continue
 
         # A conjugate pair is one real ring of twice the amplitude

@@ -202,6 +202,30 @@ def test_drift_and_supply_ring_pass_both_rows(tmp_path):
     assert values["growth"] <= 0.1 and values["lf_growth"] < 1
 
 
+# A settling that no few exponentials fit exactly, as the CE collector's
+# thermal and bias settling after the kick
+SLOW_SETTLING = 150e-9 * (1 - (1 + SINCE / (0.15 * NS)) ** -1.5)
+
+
+def test_slow_settling_draws_no_growing_mode(tmp_path):
+    supply = mode(0.07, 30e-9, 1.1 * GHZ)
+    values = figures(write_runs(tmp_path, {"v(xamp.cce)": IN_BAND + SLOW_SETTLING + supply}))
+
+    assert values["lf_growth_cce"] == pytest.approx(0.07, rel=0.05)
+    assert values["lf_ghz_cce"] == pytest.approx(1.1, abs=0.01)
+    assert values["lf_growth"] < 1
+
+
+def test_growing_mode_over_the_slow_settling_is_kept(tmp_path):
+    # 0.3 nV at the kick, 60 dB under the settling's 150 nV swing only at
+    # its start, and growing past it
+    growing = mode(1.5, 0.3e-9, 1.3 * GHZ)
+    values = figures(write_runs(tmp_path, {"v(xamp.cce)": IN_BAND + SLOW_SETTLING + growing}))
+
+    assert values["lf_growth"] == pytest.approx(1.5, rel=0.02)
+    assert values["lf_ghz"] == pytest.approx(1.3, abs=0.01)
+
+
 def test_growing_mode_10_db_under_the_supply_ring(tmp_path):
     supply = mode(0.75, 20e-9, 1.6 * GHZ)
     growing = mode(1.1, 20e-9 / np.sqrt(10), 4.3 * GHZ)
