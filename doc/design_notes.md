@@ -404,29 +404,6 @@ replica built of several HBT instances and emitter degeneration of the
 cells, which would take most of the 67 mV left under the vc_peak row at
 fast_cold.
 
-### 4.10 Band minimum at 150 GHz at the slow corners
-
-The analysis of 4.5 bounds slow_hot at 130 GHz, but on the drawn devices
-the lowest S21 from 130 to 150 GHz lies at 150 GHz at slow_hot and
-slow_cold and at 130 GHz at tt and fast_cold (sparam testbench, extracted
-core). The gain budget record (`make record-budget`, model block runs on
-the drawn devices) splits the model's S21 at each corner's band minimum as
-below.
-
-| item | tt, 130 GHz | slow_hot, 150 GHz | slow_cold, 150 GHz | fast_cold, 130 GHz |
-|---|---|---|---|---|
-| four stages, MAG summed (dB) | 17.26 | 13.00 | 20.48 | 22.27 |
-| loss to mismatch (dB) | -3.58 | -7.24 | -8.62 | -6.99 |
-| dissipation in the sections and lines (dB) | -1.78 | -1.48 | -1.51 | -2.00 |
-| S21 of the model (dB) | 11.91 | 4.28 | 10.35 | 13.27 |
-
-At the slow corners the stages have more MAG at 150 GHz than the row needs,
-and most of it is lost to mismatch, chiefly at cells 1 and 2 (2.4 to
-3.0 dB each), because the sections were sized for tt and fast_cold at
-130 GHz and drift with cap_cmim at its high end. s21_band stays on the
-pending list with this budget as its reason, since the networks have not
-yet been sized against the worst band point over every corner.
-
 ### 4.9 Mismatch rows on the drawn devices
 
 The rows of 4.7 and 4.8 were judged on a netlist that merged each cell's
@@ -456,6 +433,29 @@ current down will show there first. The CE current's spread did not fall
 with its two-instance replica (sigma 1.2 against 0.97 mA, still inside
 7.3 to 12.7 mA). Its cause was not traced, and 30 samples estimate a sigma
 only to about 13 percent.
+
+### 4.10 Band minimum at 150 GHz at the slow corners
+
+The analysis of 4.5 bounds slow_hot at 130 GHz, but on the drawn devices
+the lowest S21 from 130 to 150 GHz lies at 150 GHz at slow_hot and
+slow_cold and at 130 GHz at tt and fast_cold (sparam testbench, extracted
+core). The gain budget record (`make record-budget`, model block runs on
+the drawn devices) splits the model's S21 at each corner's band minimum as
+below.
+
+| item | tt, 130 GHz | slow_hot, 150 GHz | slow_cold, 150 GHz | fast_cold, 130 GHz |
+|---|---|---|---|---|
+| four stages, MAG summed (dB) | 17.26 | 13.00 | 20.48 | 22.27 |
+| loss to mismatch (dB) | -3.58 | -7.24 | -8.62 | -6.99 |
+| dissipation in the sections and lines (dB) | -1.78 | -1.48 | -1.51 | -2.00 |
+| S21 of the model (dB) | 11.91 | 4.28 | 10.35 | 13.27 |
+
+At the slow corners the stages have more MAG at 150 GHz than the row needs,
+and most of it is lost to mismatch, chiefly at cells 1 and 2 (2.4 to
+3.0 dB each), because the sections were sized for tt and fast_cold at
+130 GHz and drift with cap_cmim at its high end. s21_band stays on the
+pending list with this budget as its reason, since the networks have not
+yet been sized against the worst band point over every corner.
 
 ## 5 Stability
 
