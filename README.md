@@ -38,7 +38,7 @@ The blocks and their files follow.
 |---|---|---|
 | rfba_cell | xschem/rfba_cell.sch | two npn13G2 (Nx = 2), C_p, C_ce, R_B, R_C, decoupling |
 | ce_stage | xschem/ce_stage.sch | two npn13G2 (Nx = 4), boosting branch C_p with R_D and C_D, input stabilizer R_S and C_S, R_B, R_C |
-| bias_gen | xschem/bias_gen.sch | PTAT plus Vbe / R reference, start-up, trim, cascoded RFBA and CE replicas |
+| bias_gen | xschem/bias_gen.sch | PTAT plus Vbe / R reference, start-up, trim, cascoded RFBA and CE replicas of two HBT instances each |
 | decap | xschem/decap.sch | 20.3 pF cap_cmim bank with a 7 ohm damping branch |
 | match_in, match_12, match_23 | xschem/match_*.sch | low-pass L-section with a DC block and a 400 pH collector choke |
 | match_3o, match_out | xschem/match_*.sch | high-pass L-section |
@@ -47,6 +47,7 @@ The blocks and their files follow.
 | core, koulane | spice/core.spice, spice/koulane.spice | the four cells, and the whole amplifier |
 | model | koulane/model.py, koulane/cascade.py, benches/model/ | cascade of same-corner block runs: S21, 3-dB bandwidth, noise figure and compression |
 | core layout | layout/core.tcl | Magic drawing of the core, with layout/npn_cells.py (KLayout npn13G2 PCells) and layout/extblock.py |
+| extracted core | layout/extract.tcl, layout/hbt_sites.py, layout/extracted.py | Magic's flat capacitance extraction of the core with every drawn HBT kept as one device, the netlist that the testbenches simulate |
 
 The drawn core is shown below (`make layout-picture`, drawn by
 layout/picture.py from build/layout/core.gds). It is 234.8 by 58.9 um, with
@@ -59,17 +60,18 @@ rfba_cell drawn once and placed three times in one orientation.
 Every testbench includes benches/testbed.inc, which holds the supply feed
 (0.2 ohm and 0.5 nH), the trim ties (10 kohm to ground) and the 50 ohm
 port terminations. The CPU column was measured with `signoff sim` at tt on
-this machine and includes about 1.5 s of set-up.
+this machine and includes about 1.5 s of set-up. The swing times were
+measured beside other runs.
 
 | bench | analysis | figures | CPU per corner |
 |---|---|---|---|
 | sparam | .sp from 1 to 300 GHz, then the scikit-rf reduction | s21_min_db, s21_140_db, s11_max_db, s22_max_db, k_min, delta_max | 4 s |
-| kick | 0.1 mV, 1 ps kick into rf_in through 50 ohm, 2 ns, trapezoidal at 0.1 ps | growth, ring_ghz, early and late envelopes | 31 s |
+| kick | an unkicked run, then a 5 mV, 1 ps kick into rf_in through 50 ohm from the same operating point, 2.2 ns each, trapezoidal at 0.1 ps; the difference at rf_out, rf_in, every RFBA base and collector and the CE collector | growth above 20 GHz, lf_growth from 1 to 20 GHz, ring_ghz, and each node's envelopes, components and drift | 63 s |
 | startup | 10 ns supply ramp, 20 ns, trapezoidal at 0.2 ps | icc_ratio, ripple_mv, power_mw | 134 s |
 | startup_ramp2 | 2 ns supply ramp, as startup | as startup | about 135 s |
 | startup_held | full supply with the bias core held at zero, as startup | as startup | about 135 s |
 | bias | .op pinned by .nodeset, also over 30 samples | stage currents, Vce, CE collector DC, cell 3 ratio | 4 s |
-| swing | 0 dBm at 140 GHz, 3 ns, trapezoidal (the thermal tail is left out) | vc_peak_v and each collector's peak | 57 s |
+| swing, swing_130, swing_150 | 0 dBm at 140, 130 and 150 GHz, one body in benches/swing.inc, 3 ns, trapezoidal (the thermal tail is left out) | vc_peak_v, and each collector's peak and its DC over the last 0.5 ns | 55 to 74 s |
 | noise | .noise at 140 GHz | nf_db (an estimate) | 3 s |
 | cell | one RFBA cell from 1 to 300 GHz and its bare HBT pair | k_min, MAG at 130, 140 and 150 GHz, Gma peak, eq_error_db, area_s21_db | 6 s |
 | ce | the CE stage of the core from 1 to 300 GHz | k_min, MAG at 130, 140 and 150 GHz, Gma peak | 4 s |
@@ -79,67 +81,80 @@ this machine and includes about 1.5 s of set-up.
 
 ## 3 Results
 
-Every figure below comes from one `signoff run signoff/koulane.toml` of
-2026-12-20 (commit f2db312; later commits change documents and plots only),
-with the drawn core's extracted netlist (Magic, capacitance only) in place
-of spice/core.spice. The model rows come from the model testbench in the
-same run, which cascades block runs on the same extracted core. bias_gen,
-decap and the networks are not drawn, so they run as schematics, and
-signoff labels such mixed runs "on the schematic". The cell testbench runs
-the schematic cell, because it compares it with its bare HBT pair. Figures
-of the 30-sample rows are given as their range.
+Every figure below comes from the `.ci/run` of 2026-12-20 in a fresh clone
+of commit e2b50a4 with an empty HOME (`signoff run signoff/koulane.toml`,
+SIGNOFF OPEN with s21_band alone failing and on the pending list; later
+commits change documents and plots only). The drawn core's extracted
+netlist (Magic, capacitance only, every drawn HBT one device, made by `make
+layout`) takes the place of spice/core.spice. The model rows come from the
+model testbench in the same run, which cascades block runs on the same
+extracted core. bias_gen, decap and the networks are not drawn, so they run
+as schematics, and signoff labels such mixed runs "on the schematic". The
+cell testbench runs the schematic cell, because it compares it with its
+bare HBT pair. Figures of the 30-sample rows are given as their range.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| lowest S21, 130 to 150 GHz (dB) | at least 11 | 11.47 | 4.65 (open) | 10.83 (open) | 12.83 |
-| S21 at 140 GHz, 30 mismatch samples (dB) | at least 14 | 13.91 to 17.98 (open) | | | |
-| highest S11, 130 to 150 GHz (dB) | at most -6 | -8.98 | -7.49 | -7.81 | -7.03 |
-| highest S22, 130 to 150 GHz (dB) | at most -6 | -12.96 | -11.66 | -12.01 | -12.54 |
-| lowest K, 1 to 300 GHz | above 1 | 84.2 | 81.8 | 83.2 | 42.0 |
-| highest determinant of S, 1 to 300 GHz | below 1 | 0.955 | 0.941 | 0.945 | 0.968 |
-| kick growth, 0.9 ns apart | at most 0.1 | 0 | 0 | 0 | 0 |
-| start-up ripple, 10 ns ramp (mV) | at most 1 | 0.13 | 0.22 | 0.30 | 0.13 |
-| supply current at 20 ns over the operating point, 10 ns ramp | 0.9 to 1.1 | 0.977 | 0.943 | 0.918 | 1.008 |
-| DC power at 1.2 V (mW) | at most 50 | 36.3 | | | |
-| peak collector voltage at 1.26 V, 0 dBm in (V) | at most 1.5 | 1.378 | 1.342 | 1.349 | 1.433 |
-| noise figure at 140 GHz by .noise (dB, an estimate) | reported | 8.46 | 11.13 | 9.00 | 6.72 |
+| lowest S21, 130 to 150 GHz (dB) | at least 11 | 11.83 | 4.14 (open) | 10.25 (open) | 13.18 |
+| S21 at 140 GHz, 30 mismatch samples (dB) | at least 14 | 14.12 to 17.95 | | | |
+| highest S11, 130 to 150 GHz (dB) | at most -6 | -8.65 | -7.11 | -7.44 | -7.34 |
+| highest S22, 130 to 150 GHz (dB) | at most -6 | -13.00 | -11.65 | -12.04 | -12.55 |
+| lowest K, 1 to 300 GHz | above 1 | 83.4 | 80.9 | 82.5 | 43.0 |
+| highest determinant of S, 1 to 300 GHz | below 1 | 0.956 | 0.941 | 0.946 | 0.969 |
+| kick growth above 20 GHz, 0.9 ns apart | at most 0.1 | 0 | 0 | 0 | 0.0075 |
+| start-up ripple, 10 ns ramp (mV) | at most 1 | 0.10 | 0.27 | 0.32 | 0.11 |
+| supply current at 20 ns over the operating point, 10 ns ramp | 0.9 to 1.1 | 0.979 | 0.946 | 0.926 | 1.006 |
+| DC power at 1.2 V (mW) | at most 50 | 39.3 | | | |
+| peak collector voltage at 1.26 V, 0 dBm in at 140 GHz (V) | at most 1.5 | 1.377 | 1.342 | 1.351 | 1.429 |
+| noise figure at 140 GHz by .noise (dB, an estimate) | reported | 8.41 | 11.17 | 9.00 | 6.64 |
 | model S21 at 140 GHz against the transistors (dB) | at most 1 | 0.09 | 0.10 | 0.08 | 0.11 |
-| 3-dB bandwidth of S21, model (GHz), stretch | at least 30 | 18.15 (missed) | | | |
-| output 1-dB compression at 140 GHz, model (dBm), stretch | at least -2 | 0.90 | -1.86 | -0.07 | 2.46 |
-| noise figure at 140 GHz by the cascade formula, model (dB) | reported | 8.43 | 11.06 | 8.97 | 6.70 |
+| 3-dB bandwidth of S21, model (GHz), stretch | at least 30 | 18.26 (missed) | | | |
+| output 1-dB compression at 140 GHz, model (dBm), stretch | at least -2 | 0.85 | -1.86 | -0.12 | 2.44 |
+| noise figure at 140 GHz by the cascade formula, model (dB) | reported | 8.38 | 11.09 | 8.97 | 6.62 |
 
 The project's own rows follow, from the same run.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| K of one RFBA cell, 100 to 150 GHz (schematic cell) | at least 1.05 | 1.258 | 1.290 | 1.276 | 1.227 |
-| K of the CE stage of the core, 100 to 300 GHz | at least 1.05 | 1.385 | 1.667 | 1.415 | 1.206 |
+| K of one RFBA cell, 100 to 150 GHz (schematic cell) | at least 1.05 | 1.258 | 1.288 | 1.276 | 1.227 |
+| K of the CE stage of the core, 100 to 300 GHz | at least 1.05 | 1.385 | 1.665 | 1.416 | 1.206 |
 | RFBA cell against the nodal embedding (dB) | at most 0.25 | 0.0008 | 0.0008 | 0.0008 | 0.0009 |
-| start-up ripple, 2 ns ramp and held core (mV) | at most 1 | 0.05, 0.05 | 0.06, 0.07 | 0.10, 0.07 | 0.04, 0.04 |
-| supply current ratio, 2 ns ramp and held core | 0.9 to 1.1 | 0.997, 1.019 | 0.969, 1.032 | 0.969, 1.033 | 1.019, 1.014 |
-| RFBA cell currents (mA), within 5 percent of 6 mA at tt | 5.1 to 6.9 | 5.95 | 5.30 | 5.20 | 6.79 |
-| CE current (mA), within 5 percent of 10 mA at tt | 8.5 to 11.5 | 10.04 | 8.98 | 8.83 | 11.37 |
-| lowest RFBA cell Vce (V) | at least 0.85 | 0.903 | 0.853 | 0.860 | 0.948 |
-| CE collector DC at 1.26 V (V) | at most 0.88 | 0.850 | 0.855 | 0.864 | 0.843 |
+| kick, slowest component from 1 to 20 GHz, growth per 0.9 ns | at most 1 | 0.070 | 0.084 | 0.096 | 0.068 |
+| start-up ripple, 2 ns ramp and held core (mV) | at most 1 | 0.05, 0.06 | 0.06, 0.10 | 0.10, 0.11 | 0.04, 0.04 |
+| supply current ratio, 2 ns ramp and held core | 0.9 to 1.1 | 0.996, 1.021 | 0.970, 1.040 | 0.968, 1.041 | 1.015, 1.014 |
+| RFBA cell currents (mA), within 5 percent of 6 mA at tt | 5.1 to 6.9 | 5.91 | 5.26 | 5.20 | 6.70 |
+| CE current (mA), within 5 percent of 10 mA at tt | 8.5 to 11.5 | 10.02 | 8.88 | 8.85 | 11.37 |
+| lowest RFBA cell Vce (V) | at least 0.85 | 0.904 | 0.855 | 0.859 | 0.951 |
+| CE collector DC at 1.26 V (V) | at most 0.88 | 0.850 | 0.859 | 0.863 | 0.842 |
 | cell 3 over cell 1 current | 0.95 to 1.05 | 1.000 | 0.999 | 1.000 | 1.000 |
-| K over 30 mismatch samples, kick growth over 30 samples | above 1, at most 0.1 | 52.1 to 86.1, 0 | | | |
-| RFBA cell and CE currents over 30 samples (mA) | 4.4 to 7.6, 7.3 to 12.7 | 4.30 to 8.06 (open), 8.22 to 12.29 | | | |
+| highest collector peak at 1.26 V over 130, 140 and 150 GHz, 0 dBm in (V) | at most 1.5 | 1.438 | 1.342 | 1.386 | 1.482 |
+| K over 30 mismatch samples | above 1 | 54.2 to 83.0 | | | |
+| kick growth and low-band growth over 30 samples | at most 0.1, at most 1 | 0 to 0.021, 0.066 to 0.076 | | | |
+| RFBA cell and CE currents over 30 samples (mA) | 4.4 to 7.6, 7.3 to 12.7 | 4.42 to 7.07, 7.59 to 12.43 | | | |
 | Q of ind_q15 and of a matched line at 140 GHz | 14 to 16 | 15.02, 15.07 | | | |
 
-A kick growth of 0 means that the late envelope is under the 1 uV floor
-(the kick response falls from about 85 uV at 50 ps to nV by 1 ns). S21 at
-140 GHz without mismatch is 16.15, 8.86, 14.13 and 19.27 dB at the four
-corners. At fast_cold and 1.26 V the collector peaks are 1.352, 1.355 and
-1.365 V at cells 1 to 3 and 1.433 V at the CE stage. The model's S21 at
-140 GHz is 16.24, 8.97, 14.20 and 19.38 dB. The three planted faults,
-no_startup, cell2_ls_decade and cell3_no_ls, are all caught in the same run.
+A kick growth of 0 means that every judged node's envelope above 20 GHz
+lies under the 10 pV floor in both windows while its peak lies more than
+150 dB over it. The kick response rings at 145.3, 140.0 and 141.9 GHz in
+its first 0.1 ns at tt, slow_hot and slow_cold and has died by 0.8 ns. At
+fast_cold a 340 GHz ring still shows at 0.8 ns, and 0.0075 is the residue
+at 1.7 ns over it. The low band holds only the bench supply's ring at 1.08
+to 1.13 GHz. The highest collector peak over the band is cell 3's at
+150 GHz at every corner but slow_hot. At fast_cold and 1.26 V the collectors
+peak at 1.462, 1.413, 1.482 and 1.420 V (cells 1 to 3 and the CE stage) at
+150 GHz, on a DC of 0.947, 0.840, 0.854 and 0.801 V under drive, and the CE
+collector peaks at 1.460 V at 130 GHz. S21 at 140 GHz without mismatch is
+16.33, 8.73, 14.13 and 19.66 dB at the four corners, and the model's is
+16.42, 8.84, 14.21 and 19.77 dB. The three planted faults, no_startup,
+cell2_ls_decade and cell3_no_ls, are all caught in the same run.
 
 The drawn core has its own configuration, signoff/core.toml, of kind
-analog. `signoff run signoff/core.toml` ends in SIGNOFF PASS: the kit's
+analog, which simulates the same extracted netlist. `signoff run
+signoff/core.toml` in the same CI run ends in SIGNOFF PASS: the kit's
 KLayout DRC deck finds no error, Magic and Netgen match the layout to its
 schematic, the layout fault c_p_via fails LVS, and RFBA cell 1 of the
-extracted core, with its outside embedding, keeps K of 1.247, 1.285, 1.205
-and 1.212 from 100 to 150 GHz at tt, slow_hot, slow_cold and fast_cold
+extracted core, with its outside embedding, keeps K of 1.229, 1.287, 1.175
+and 1.213 from 100 to 150 GHz at tt, slow_hot, slow_cold and fast_cold
 (row core_cell_stability, at least 1.05).
 
 The S-parameters at tt, from `make`, are shown below. The datasheet,
@@ -162,11 +177,11 @@ is not a sign-off.
 
 ```
 make                 # Python venv, netlists, the whole amplifier at tt and its S-parameter plot
-make layout          # GDS of the drawn core and the netlist its LVS compares with
+make layout          # GDS of the drawn core, the netlist its LVS compares with, and its extracted netlist
 make layout-picture  # doc/core_layout.png from the GDS
 make check           # pytest, then signoff run on every configuration in signoff/
 make datasheet-plots # the PNG files of doc/datasheet from sparam, kick, noise and model at every corner
-make records         # the inductor-Q, process and crossed-corner records under doc/records (not run in CI)
+make records         # the inductor-Q, process, crossed-corner and gain-budget records under doc/records (not run in CI)
 ```
 
 CI runs `.ci/run`, which installs what it uses and runs `make check` in a
@@ -179,9 +194,7 @@ CI prints. They are listed in the table below.
 
 | key | reason |
 |---|---|
-| koulane:spec:s21_band | met at tt and fast_cold; 4.65 dB at slow_hot, out of reach with three cells (the four stages give at most 9.96 dB of MAG at 130 GHz there), and 10.83 dB at slow_cold, after three recorded attempts |
-| koulane:spec:s21_140 | 13.91 dB in the worst of 30 samples (16.15 dB without mismatch), after three recorded attempts |
-| koulane:spec:cell1_current_mismatch to cell3_current_mismatch | one or two of 30 samples per cell outside 4.4 to 7.6 mA, from the kit's area mismatch on the replica and the cells |
+| koulane:spec:s21_band | met at tt (11.83 dB) and fast_cold (13.18 dB), where the band minimum lies at 130 GHz; 4.14 dB at slow_hot and 10.25 dB at slow_cold, both at 150 GHz, where the stages' MAG sums to 13.00 and 20.48 dB and mismatch between the stages takes 7.24 and 8.62 dB (gain budget record); the networks are not yet sized against every corner's worst band point |
 | crossed:spec:s21_band | 8.26 dB at slow_cold_fast_rc, because cap_cmim at its low end lifts every stage's gain peak away from 130 GHz, and 5.54 to 6.42 dB at the three crossed corners with slow HBTs at 85 C |
 | crossed:spec:cell_stability, crossed:spec:ce_stability, crossed_core:spec:core_cell_stability | 0.907, 0.911 and 0.951 at fast_cold_slow_rc; restoring them takes more gain at 130 GHz than the band minimum at tt has to spare |
 | crossed:spec:cell_vce | 0.833 V at fast_hot_low; a shorter R_C lifts it but takes the cell currents over 6.9 mA at fast_hot_high |
@@ -195,7 +208,11 @@ benches/crossed.toml and benches/crossed_core.toml, which add those corners
 to signoff/koulane.toml and signoff/core.toml. Design notes section 8 gives
 each one's cause and the mends that were tried.
 
-The stretch row bw3db is missed (18.15 GHz at tt against 30 GHz). A stretch
+The crossed-corner record predates the drawn devices in simulation, the
+two-instance replicas and the new kick and swing testbenches, so its
+figures are those of commit 227687b.
+
+The stretch row bw3db is missed (18.26 GHz at tt against 30 GHz). A stretch
 row gates nothing, so it is not on the pending list, and signoff prints it
 as missed. Design notes 7.7 give the reason.
 
@@ -204,7 +221,8 @@ as missed. Design notes 7.7 give the reason.
 The faults found in the plan and the test that covers each are in
 doc/design_review.rst. Design failures met while sizing, with cause and fix,
 are in doc/design_notes.md, which also records the three attempts at the
-band gain and the analysis that puts slow_hot out of reach with three cells.
+band gain, the earlier analysis of slow_hot at 130 GHz, and the budget at
+150 GHz, where the slow corners bind on the drawn devices.
 The planted faults are tests/faults/no_startup.patch (start-up branch
 removed, startup_bias must fail), tests/faults/cell2_ls_decade.patch
 (cell 2's L_s typed a decade low, kick_growth must fail),
@@ -218,4 +236,6 @@ by `make datasheet-plots`. The records too long for CI are under
 doc/records: the model over inductor Q from 10 to 20 at every corner
 (`make record-inductor-q`), over 100 draws of the kit's statistical
 process libraries at tt (`make record-process`), and every block's shortest
-testbench at ten crossed corners (`make record-crossed`).
+testbench at ten crossed corners (`make record-crossed`), and the gain
+budget at each corner's band minimum from the model's block runs (`make
+record-budget`).

@@ -474,6 +474,59 @@ cause is the cell embedding: each RFBA cell alone passes K of 1 near
 135 GHz (K of 0.80 at 140 GHz, cell bench at tt), so the cascade's gain was
 regeneration.
 
+### 5.2 The kick testbench missed weak modes
+
+The earlier kick testbench read any late envelope under 1 uV as a growth of
+0. With the planted fault cell2_ls_decade at slow_cold (growth 1.42 every
+0.9 ns) and its kick cut from 0.1 mV to 1 uV, it read early 0.40 uV, late
+0.57 uV and a growth of 0, so it passed an oscillating amplifier. The
+floor was there because a straight-line detrend left 1 to 2 nV of
+operating-point drift. The testbench now subtracts an unkicked run of the
+same deck (one ngspice run, alterparam and reset between the two
+transients, so both share the operating point and the mismatch sample),
+judges rf_out, rf_in, every RFBA base and collector and the CE collector,
+and splits the difference at 20 GHz. Above it the envelope growth from
+0.8 to 1.1 ns to 1.7 to 2.0 ns is judged against the kick rows. From 1 to
+20 GHz a matrix-pencil fit of the low-passed difference gives each
+component's growth, and an own row requires every one to decay, because the
+bench supply's ring (1.1 GHz here, 0.07 per 0.9 ns) decays slowly and would
+fail the 0.1 limit at a pV floor.
+
+Once the response has died, the residue above 20 GHz is under 0.24 pV at
+tt, slow_hot and slow_cold and up to 1.6 pV at fast_cold (kick testbench,
+extracted core), and the low-band fit leaves at most 0.7 pV, so the floor
+is 10 pV. The runs are written with 16 digits, because wrdata's default 11
+leave a 10 pV step on a 0.9 V node. The kick is 5 mV: from 5 to 10 mV every
+node's peak doubles within 0.03 percent and every early envelope over the
+floor within 0.44 percent at tt and fast_cold, while at 10 mV cell 3's
+collector crosses the floor at tt with a second-order response. Every node
+peaks 154 to 158 dB over the floor. A node whose envelopes lie under the
+floor in both windows is read as settled only when its peak is at least
+60 dB over the floor, and otherwise its figure is withheld, so the row
+reads as not measured.
+
+With cell2_ls_decade.patch applied to a copy, the kick testbench at
+slow_cold reads a growth of 1.419 with its 5 mV kick and 1.416 with the
+kick cut 1000-fold to 5 uV (deck edited in the copy only, extracted core).
+The mode rings at 148.3 GHz at every node, and at 5 uV its early envelope
+at rf_out is still 2.0 uV, five orders over the floor. The fault stays
+listed and must fail kick_growth.
+
+### 5.3 A drift that draws a low-band pole
+
+Over the 30 samples at tt one sample (8) read 52.6 on kick_low_band, from
+a 1.05 GHz component of 24 pV at the CE collector, where a 278 nV drift
+follows the kick (`signoff sim signoff/koulane.toml kick --corner tt
+--samples 30`, extracted core). Every other node of the same sample showed
+only the supply ring at 1.10 GHz, decaying to 0.07. The fit's residue was
+0.17 pV, and without that pair the refit missed by about 10 pV at the end
+of the window, 0.1 percent of the drift, which a fit of twelve
+exponentials leaves from a drift made of many slow poles. Sample 29 read
+0.83 from a similar 1.04 GHz component. A component now counts only if the
+refit without it misses by the floor and by 60 dB under the node's
+low-band swing. The same 31 runs, reduced again, read 0.066 to 0.081, and
+a test keeps a growing 1.3 GHz mode that starts 54 dB under such a drift.
+
 ## 6 Drawn core
 
 ### 6.1 Stability lost to the drawn parasitics
