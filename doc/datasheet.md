@@ -67,37 +67,41 @@ transistors at the other end of the supply and at both temperatures,
 resistors and capacitors at the opposite end from the transistors, and the
 MOS devices at the opposite end from the HBTs. Their figures are in the
 crossed-corner record (`make record-crossed` at commit 227687b, extracted
-core), and the rows they miss are listed in section 13.
+core, before the drawn HBTs were simulated one by one and the replicas
+were built of two instances), and the rows they miss are listed in
+section 13.
 
 ## 5 Electrical characteristics
 
 The table gives every row of the specification at every corner. The figures
-come from one `signoff run signoff/koulane.toml` of 2026-12-20 (commit
-f2db312, which ended in SIGNOFF OPEN with every failure on the pending
-list). In the view column, "extracted" means the whole amplifier in ngspice
-with the drawn core's extracted netlist (Magic, capacitance only) and the
-other blocks as schematics, and "model" the cascade of same-corner block
+come from the `signoff run signoff/koulane.toml` of the `.ci/run` of
+2026-12-20 in a fresh clone of commit e2b50a4, which ended in SIGNOFF OPEN
+with s21_band alone failing and on the pending list. In the view column,
+"extracted" means the whole amplifier in ngspice with the drawn core's
+extracted netlist (Magic, capacitance only, every drawn HBT one device) and
+the other blocks as schematics, and "model" the cascade of same-corner block
 runs on that extracted core. signoff labels these mixed runs "on the
 schematic", because the bias generator, decap and networks are not drawn.
 Rows judged at one corner only are empty at the others.
 
 | parameter | limit | tt | slow_hot | slow_cold | fast_cold | view |
 |---|---|---|---|---|---|---|
-| lowest S21, 130 to 150 GHz (dB) | at least 11 | 11.47 | 4.65 (unmet) | 10.83 (unmet) | 12.83 | extracted |
-| S21 at 140 GHz, 30 mismatch samples (dB) | at least 14 | 13.91 to 17.98 (unmet) | | | | extracted |
-| highest S11, 130 to 150 GHz (dB) | at most -6 | -8.98 | -7.49 | -7.81 | -7.03 | extracted |
-| highest S22, 130 to 150 GHz (dB) | at most -6 | -12.96 | -11.66 | -12.01 | -12.54 | extracted |
-| lowest K, 1 to 300 GHz | above 1 | 84.2 | 81.8 | 83.2 | 42.0 | extracted |
-| highest magnitude of det S, 1 to 300 GHz | below 1 | 0.955 | 0.941 | 0.945 | 0.968 | extracted |
-| start-up ripple, 15 to 20 ns after a 10 ns ramp (mV) | at most 1 | 0.13 | 0.22 | 0.30 | 0.13 | extracted |
-| supply current at 20 ns over its operating point | 0.9 to 1.1 | 0.977 | 0.943 | 0.918 | 1.008 | extracted |
-| DC power at 1.2 V, 27 C (mW) | at most 50 | 36.3 | | | | extracted |
-| peak collector voltage at 1.26 V, 0 dBm in (V) | below 1.5 | 1.378 | 1.342 | 1.349 | 1.433 | extracted |
+| lowest S21, 130 to 150 GHz (dB) | at least 11 | 11.83 | 4.14 (unmet) | 10.25 (unmet) | 13.18 | extracted |
+| S21 at 140 GHz, 30 mismatch samples (dB) | at least 14 | 14.12 to 17.95 | | | | extracted |
+| highest S11, 130 to 150 GHz (dB) | at most -6 | -8.65 | -7.11 | -7.44 | -7.34 | extracted |
+| highest S22, 130 to 150 GHz (dB) | at most -6 | -13.00 | -11.65 | -12.04 | -12.55 | extracted |
+| lowest K, 1 to 300 GHz | above 1 | 83.4 | 80.9 | 82.5 | 43.0 | extracted |
+| highest magnitude of det S, 1 to 300 GHz | below 1 | 0.956 | 0.941 | 0.946 | 0.969 | extracted |
+| start-up ripple, 15 to 20 ns after a 10 ns ramp (mV) | at most 1 | 0.10 | 0.27 | 0.32 | 0.11 | extracted |
+| supply current at 20 ns over its operating point | 0.9 to 1.1 | 0.979 | 0.946 | 0.926 | 1.006 | extracted |
+| DC power at 1.2 V, 27 C (mW) | at most 50 | 39.3 | | | | extracted |
+| peak collector voltage at 1.26 V, 0 dBm in at 140 GHz (V) | below 1.5 | 1.377 | 1.342 | 1.351 | 1.429 | extracted |
+| peak collector voltage at 1.26 V, 0 dBm in at 130, 140 and 150 GHz (V) | below 1.5 | 1.438 | 1.342 | 1.386 | 1.482 | extracted |
 | model S21 at 140 GHz against the transistors (dB) | at most 1 | 0.09 | 0.10 | 0.08 | 0.11 | model |
-| 3-dB bandwidth of S21 (GHz), stretch | at least 30 | 18.15 (missed) |  |  |  | model |
-| output 1-dB compression at 140 GHz (dBm), stretch | at least -2 | 0.90 | -1.86 | -0.07 | 2.46 | model |
-| noise figure at 140 GHz by the cascade formula (dB) | reported | 8.43 | 11.06 | 8.97 | 6.70 | model |
-| noise figure at 140 GHz by .noise (dB, an estimate) | reported | 8.46 | 11.13 | 9.00 | 6.72 | extracted |
+| 3-dB bandwidth of S21 (GHz), stretch | at least 30 | 18.26 (missed) |  |  |  | model |
+| output 1-dB compression at 140 GHz (dBm), stretch | at least -2 | 0.85 | -1.86 | -0.12 | 2.44 | model |
+| noise figure at 140 GHz by the cascade formula (dB) | reported | 8.38 | 11.09 | 8.97 | 6.62 | model |
+| noise figure at 140 GHz by .noise (dB, an estimate) | reported | 8.41 | 11.17 | 9.00 | 6.64 | extracted |
 
 ## 6 Typical curves
 
@@ -108,10 +112,12 @@ from `make datasheet-plots` (run of 2026-12-20).
 ![S-parameters at the four corners](datasheet/sparameters.png)
 
 S21 at 140 GHz of the whole amplifier without mismatch, as the model
-testbench printed it in the sign-off run, is 16.15, 8.86, 14.13 and 19.27 dB
+testbench printed it in the sign-off run, is 16.33, 8.73, 14.13 and 19.66 dB
 at tt, slow_hot, slow_cold and fast_cold. The model's 3-dB band at tt runs
-from 134.9 to 153.1 GHz, and its 3-dB bandwidth is 23.0, 18.7 and 14.5 GHz
+from 134.1 to 152.4 GHz, and its 3-dB bandwidth is 23.0, 18.9 and 14.7 GHz
 at slow_hot, slow_cold and fast_cold, where the stretch row does not apply.
+The lowest S21 of the band lies at 130 GHz at tt and fast_cold and at
+150 GHz at slow_hot and slow_cold.
 
 ## 7 Stability
 
@@ -123,15 +129,23 @@ comes from `signoff run signoff/core.toml` of the same day (SIGNOFF PASS).
 
 | parameter | limit | tt | slow_hot | slow_cold | fast_cold | view |
 |---|---|---|---|---|---|---|
-| K of one RFBA cell with its embedding, 100 to 150 GHz | at least 1.05 | 1.258 | 1.290 | 1.276 | 1.227 | schematic |
-| K of the CE stage alone, 100 to 300 GHz | at least 1.05 | 1.385 | 1.667 | 1.415 | 1.206 | extracted |
-| K of RFBA cell 1 of the core alone, 100 to 150 GHz | at least 1.05 | 1.247 | 1.285 | 1.205 | 1.212 | extracted |
-| growth of the kicked output envelope, 0.9 ns apart | at most 0.1 | 0 | 0 | 0 | 0 | extracted |
-| lowest K and kick growth over 30 mismatch samples at tt | above 1, at most 0.1 | 52.1 to 86.1, 0 | | | | extracted |
+| K of one RFBA cell with its embedding, 100 to 150 GHz | at least 1.05 | 1.258 | 1.288 | 1.276 | 1.227 | schematic |
+| K of the CE stage alone, 100 to 300 GHz | at least 1.05 | 1.385 | 1.665 | 1.416 | 1.206 | extracted |
+| K of RFBA cell 1 of the core alone, 100 to 150 GHz | at least 1.05 | 1.229 | 1.287 | 1.175 | 1.213 | extracted |
+| kick growth above 20 GHz, 0.9 ns apart, worst node | at most 0.1 | 0 | 0 | 0 | 0.0075 | extracted |
+| kick, slowest component from 1 to 20 GHz, growth per 0.9 ns | at most 1 | 0.070 | 0.084 | 0.096 | 0.068 | extracted |
+| lowest K over 30 mismatch samples at tt | above 1 | 54.2 to 83.0 | | | | extracted |
+| kick growth and low-band growth over 30 mismatch samples at tt | at most 0.1, at most 1 | 0 to 0.021, 0.066 to 0.076 | | | | extracted |
 
-The kick testbench drives a 0.1 mV, 1 ps pulse into rf_in through 50 ohm
-from the operating point and integrates 2 ns by the trapezoidal rule at 0.1
-ps. A growth of 0 means that the late envelope is under its 1 uV floor. K
+The kick testbench runs the amplifier twice from its operating point in one
+ngspice run, first unkicked and then with a 5 mV, 1 ps pulse into rf_in
+through 50 ohm, and integrates 2.2 ns by the trapezoidal rule at 0.1 ps.
+It judges the difference at rf_out, rf_in, every RFBA base and collector
+and the CE collector. Above 20 GHz it reads the envelope growth from 0.8 to
+1.1 ns to 1.7 to 2.0 ns, and from 1 to 20 GHz the growth of each component
+of a matrix-pencil fit. A growth of 0 means that every node's envelope lies
+under the 10 pV floor in both windows while its peak lies more than 150 dB
+over it. The low band holds the bench supply's ring at 1.08 to 1.13 GHz. K
 from 1 to 300 GHz and the kick response at every corner are shown below
 (`make datasheet-plots`, extracted core).
 
@@ -145,13 +159,18 @@ trapezoidal at 0.2 ps, and judge the window from 15 to 20 ns.
 
 | parameter | limit | tt | slow_hot | slow_cold | fast_cold | view |
 |---|---|---|---|---|---|---|
-| start-up ripple, 2 ns ramp and held core (mV) | at most 1 | 0.05, 0.05 | 0.06, 0.07 | 0.10, 0.07 | 0.04, 0.04 | extracted |
-| supply current ratio, 2 ns ramp and held core | 0.9 to 1.1 | 0.997, 1.019 | 0.969, 1.032 | 0.969, 1.033 | 1.019, 1.014 | extracted |
-| RFBA cell 1 to 3 currents (mA) | 5.1 to 6.9 | 5.95 | 5.30 | 5.20 | 6.79 | extracted |
-| CE current (mA) | 8.5 to 11.5 | 10.04 | 8.98 | 8.83 | 11.37 | extracted |
-| lowest RFBA cell Vce (V) | at least 0.85 | 0.903 | 0.853 | 0.860 | 0.948 | extracted |
-| CE collector DC at 1.26 V (V) | at most 0.88 | 0.850 | 0.855 | 0.864 | 0.843 | extracted |
-| stage currents over 30 mismatch samples at tt (mA) | 4.4 to 7.6 (cells), 7.3 to 12.7 (CE) | cells 4.30 to 8.06 (unmet), CE 8.22 to 12.29 | | | | extracted |
+| start-up ripple, 2 ns ramp and held core (mV) | at most 1 | 0.05, 0.06 | 0.06, 0.10 | 0.10, 0.11 | 0.04, 0.04 | extracted |
+| supply current ratio, 2 ns ramp and held core | 0.9 to 1.1 | 0.996, 1.021 | 0.970, 1.040 | 0.968, 1.041 | 1.015, 1.014 | extracted |
+| RFBA cell 1 to 3 currents (mA) | 5.1 to 6.9 | 5.91 | 5.26 | 5.20 | 6.70 | extracted |
+| CE current (mA) | 8.5 to 11.5 | 10.02 | 8.88 | 8.85 | 11.37 | extracted |
+| lowest RFBA cell Vce (V) | at least 0.85 | 0.904 | 0.855 | 0.859 | 0.951 | extracted |
+| CE collector DC at 1.26 V (V) | at most 0.88 | 0.850 | 0.859 | 0.863 | 0.842 | extracted |
+| stage currents over 30 mismatch samples at tt (mA) | 4.4 to 7.6 (cells), 7.3 to 12.7 (CE) | cells 4.42 to 7.07, CE 7.59 to 12.43 | | | | extracted |
+
+Each stage's replica in the bias generator is built of two separate
+npn13G2 instances, half a cell for the RFBA cells and a quarter of the
+stage for the CE stage, so that the kit's area mismatch of one device does
+not move every cell together.
 
 ## 9 Noise
 
@@ -180,7 +199,10 @@ curves their corners.
 The model cascades the scikit-rf two-ports of the four stages, each reduced
 from its four-port block run with its own L_p and series branch, with the
 five networks and eight lines. Its S21 at 140 GHz lies within 0.08 to 0.11
-dB of the whole amplifier at the four corners.
+dB of the whole amplifier at the four corners. The gain budget record
+(`make record-budget`) splits the model's S21 at each corner's band
+minimum into the stages' MAG, the loss to mismatch between them and the
+dissipation in the sections and lines.
 
 Two records too long for CI run the model and the whole amplifier over wider
 ranges. With every inductor's Q at 140 GHz swept from 10 to 20 (`make
@@ -189,7 +211,9 @@ the model stays within 0.15 dB of it at every corner. Over 100 samples of
 the kit's statistical process libraries at tt (`make record-process`), the
 amplifier's S21 at 140 GHz spans 14.17 to 18.16 dB with a sigma of 0.89 dB,
 no sample is under 14 dB, and the model stays within 0.07 to 0.11 dB of it.
-Both tables are under doc/records with their runs named.
+These two records were made before the drawn HBTs were simulated one by
+one and the replicas were built of two instances. Both tables are under
+doc/records with their runs named.
 
 ## 12 Layout
 
@@ -207,10 +231,8 @@ best figure, or is a stretch row that signoff prints as missed.
 
 | item | best figure | reason |
 |---|---|---|
-| lowest S21, 130 to 150 GHz | 4.65 dB at slow_hot, 10.83 dB at slow_cold | At slow_hot the four stages give at most 9.96 dB of MAG at 130 GHz before any network loss, under the 11 dB row, after three recorded attempts. |
-| S21 at 140 GHz over 30 mismatch samples | 13.91 dB in the worst of 30 samples | The kit's 10 percent area mismatch moves each cell's current through its replica by about 12 percent (sigma), after three recorded attempts. |
-| RFBA cell currents over 30 mismatch samples | 4.30 to 8.06 mA, one or two of 30 samples per cell outside 4.4 to 7.6 mA | The same area mismatch, on the replica and on each cell. |
+| lowest S21, 130 to 150 GHz | 4.14 dB at slow_hot, 10.25 dB at slow_cold | Both bind at 150 GHz, where the stages' MAG sums to 13.00 and 20.48 dB and 7.24 and 8.62 dB are lost to mismatch between the stages, because the networks were sized for 130 GHz at tt and fast_cold. |
 | lowest S21, 130 to 150 GHz, crossed corners | 8.26 dB at slow_cold_fast_rc, 5.54 dB at slow_hot_fast_rc | cap_cmim at its low end lifts every stage's gain peak away from 130 GHz. The crossed corners with slow HBTs at 85 C are bound as slow_hot is. |
 | K of an RFBA cell and of the CE stage alone, crossed corners | 0.907 (cell), 0.951 (cell 1 of the core) and 0.911 (CE) at fast_cold_slow_rc | Fast HBTs with cap_cmim and rppd at their high end. The whole amplifier stays stable there (K of at least 54, kick growth 0). Restoring both stages takes about 0.55 dB of MAG at 130 GHz at tt, more than the 0.47 dB that the band minimum has to spare. |
 | lowest RFBA cell Vce, crossed corners | 0.833 V at fast_hot_low | A shorter R_C lifts it but takes the cell currents over 6.9 mA at fast_hot_high. |
-| 3-dB bandwidth (stretch) | 18.15 GHz at tt | The cascade is sized for the band gain at slow_hot; a flat 30 GHz span would take gain from the band edges there. |
+| 3-dB bandwidth (stretch) | 18.26 GHz at tt | The cascade is sized for the band gain at slow_hot; a flat 30 GHz span would take gain from the band edges there. |

@@ -490,7 +490,10 @@ and splits the difference at 20 GHz. Above it the envelope growth from
 20 GHz a matrix-pencil fit of the low-passed difference gives each
 component's growth, and an own row requires every one to decay, because the
 bench supply's ring (1.1 GHz here, 0.07 per 0.9 ns) decays slowly and would
-fail the 0.1 limit at a pV floor.
+fail the 0.1 limit at a pV floor. The twin runs in the kick testbench's
+own deck rather than as a testbench of its own, because signoff's
+testbenches share no results. That doubles the kick's CPU time to about
+63 s a corner, and the whole CI run took 21 min on 8 cores.
 
 Once the response has died, the residue above 20 GHz is under 0.24 pV at
 tt, slow_hot and slow_cold and up to 1.6 pV at fast_cold (kick testbench,
