@@ -195,9 +195,9 @@ CI prints. They are listed in the table below.
 | key | reason |
 |---|---|
 | koulane:spec:s21_band | met at tt (11.83 dB) and fast_cold (13.18 dB), where the band minimum lies at 130 GHz; 4.14 dB at slow_hot and 10.25 dB at slow_cold, both at 150 GHz, where the stages' MAG sums to 13.00 and 20.48 dB and mismatch between the stages takes 7.24 and 8.62 dB (gain budget record); the networks are not yet sized against every corner's worst band point |
-| crossed:spec:s21_band | 8.26 dB at slow_cold_fast_rc, because cap_cmim at its low end lifts every stage's gain peak away from 130 GHz, and 5.54 to 6.42 dB at the three crossed corners with slow HBTs at 85 C |
-| crossed:spec:cell_stability, crossed:spec:ce_stability, crossed_core:spec:core_cell_stability | 0.907, 0.911 and 0.951 at fast_cold_slow_rc; restoring them takes more gain at 130 GHz than the band minimum at tt has to spare |
-| crossed:spec:cell_vce | 0.833 V at fast_hot_low; a shorter R_C lifts it but takes the cell currents over 6.9 mA at fast_hot_high |
+| crossed:spec:s21_band | 8.61 dB at slow_cold_fast_rc, because cap_cmim at its low end lifts every stage's gain peak away from 130 GHz, 10.97 dB at slow_cold_high, and 5.12 to 5.97 dB at the three crossed corners with slow HBTs at 85 C |
+| crossed:spec:cell_stability, crossed:spec:ce_stability, crossed_core:spec:core_cell_stability | 0.909, 0.911 and 0.925 at fast_cold_slow_rc; restoring them takes more gain at 130 GHz than the band minimum at tt has to spare |
+| crossed:spec:cell_vce | 0.835 V at fast_hot_low; a shorter R_C lifts it but takes the cell currents over 6.9 mA at fast_hot_high |
 
 The crossed rows come from the crossed-corner record (`make record-crossed`
 at commit 227687b, extracted core), which runs each block's shortest
@@ -210,7 +210,11 @@ each one's cause and the mends that were tried.
 
 The crossed-corner record predates the drawn devices in simulation, the
 two-instance replicas and the new kick and swing testbenches, so its
-figures are those of commit 227687b.
+figures are those of commit 227687b. The figures in the table above come
+instead from `signoff sim` of the sparam, bias, cell, ce and core_cell
+testbenches at the ten crossed corners on commit 18ae8c4, which shows each
+listed row still failing. The kick, start-up, swing, noise and model
+testbenches were not rerun there.
 
 The stretch row bw3db is missed (18.26 GHz at tt against 30 GHz). A stretch
 row gates nothing, so it is not on the pending list, and signoff prints it

@@ -69,7 +69,8 @@ MOS devices at the opposite end from the HBTs. Their figures are in the
 crossed-corner record (`make record-crossed` at commit 227687b, extracted
 core, before the drawn HBTs were simulated one by one and the replicas
 were built of two instances), and the rows they miss are listed in
-section 13.
+section 13, with figures from a rerun of the sparam, bias, cell, ce and
+core_cell testbenches at those corners on commit 18ae8c4.
 
 ## 5 Electrical characteristics
 
@@ -232,7 +233,7 @@ best figure, or is a stretch row that signoff prints as missed.
 | item | best figure | reason |
 |---|---|---|
 | lowest S21, 130 to 150 GHz | 4.14 dB at slow_hot, 10.25 dB at slow_cold | Both bind at 150 GHz, where the stages' MAG sums to 13.00 and 20.48 dB and 7.24 and 8.62 dB are lost to mismatch between the stages, because the networks were sized for 130 GHz at tt and fast_cold. |
-| lowest S21, 130 to 150 GHz, crossed corners | 8.26 dB at slow_cold_fast_rc, 5.54 dB at slow_hot_fast_rc | cap_cmim at its low end lifts every stage's gain peak away from 130 GHz. The crossed corners with slow HBTs at 85 C are bound as slow_hot is. |
-| K of an RFBA cell and of the CE stage alone, crossed corners | 0.907 (cell), 0.951 (cell 1 of the core) and 0.911 (CE) at fast_cold_slow_rc | Fast HBTs with cap_cmim and rppd at their high end. The whole amplifier stays stable there (K of at least 54, kick growth 0). Restoring both stages takes about 0.55 dB of MAG at 130 GHz at tt, more than the 0.47 dB that the band minimum has to spare. |
-| lowest RFBA cell Vce, crossed corners | 0.833 V at fast_hot_low | A shorter R_C lifts it but takes the cell currents over 6.9 mA at fast_hot_high. |
+| lowest S21, 130 to 150 GHz, crossed corners | 8.61 dB at slow_cold_fast_rc, 10.97 dB at slow_cold_high, 5.12 dB at slow_hot_fast_rc | cap_cmim at its low end lifts every stage's gain peak away from 130 GHz. The crossed corners with slow HBTs at 85 C are bound as slow_hot is. |
+| K of an RFBA cell and of the CE stage alone, crossed corners | 0.909 (cell), 0.925 (cell 1 of the core) and 0.911 (CE) at fast_cold_slow_rc | Fast HBTs with cap_cmim and rppd at their high end. In the crossed-corner record of commit 227687b the whole amplifier stays stable there (K of at least 54, kick growth 0). Restoring both stages takes about 0.55 dB of MAG at 130 GHz at tt, more than the 0.47 dB that the band minimum has to spare. |
+| lowest RFBA cell Vce, crossed corners | 0.835 V at fast_hot_low | A shorter R_C lifts it but takes the cell currents over 6.9 mA at fast_hot_high. |
 | 3-dB bandwidth (stretch) | 18.26 GHz at tt | The cascade is sized for the band gain at slow_hot; a flat 30 GHz span would take gain from the band edges there. |

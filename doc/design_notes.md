@@ -272,8 +272,8 @@ replica gates also made pgate lag the 10 ns ramp, because MN2 pulled twice
 the capacitance with the same current. The start-up ripple at slow_cold
 rose from 0.30 to 0.91 mV and icc_ratio fell from 0.918 to 0.909 (startup
 testbench). MN2, RS2, MREF and MCAS were doubled, which keeps MRF over MREF
-at 6.1 and gives 0.32 mV and 0.926. The power at tt is 39.5 mW (startup
-testbench). MRF and MCE keep 0.176 and 0.173 V of Vsd at slow_cold against
+at 6.1 and gives 0.32 mV and 0.926. The power at tt is 39.3 mW (startup
+testbench, CI run of commit e2b50a4). MRF and MCE keep 0.176 and 0.173 V of Vsd at slow_cold against
 a Vdsat of 0.166 V, as before, because their current density is unchanged.
 With the no_startup fault the patched circuit's operating point no longer
 solves at slow_cold, so startup_bias reads no value there. It reads 0.0038
@@ -529,6 +529,10 @@ exponentials leaves from a drift made of many slow poles. Sample 29 read
 refit without it misses by the floor and by 60 dB under the node's
 low-band swing. The same 31 runs, reduced again, read 0.066 to 0.081, and
 a test keeps a growing 1.3 GHz mode that starts 54 dB under such a drift.
+No synthetic drift tried (power laws, stretched exponentials, sums of
+twenty exponentials, a bend at the window's end) drew the false component,
+so the guard's own case rests on sample 8 above, and the test of slow
+settling with the supply ring passes with or without it.
 
 ## 6 Drawn core
 
