@@ -24,7 +24,7 @@ set table {
     ce_rs      rppd       1       0.82    -
     ce_cs      cap_cmim   13.1    13.1    -
     ce_cp      cap_cmim   2.51    2.51    -
-    ce_rd      rppd       2       1.79    -
+    ce_rd      rppd       2       1.2     -
     ce_cd      cap_cmim   6.03    6.03    -
     ce_rc      rppd       24      3.33    -
     ce_cvf     cap_cmim   36.5    36.5    -

@@ -89,7 +89,7 @@ near 105 GHz and turns inductive in band, so MAG peaks at
 0.76 V, slow_hot).} 1060 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1550 -500 0 0 {name=RD
 w=2e-6
-l=1.79e-6
+l=1.2e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -105,8 +105,10 @@ m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 -530 0 0 {name=l19 sig_type=std_logic lab=dmp}
 C {devices/lab_pin.sym} 2000 -470 0 0 {name=l20 sig_type=std_logic lab=p}
-T {R_D (266 ohm) in series with C_D (55 fF), across C_P, is the
-resistive part of the feedback. Without C_D, K falls to 0.11 at
+T {R_D (190 ohm) in series with C_D (55 fF), across C_P, is the
+resistive part of the feedback. At 266 ohm (l = 1.79 um) K fell to
+0.91 at 114 GHz at fast_cold_slow_rc (ce bench, extracted core), so
+R_D was shortened to 1.2 um. Without C_D, K falls to 0.11 at
 137 GHz at fast_cold (schematic, stage at 10 mA and 0.76 V).
 C_D is kept small because through R_B and R_S it forms a Miller
 integrator that slows start-up (1.43 kohm C_D (1 + gm R_C),

@@ -534,6 +534,51 @@ twenty exponentials, a bend at the window's end) drew the false component,
 so the guard's own case rests on sample 8 above, and the test of slow
 settling with the supply ring passes with or without it.
 
+### 5.4 Stage K at fast_cold_slow_rc, a trade for each stage
+
+At fast_cold_slow_rc an embedded RFBA cell has K of 0.909 at 150 GHz (cell
+testbench, schematic cell), cell 1 of the core 0.925 (core_cell
+testbench, extracted) and the CE stage 0.911 at 114 GHz (ce testbench,
+extracted), as section 8.1 found. Each stage's knobs were swept at the
+four sign-off and ten crossed corners in scratch copies of those three
+decks, with the sizes edited in the copies' netlists (the cell's
+schematic, the core's extracted netlist). The cost is read as MAG at
+150 GHz at slow_hot and slow_cold, where the amplifier's gain binds, and
+at 130 GHz at tt and fast_cold.
+
+In the CE stage a shorter R_D is the cheapest knob. Drawn at 1.2 um in
+place of 1.79 um (190 in place of 266 ohm at tt), it gives the stage K of
+1.059 at fast_cold_slow_rc and at least 1.289 at the sign-off corners
+(`signoff sim benches/crossed.toml ce`, extracted core). Its MAG falls by
+0.05 dB at slow_hot and 0.06 dB at slow_cold at 150 GHz, and by 0.18 dB
+at tt and 0.20 dB at fast_cold at 130 GHz. The lowest S21 of the whole
+amplifier from 130 to 150 GHz moves from 11.83 to 11.74 dB at tt and from
+4.14 to 4.09 dB at slow_hot (sparam testbench, extracted core). A smaller
+C_P costs more gain at 130 GHz (0.43 dB at tt for 2.35 um), a larger C_D
+alone does not reach 1.05, and L_p of the stage hardly moves K. R_D is now
+1.2 um long. The kick testbench reads a growth of 0.008 at fast_cold and
+0.0002 at fast_cold_slow_rc (extracted core).
+
+The RFBA cell is not changed. The core's cell, the stricter of the two
+views, needs one of the changes below, each with its lowest K over the
+fourteen corners and its MAG change against the landed cell, whose own
+MAG is the first row (core_cell testbench, extracted).
+
+| change                     | lowest K | slow_hot 150 | slow_cold 150 | tt 130   | fast_cold 130 |
+|----------------------------|----------|--------------|---------------|----------|---------------|
+| none                       | 0.925    | 3.30 dB      | 5.44 dB       | 3.30 dB  | 4.03 dB       |
+| C_ce 2.95 um               | 1.056    | -0.37 dB     | -0.66 dB      | -0.11 dB | -0.09 dB      |
+| L_s 33.8 pH                | 1.069    | -0.12 dB     | -0.36 dB      | -0.12 dB | -0.18 dB      |
+| L_p 37 pH and L_s 36 pH    | 1.059    | +0.14 dB     | -0.03 dB      | -0.08 dB | -0.22 dB      |
+
+The single changes cost each cell far more than 0.1 dB at slow_cold. The
+larger L_p with a larger L_s keeps the cell's MAG at 150 GHz, but it moves
+the cell's port impedances, and with the present networks the whole
+amplifier's lowest S21 falls by 0.94 dB at slow_hot and 1.21 dB at
+slow_cold (sparam testbench, extracted core). That embedding can only come
+with networks resized to it, so cell_stability and core_cell_stability
+stay on the pending list at the crossed corners.
+
 ## 6 Drawn core
 
 ### 6.1 Stability lost to the drawn parasitics
@@ -751,7 +796,8 @@ of 1.79 um gives the CE stage K of 1.092, and lowers its MAG at 130 GHz from
 take about 0.55 dB of MAG at 130 GHz at tt, where the lowest S21 of the
 whole amplifier is 11.47 dB against the 11 dB row, and they deepen the
 slow_cold miss. Neither was applied, and the three rows stand on the
-pending list. A way out is an embedding capacitance that tracks the HBT
+pending list. Section 5.4 later mapped the trade at every corner, and R_D
+was shortened to 1.2 um. A way out is an embedding capacitance that tracks the HBT
 rather than the MIM, or more gain margin at the band edge from a fourth
 stage, and both change the architecture.
 
