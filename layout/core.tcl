@@ -16,7 +16,7 @@ set table {
     rfba_cp    cap_cmim   14.09   14.09   -
     rfba_cce   cap_cmim   3.125   3.125   -
     rfba_rb    rppd       1       3.6     -
-    rfba_rc    rppd       12      1.85    -
+    rfba_rc    rppd       12      1.81    -
     rfba_cvb   cap_cmim   15      15      -
     rfba_cvf   cap_cmim   25      25      -
     ce_q       npn13G2    -       -       4

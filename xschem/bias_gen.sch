@@ -173,8 +173,8 @@ C {lab_pin.sym} 2480 -1160 0 1 {name=l226 lab=gnd}
 T {Their base current, 6 I(QV) / beta,
 adds to ncopy and stands in for the
 cell base currents drawn from vb_rf.
-Nx = 3 each keeps cell Vce at 0.853 V
-at slow_hot with the half-cell replica.
+Nx = 3 each suits the half-cell replica,
+which loses 6 / beta to the cell bases.
 They carry 0.20 mA at tt (bias bench).} 2270 -1115 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1740 -560 0 0 {name=MN1 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=3p ad=3p ps=20.6u pd=20.6u
@@ -212,7 +212,7 @@ C {lab_pin.sym} 2000 -760 0 0 {name=l240 lab=pgate}
 C {lab_pin.sym} 2040 -790 0 1 {name=l241 lab=vcc}
 C {lab_pin.sym} 2040 -760 0 1 {name=l242 lab=vcc}
 T {replica gate diode, 20 fingers
-against 122 of MRF and 104 of MCE} 1990 -715 0 0 0.2 0.2 {}
+against 124 of MRF and 104 of MCE} 1990 -715 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -760 0 0 {name=MCAS l=0.5u w=250u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X
 as=75p ad=75p ps=500.6u pd=500.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -304,17 +304,19 @@ T {kick sits below 60 mV once the core runs, so MKICK is off
 in normal operation.} 0 560 0 0 0.2 0.2 {}
 T {RFBA replica (half of one cell)
 -----------------------------------} 2700 -900 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2740 -760 0 0 {name=MRF l=0.2u w=610u ng=122 m=1 model=sg13_lv_pmos spiceprefix=X
-as=183p ad=183p ps=1220.6u pd=1220.6u
+C {sg13g2_pr/sg13_lv_pmos.sym} 2740 -760 0 0 {name=MRF l=0.2u w=620u ng=124 m=1 model=sg13_lv_pmos spiceprefix=X
+as=186p ad=186p ps=1240.6u pd=1240.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2760 -730 0 1 {name=l103 lab=vb_rf}
 C {lab_pin.sym} 2720 -760 0 0 {name=l104 lab=pgate}
 C {lab_pin.sym} 2760 -790 0 1 {name=l105 lab=vcc}
 C {lab_pin.sym} 2760 -760 0 1 {name=l106 lab=vcc}
-T {122 fingers give 2 x 1.47 mA plus the
-base currents of three cells at tt, with
-Vsd of 0.18 V against Vdsat of 0.17 V
-at slow_cold (bias bench, schematic)} 2710 -715 0 0 0.2 0.2 {}
+T {124 fingers give 2 x 1.50 mA plus the
+base currents of three cells at tt, so the
+cells draw 5.35 mA at slow_hot, the most
+that R_C leaves Vce 0.855 V for. Vsd is
+0.175 V against Vdsat of 0.166 V at
+slow_cold (bias bench, extracted core)} 2710 -715 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2740 -560 0 0 {name=QRF1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2760 -590 0 1 {name=l107 lab=vb_rf}
 C {lab_pin.sym} 2720 -560 0 0 {name=l108 lab=rf_b}

@@ -54,13 +54,14 @@ C {lab_pin.sym} 0 230 0 0 {name=l13 lab=vb}
 C {lab_pin.sym} 0 290 0 0 {name=l14 lab=b}
 T {R_B 1 kohm, same w and l as the
 replica resistors so that they track} 20 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 260 260 0 0 {name=R2 model=rppd w=12e-6 l=1.85e-6 m=1 b=0 body=gnd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 260 260 0 0 {name=R2 model=rppd w=12e-6 l=1.81e-6 m=1 b=0 body=gnd spiceprefix=X}
 C {lab_pin.sym} 260 230 0 0 {name=l15 lab=vcc}
 C {lab_pin.sym} 260 290 0 0 {name=l16 lab=vcf}
-T {R_C 46 ohm drops 0.27 V at 6 mA. Vce is 0.86 V
-at slow_hot and the cell 3 collector peaks at
-1.49 V at fast_cold with 0 dBm in (bias and swing
-benches), so both rows hold with little margin.
+T {R_C 45 ohm drops 0.27 V at 6 mA. It is as short
+as keeps the cell 3 collector 10 mV under the peak
+row at fast_cold with 0 dBm in at 150 GHz (1.489 V,
+swing_150 bench), and the replica then runs the
+cells at slow_hot down to Vce 0.855 V (bias bench).
 The bias current goes as 1 / R of rppd, so the
 drop tracks the process. 12 um carries 7 mA.} 280 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 260 0 0 {name=C3 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}

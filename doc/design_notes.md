@@ -279,6 +279,40 @@ With the no_startup fault the patched circuit's operating point no longer
 solves at slow_cold, so startup_bias reads no value there. It reads 0.0038
 to 0.015 at the other corners, and the row fails in either case.
 
+### 3.16 A larger PTAT share put the fast_cold peak over its row
+
+The cells ran at 5.26 mA at slow_hot (bias testbench, extracted core), and
+the first attempt to raise that gave the law a larger PTAT share. RV went
+from 70 to 90 um (18.3 to about 23.5 kohm), MRF to 143 fingers, MCE to 119
+and R_C from 1.85 to 1.75 um. Slow_hot rose to 5.43 mA with Vce of 0.859 V,
+but cell 3 at fast_cold peaked at 1.502 V with 0 dBm at 150 GHz, over the
+1.5 V row, although its quiescent collector had risen by only 11 mV. These
+figures come from scratch copies of the bias and swing_150 decks that
+`signoff sim` wrote, with the sizes edited in their netlists (extracted
+core).
+
+The fast_cold peak follows R_C and hardly the fast_cold current. With the
+law unchanged, R_C of 1.81 um raised the peak by 8.3 mV, while 2.2 percent
+more current at fast_cold (MRF of 125 fingers) lowered it by only 2.3 mV,
+because the collector swing grows with the current almost as fast as the
+DC drop. The drive also rectifies about 2.3 mA more into cell 3, and that
+drop shrinks with R_C too. R_C can therefore lose only about 2 percent
+before the peak eats its 10 mV margin, and Vce at slow_hot then caps the
+slow_hot current near 5.35 mA whatever the law. A larger PTAT share only
+takes current from fast_cold and slow_cold at that slow_hot current.
+
+The law is unchanged. MRF has 124 fingers in place of 122, which raises
+every cell by 1.6 percent, and R_C is 1.81 um long (45 ohm) in place of
+1.85 um (46 ohm). The cells then draw 6.01, 5.35, 5.28 and 6.81 mA at tt,
+slow_hot, slow_cold and fast_cold, the lowest cell Vce at slow_hot is
+0.855 V, and cell 3 at fast_cold peaks at 1.489 V at 150 GHz (`signoff sim
+signoff/koulane.toml` of bias and swing_150, extracted core). Over the 30
+samples at tt the cells span 4.49 to 7.18 mA, against 4.42 to 7.07 mA in
+section 4.9. At the crossed corner fast_hot_high the cells draw 6.891 mA, just
+under the 6.9 mA of their current rows (bias testbench of the crossed
+configuration, extracted core), so the bias has no room left to rise there
+either.
+
 ## 4 Whole amplifier
 
 ### 4.1 Cascade sized at tt only
