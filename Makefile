@@ -14,7 +14,8 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all venv netlists layout layout-picture amplifier test check clean \
-        records record-inductor-q record-process record-crossed record-budget datasheet-plots
+        records record-inductor-q record-process record-crossed record-budget record-networks \
+        datasheet-plots
 
 # ----------------------------------------------------------------------------
 # Whole amplifier at typical
@@ -116,7 +117,7 @@ datasheet-plots: venv netlists layout
 
 # Each writes its table under doc/records, failed runs included, and exits
 # non-zero after writing it when any run failed.
-records: record-inductor-q record-process record-crossed record-budget
+records: record-inductor-q record-process record-crossed record-budget record-networks
 
 record-inductor-q: venv netlists layout
 	$(PYTHON) -m koulane.records inductor-q
@@ -129,6 +130,14 @@ record-crossed: venv netlists layout
 
 record-budget: venv netlists layout
 	$(PYTHON) -m koulane.records budget
+
+# The model's block runs at every corner, then the network search's attempts.
+# signoff sim exits non-zero while a row is missed, so its status is not used.
+record-networks: venv netlists layout
+	rm -rf build/records/networks
+	-signoff sim benches/crossed.toml model --samples 0 --out build/records/networks
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m koulane.networks build/records/networks/spec/model \
+	    --record doc/records/networks.md
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -20,7 +20,8 @@ cases 17 to 20. Case 21 is a bound on stage gain from simulated npn13G2
 three-ports. The landed design was then rerun from a clean clone, its
 netlists were read and single testbenches were rerun with one change each,
 which gave cases 22 to 25, and the revised plan was read once more by
-arithmetic, which gave cases 26 to 30. Each fault below was fixed in the plan or in the design, or is
+arithmetic, which gave cases 26 to 30. A search of the five L-sections on
+the landed stages gave case 31. Each fault below was fixed in the plan or in the design, or is
 written down as open, and no limit of the specification was eased.
 
 2 Findings
@@ -329,3 +330,17 @@ that covers it. Severity is blocker (the design cannot meet its rows), serious
        a sagging limit cycle, and drift with a decaying 1.6 GHz ring.
      - kick rows and the low-frequency rows at every corner and over 30
        samples; test_kick.py; the CI time printed by .ci/run
+   * - 31
+     - A search of the five L-sections alone on the landed stages, with tt,
+       slow_cold and fast_cold held near their best (11.8, 11.2 and
+       13.3 dB), lifted s21_band at slow_hot only to 5.2 dB, at 150 GHz,
+       where each cell's available gain falls 1.6 to 2.1 dB short of its
+       3.2 dB MAG. Four and five cells gave 8.0 and 9.6 dB.
+     - serious
+     - s21_band targets of 11.5 dB at tt, 11 dB at slow_cold, 12.5 dB at
+       fast_cold and 5.5 dB at slow_hot. The five sections and the cells'
+       L_p and L_s are sized together over every corner, and s21_band at
+       slow_hot stays on the pending list with the gain budget at its band
+       minimum as its analysis. More cells are not a way to the row.
+     - s21_band at every corner; the network search and gain budget
+       records; the crossed-corner record

@@ -11,13 +11,14 @@
 * ----------------------------------------------------------------------------
 
 * Both inductors are ind_q15, so L_s carries w0 L / 150 of DC resistance
-* (0.19 ohm at 33 pH), which the RFBA bias replica copies four times.
-* L_p and L_s were sized with C_ce of rfba_cell for the most MAG at 130 GHz
-* at slow_hot that keeps K at 1.05 or more from 100 to 150 GHz at every
-* corner, with the cell held at 5.1 to 6.9 mA and 0.85 to 1.05 V. L_s and
-* the drawn lead give 36 pH in all, as sized with the estimated 5 pH lead.
-.param lp_rfba   = 36p
-.param ls_rfba   = 33p
+* (0.21 ohm at 36.5 pH), which the half-cell bias replica copies at twice
+* the value. L_p and L_s were raised from 36 and 33 pH together with the
+* five networks for the lowest S21 from 130 to 150 GHz over the corners
+* (network search record, attempt 4). Larger values gave more gain at
+* slow_hot but lifted the cell collectors at fast_cold and 150 GHz over the
+* 1.5 V peak row.
+.param lp_rfba   = 37.5p
+.param ls_rfba   = 36.5p
 
 * ----------------------------------------------------------------------------
 * CE stage

@@ -339,12 +339,12 @@ C {sg13g2_pr/rppd.sym} 3200 -760 0 0 {name=RBRF2 w=1e-6 l=3.6e-6 model=rppd body
 C {lab_pin.sym} 3200 -790 0 1 {name=l113 lab=rf_b1}
 C {lab_pin.sym} 3200 -730 0 1 {name=l114 lab=rf_b}
 T {1 kohm} 3170 -715 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 2760 -380 0 0 {name=RERF w=80e-6 l=3.13e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 2760 -380 0 0 {name=RERF w=80e-6 l=3.60e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2760 -410 0 1 {name=l119 lab=rf_e}
 C {lab_pin.sym} 2760 -350 0 1 {name=l120 lab=gnd}
 T {2 x the DC resistance of L_s,
 2 x 2 pi 140 GHz L_s / 150,
-0.39 ohm for L_s of 33 pH} 2730 -335 0 0 0.2 0.2 {}
+0.43 ohm for L_s of 36.5 pH} 2730 -335 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3360 -560 0 0 {name=CRF model=cap_cmim w=25e-6 l=25e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 3360 -590 0 1 {name=l121 lab=vb_rf}
 C {lab_pin.sym} 3360 -530 0 1 {name=l122 lab=gnd}

@@ -14,24 +14,25 @@ C {iopin.sym} -380 -180 0 0 {name=p2 lab=b}
 C {iopin.sym} -380 -160 0 0 {name=p3 lab=feed}
 C {iopin.sym} -380 -140 0 0 {name=p4 lab=gnd}
 
-T {series L, shunt C at b, low-pass so that the cell
-beyond sees a capacitive source above the band} 0 -120 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=6.33e-6 l=6.33e-6 m=1 spiceprefix=X}
+T {series L, shunt C at b, sized with the other four sections and the cells'
+L_p and L_s for the lowest S21 from 130 to 150 GHz
+over the corners (network search record, attempt 4)} 0 -120 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=6.29e-6 l=6.29e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=a}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=m}
-T {61 fF DC block, part of the series
+T {60 fF DC block, part of the series
 branch. Kept small, because through
 the cell's R_B and its Miller gain it
 sets a start-up time constant} 20 -10 0 0 0.2 0.2 {}
-C {ind_q15.sym} 240 0 0 0 {name=L1 l=10.3p spiceprefix=X}
+C {ind_q15.sym} 240 0 0 0 {name=L1 l=3.5p spiceprefix=X}
 C {lab_pin.sym} 240 -30 0 0 {name=l3 lab=m}
 C {lab_pin.sym} 240 30 0 0 {name=l4 lab=b}
-T {10 pH, a short strap as in
+T {3.5 pH, a short strap as in
 match_12} 300 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 480 0 0 0 {name=C2 model=cap_cmim w=2.59e-6 l=2.59e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 0 0 0 {name=C2 model=cap_cmim w=2.06e-6 l=2.06e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 -30 0 0 {name=l5 lab=b}
 C {lab_pin.sym} 480 30 0 0 {name=l6 lab=gnd}
-T {10.5 fF, smaller than in match_12
+T {6.7 fF, smaller than in match_12
 to tilt the gain toward 130 GHz} 500 -10 0 0 0.2 0.2 {}
 
 T {collector feed} 0 160 0 0 0.25 0.25 {}

@@ -14,16 +14,18 @@ C {iopin.sym} -380 -180 0 0 {name=p2 lab=b}
 C {iopin.sym} -380 -160 0 0 {name=p3 lab=feed}
 C {iopin.sym} -380 -140 0 0 {name=p4 lab=gnd}
 
-T {shunt L at a, series C} 0 -120 0 0 0.25 0.25 {}
-C {ind_q15.sym} 0 0 0 0 {name=L1 l=56p spiceprefix=X}
+T {shunt L at a, series C, sized with the other four sections and the cells'
+L_p and L_s for the lowest S21 from 130 to 150 GHz
+over the corners (network search record, attempt 4)} 0 -120 0 0 0.25 0.25 {}
+C {ind_q15.sym} 0 0 0 0 {name=L1 l=57.0p spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=a}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=feed}
-T {56 pH, also the collector
+T {57 pH, also the collector
 feed from the CE vcf} 60 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 240 0 0 0 {name=C1 model=cap_cmim w=25.77e-6 l=25.77e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 240 0 0 0 {name=C1 model=cap_cmim w=24.88e-6 l=24.88e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 240 -30 0 0 {name=l3 lab=a}
 C {lab_pin.sym} 240 30 0 0 {name=l4 lab=b}
-T {1 pF DC block, 1.1 ohm at 140 GHz.
+T {0.93 pF DC block, 1.2 ohm at 140 GHz.
 Kept small, so that the CE collector's
 slow settling after a start couples
 little into the load} 260 -10 0 0 0.2 0.2 {}
