@@ -21,8 +21,8 @@ Each RFBA cell has a parallel branch from collector to base (C_p in the cell
 and L_p outside it) and a series branch from emitter to ground (the drawn
 emitter lead and L_s), with C_ce as the capacitive pre-embedding. Each cell
 with its own L_p, L_s and lines keeps K of at least 1.05 from 100 to
-150 GHz at every corner, so its gain peaks just above the band (152 to
-162 GHz) and rises across it. The CE stage peaks at the lower band edge
+150 GHz at every sign-off corner, so its gain peaks just above the band
+(152 to 158 GHz) and rises across it. The CE stage peaks at the lower band edge
 (124 to 128 GHz) and is stable on its own from 100 to 300 GHz, so the
 cascade is flat, as in the staggered cascade of the reference paper
 (Wideband High-Gain Amplifiers in 45-nm CMOS SOI Operating at 0.56 fmax,
@@ -46,6 +46,7 @@ The blocks and their files follow.
 | embedding | spice/embedding.spice | L_p, L_s and the drawn emitter leads, shared by the amplifier and the stage testbenches |
 | core, koulane | spice/core.spice, spice/koulane.spice | the four cells, and the whole amplifier |
 | model | koulane/model.py, koulane/cascade.py, benches/model/ | cascade of same-corner block runs: S21, 3-dB bandwidth, noise figure and compression |
+| network search | koulane/networks.py | the five sections and the cells' L_p and L_s sized over every corner on the model's block runs |
 | core layout | layout/core.tcl | Magic drawing of the core, with layout/npn_cells.py (KLayout npn13G2 PCells) and layout/extblock.py |
 | extracted core | layout/extract.tcl, layout/hbt_sites.py, layout/extracted.py | Magic's flat capacitance extraction of the core with every drawn HBT kept as one device, the netlist that the testbenches simulate |
 
@@ -181,7 +182,7 @@ make layout          # GDS of the drawn core, the netlist its LVS compares with,
 make layout-picture  # doc/core_layout.png from the GDS
 make check           # pytest, then signoff run on every configuration in signoff/
 make datasheet-plots # the PNG files of doc/datasheet from sparam, kick, noise and model at every corner
-make records         # the inductor-Q, process, crossed-corner and gain-budget records under doc/records (not run in CI)
+make records         # the inductor-Q, process, crossed-corner, gain-budget and network-search records under doc/records (not run in CI)
 ```
 
 CI runs `.ci/run`, which installs what it uses and runs `make check` in a

@@ -16,7 +16,7 @@ Each RFBA cell has a parallel branch from collector to base (C_p in the
 cell, L_p outside it) and a series branch from emitter to ground (the
 emitter lead and L_s), with C_ce as its capacitive pre-embedding. Each cell
 with its embedding keeps K of at least 1.05 from 100 to 150 GHz at every
-corner, so its gain peaks just above the band. The CE stage is stable on its
+sign-off corner, so its gain peaks just above the band. The CE stage is stable on its
 own from 100 to 300 GHz.
 
 ## 2 Block diagram

@@ -487,9 +487,108 @@ below.
 At the slow corners the stages have more MAG at 150 GHz than the row needs,
 and most of it is lost to mismatch, chiefly at cells 1 and 2 (2.4 to
 3.0 dB each), because the sections were sized for tt and fast_cold at
-130 GHz and drift with cap_cmim at its high end. s21_band stays on the
-pending list with this budget as its reason, since the networks have not
-yet been sized against the worst band point over every corner.
+130 GHz and drift with cap_cmim at its high end. Section 4.11 sizes the
+networks against the worst band point over every corner.
+
+### 4.11 Networks sized over every corner, four attempts at slow_hot
+
+The five sections and the cells' L_p and L_s were sized by a search over
+the corners at once (koulane/networks.py, `make record-networks`). The
+stages stay as the model's block runs simulate them on the drawn devices,
+and the sections, feed chokes and cell embedding are rebuilt from the
+cap_cmim equation and the ind_q15 card with cap_cmim moving with each
+corner, so that one candidate is judged at every corner in a few
+milliseconds. With the landed values the search's cascade reads 11.90,
+4.25, 10.31 and 13.28 dB at tt, slow_hot, slow_cold and fast_cold, against
+11.83, 4.14, 10.25 and 13.18 dB for the whole amplifier (sparam
+testbench, extracted core). Every attempt holds tt, slow_cold and
+fast_cold at 11.5, 11.0 and 12.5 dB plus 0.25 dB, S11 and S22 at -6.3 dB,
+K of the amplifier at 1.05 from 1 to 300 GHz and S21 at 140 GHz at tt at
+16.3 dB (the 30-sample row lost 2.2 dB to mismatch in section 4.9), and
+then lifts slow_hot. Each attempt ran with two seeds, which agree within
+0.05 dB at slow_hot. The table gives the lowest S21 from 130 to 150 GHz
+of the better seed (network search record, model).
+
+| attempt | freedom | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| landed | | 11.90 | 4.25 | 10.31 | 13.28 |
+| 1 | the five sections, DC blocks no larger than the landed ones | 11.85 | 4.96 | 11.18 | 13.33 |
+| 2 | as 1, with the feed chokes at 400 pH or less and DC blocks of up to 1.5 times the area | 11.92 | 5.06 | 11.23 | 13.28 |
+| 3 | as 1, with one L_p and one L_s for all three cells, each cell's K held at 1.10 (model) at the sign-off corners, fast_cold_slow_rc and slow_mos_fast_hbt | 12.26 | 5.78 | 11.62 | 13.59 |
+| 4 | as 3, with L_p and L_s held at 37.5 and 36.5 pH and the output shunt inductor at 57 pH | 11.89 | 5.63 | 11.25 | 13.29 |
+
+The sections alone reach 5.0 dB at slow_hot. Larger DC blocks and smaller
+feed chokes add 0.1 dB, and DC blocks larger than the landed ones would
+need the start-up rows shown again, so attempt 2 was not taken. The
+embedding adds the most, because a larger L_p with a larger L_s keeps
+each cell's MAG at 150 GHz and its K at fast_cold_slow_rc. A candidate of
+attempt 3 from an earlier run of the search on the same stages (L_p of
+38.1 pH, L_s of 39.1 pH) gave 12.21, 5.53, 11.57 and 13.59 dB on the whole
+amplifier (sparam testbench, extracted core), but took the cell collectors
+over the 1.5 V peak row at fast_cold (section 4.12). Attempt 4
+is the design. On the whole amplifier it gives 11.80, 5.48, 11.18 and
+13.19 dB, with S11 of at most -6.40 dB at fast_cold and K of at least 27.8
+(`signoff sim` of sparam at the four corners, extracted core), so the row
+is met at tt, slow_cold and fast_cold. slow_hot stays 0.02 dB under its
+5.5 dB target and 5.52 dB under the row. Its analysis is the budget of
+section 4.13.
+
+### 4.12 A larger L_s lifted the cell collectors over the peak row
+
+With attempt 3's embedding (L_p of 38.1 pH, L_s of 39.1 pH) cell 2 peaked
+at 1.527 V and cell 3 at 1.502 V with 0 dBm at 150 GHz at fast_cold and
+1.26 V, and the CE collector at 1.496 V at 130 GHz (swing_150 and
+swing_130 testbenches, extracted core). Before, cells 2 and 3 peaked at
+1.418 and 1.489 V at 150 GHz, and the highest peak at 130 GHz was 1.461 V.
+The peaks come from the drive, not from the small-signal gain. The
+search's cascade put cell 2's small-signal swing 14 percent under the
+landed one, but with the larger L_s the drive pulls cell 2's collector
+down by 49 mV less (0.893 against 0.844 V under drive), and the clipped
+swing rises on top. R_C cannot lower the collectors, because cell Vce at
+slow_hot is at its 0.85 V row (section 3.16).
+
+The fix was read on scratch copies of the three swing decks, with the
+sections and embedding edited in their netlists. With L_p and L_s held and
+the sections searched again, the cells peaked at 150 GHz at 1.475 V (36.5
+and 34.5 pH), 1.495 V (37.5 and 37.5 pH) and 1.480 V (37.5 and 36.5 pH),
+while the CE collector peaked at 1.483 to 1.499 V at 130 GHz in every
+case. A larger output shunt inductor lowers the CE peak (1.457 V at
+57 pH, 1.447 V at 60 pH, from 1.484 V at 51 pH), at 0.05 dB of slow_hot's
+band minimum. Attempt 4 holds L_p, L_s and that inductor at 37.5, 36.5 and
+57 pH. Its highest peaks at fast_cold are 1.482 V at 150 GHz (cell 2),
+1.424 V at 140 GHz and 1.458 V at 130 GHz (CE) (`signoff sim` of the swing
+testbenches, extracted core). The swing testbenches run about a minute
+each, too slow for the search, so the peak is not among its constraints.
+
+### 4.13 Gain budget at slow_hot's band minimum
+
+On the design of section 4.11 the gain budget record (`make
+record-budget`, model block runs on the drawn devices) splits the model's
+S21 at each corner's band minimum as below. The band minimum now lies at
+130 GHz at every corner but slow_hot.
+
+| item | tt, 130 GHz | slow_hot, 150 GHz | slow_cold, 130 GHz | fast_cold, 130 GHz |
+|---|---|---|---|---|
+| four stages, MAG summed (dB) | 17.15 | 14.22 | 15.17 | 21.67 |
+| loss to mismatch (dB) | -3.62 | -7.24 | -2.33 | -6.56 |
+| dissipation in the sections and lines (dB) | -1.65 | -1.36 | -1.59 | -1.84 |
+| S21 of the model (dB) | 11.88 | 5.62 | 11.25 | 13.28 |
+| S21 of the whole amplifier (dB) | 11.80 | 5.48 | 11.18 | 13.19 |
+
+At slow_hot and 150 GHz each cell has 3.62 dB of MAG and the CE stage
+3.35 dB. With the present dissipation and every stage conjugately matched
+the cascade could give 12.86 dB there, so the row is a matching limit. Of
+the 7.24 dB lost to mismatch, 2.73 dB is at cell 1 and 2.04 dB at cell 2.
+The same sections must give tt, slow_cold and fast_cold their gain at
+130 GHz, where the cells' optimum terminations lie elsewhere, and in every
+attempt of section 4.11 S11 at fast_cold sits at its -6.3 dB bound. The
+four attempts move slow_hot from 4.25 dB to between 4.96 and 5.78 dB
+(model) with those corners held. Scratch runs of the same search with the
+landed embedding, weighing slow_hot's 5.5 dB target like the other
+corners' targets, reached 5.28 and 5.38 dB at slow_hot only with slow_cold
+at 10.81 and 10.88 dB and tt at 11.33 and 11.46 dB (model). s21_band at
+slow_hot therefore stays on the pending list at 5.48 dB, 5.52 dB under the
+row, as the analysis of the design review (finding 31) expected.
 
 ## 5 Stability
 
@@ -612,6 +711,16 @@ amplifier's lowest S21 falls by 0.94 dB at slow_hot and 1.21 dB at
 slow_cold (sparam testbench, extracted core). That embedding can only come
 with networks resized to it, so cell_stability and core_cell_stability
 stay on the pending list at the crossed corners.
+
+The networks were then resized with the embedding (section 4.11), which
+is now L_p of 37.5 pH and L_s of 36.5 pH. At fast_cold_slow_rc the cell
+has K of 0.938 at 150 GHz (cell testbench, schematic cell) and cell 1 of
+the core 0.991 (core_cell testbench, extracted), against 0.909 and 0.925
+before (`signoff sim` of benches/crossed.toml and
+benches/crossed_core.toml). The embedding that holds 1.05 there (38.1 and
+39.1 pH, 1.088 on the cell testbench) takes the collectors over the peak
+row (section 4.12), so the two crossed rows stay listed. At the sign-off
+corners the core's cell keeps K of 1.067 or more, least at slow_cold.
 
 ## 6 Drawn core
 
