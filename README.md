@@ -195,27 +195,21 @@ CI prints. They are listed in the table below.
 
 | key | reason |
 |---|---|
-| koulane:spec:s21_band | met at tt (11.83 dB) and fast_cold (13.18 dB), where the band minimum lies at 130 GHz; 4.14 dB at slow_hot and 10.25 dB at slow_cold, both at 150 GHz, where the stages' MAG sums to 13.00 and 20.48 dB and mismatch between the stages takes 7.24 and 8.62 dB (gain budget record); the networks are not yet sized against every corner's worst band point |
-| crossed:spec:s21_band | 8.61 dB at slow_cold_fast_rc, because cap_cmim at its low end lifts every stage's gain peak away from 130 GHz, 10.97 dB at slow_cold_high, and 5.12 to 5.97 dB at the three crossed corners with slow HBTs at 85 C |
-| crossed:spec:cell_stability, crossed:spec:ce_stability, crossed_core:spec:core_cell_stability | 0.909, 0.911 and 0.925 at fast_cold_slow_rc; restoring them takes more gain at 130 GHz than the band minimum at tt has to spare |
-| crossed:spec:cell_vce | 0.835 V at fast_hot_low; a shorter R_C lifts it but takes the cell currents over 6.9 mA at fast_hot_high |
+| koulane:spec:s21_band | met at tt (11.80 dB), slow_cold (11.18 dB) and fast_cold (13.19 dB); 5.48 dB at slow_hot at 150 GHz, where the four stages' MAG sums to 14.22 dB, mismatch between the stages takes 7.24 dB and the sections and lines 1.36 dB (gain budget record); four recorded attempts of the network search moved slow_hot from 4.25 to at most 5.78 dB (model) with the other corners held |
+| crossed:spec:s21_band | 8.74 dB at slow_cold_fast_rc, because cap_cmim at its low end lifts every stage's gain peak away from 130 GHz, and 5.52 to 6.84 dB at the three crossed corners with slow HBTs at 85 C |
+| crossed:spec:cell_stability, crossed_core:spec:core_cell_stability | 0.938 and 0.991 at fast_cold_slow_rc; the embedding that restores them takes the cell collectors at fast_cold over the 1.5 V peak row |
+| crossed:spec:cell_vce | 0.836 V at fast_hot_low; a shorter R_C lifts it but takes the cell currents over 6.9 mA at fast_hot_high |
+| crossed:spec:kick_growth | 0.135 at fast_hot_high and 0.122 at fast_hot_low, from one 20.6 GHz component at cell 3's collector just over the 10 pV floor, which decays |
 
 The crossed rows come from the crossed-corner record (`make record-crossed`
-at commit 227687b, extracted core), which runs each block's shortest
+at commit 81dd4b9, extracted core), which runs each block's shortest
 testbench outside CI at ten corners that cross process, supply,
 temperature, passives, and the MOS against the HBTs
 (benches/crossed_corners.toml). Their keys name the configurations
 benches/crossed.toml and benches/crossed_core.toml, which add those corners
 to signoff/koulane.toml and signoff/core.toml. Design notes section 8 gives
-each one's cause and the mends that were tried.
-
-The crossed-corner record predates the drawn devices in simulation, the
-two-instance replicas and the new kick and swing testbenches, so its
-figures are those of commit 227687b. The figures in the table above come
-instead from `signoff sim` of the sparam, bias, cell, ce and core_cell
-testbenches at the ten crossed corners on commit 18ae8c4, which shows each
-listed row still failing. The kick, start-up, swing, noise and model
-testbenches were not rerun there.
+each one's cause and the mends that were tried. The CE stage's K at the
+crossed corners, listed before, is now met (1.059 at fast_cold_slow_rc).
 
 The stretch row bw3db is missed (18.26 GHz at tt against 30 GHz). A stretch
 row gates nothing, so it is not on the pending list, and signoff prints it
@@ -225,9 +219,9 @@ as missed. Design notes 7.7 give the reason.
 
 The faults found in the plan and the test that covers each are in
 doc/design_review.rst. Design failures met while sizing, with cause and fix,
-are in doc/design_notes.md, which also records the three attempts at the
-band gain, the earlier analysis of slow_hot at 130 GHz, and the budget at
-150 GHz, where the slow corners bind on the drawn devices.
+are in doc/design_notes.md, which also records the attempts at the band
+gain, the network search over every corner (section 4.11) and the gain
+budget at slow_hot's band minimum (section 4.13).
 The planted faults are tests/faults/no_startup.patch (start-up branch
 removed, startup_bias must fail), tests/faults/cell2_ls_decade.patch
 (cell 2's L_s typed a decade low, kick_growth must fail),
@@ -241,6 +235,7 @@ by `make datasheet-plots`. The records too long for CI are under
 doc/records: the model over inductor Q from 10 to 20 at every corner
 (`make record-inductor-q`), over 100 draws of the kit's statistical
 process libraries at tt (`make record-process`), and every block's shortest
-testbench at ten crossed corners (`make record-crossed`), and the gain
+testbench at ten crossed corners (`make record-crossed`), the gain
 budget at each corner's band minimum from the model's block runs (`make
-record-budget`).
+record-budget`), and the network search's attempts over every corner
+(`make record-networks`).

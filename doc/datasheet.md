@@ -206,15 +206,14 @@ minimum into the stages' MAG, the loss to mismatch between them and the
 dissipation in the sections and lines.
 
 Two records too long for CI run the model and the whole amplifier over wider
-ranges. With every inductor's Q at 140 GHz swept from 10 to 20 (`make
-record-inductor-q`), S21 at 140 GHz at tt moves from 12.84 to 17.85 dB, and
-the model stays within 0.15 dB of it at every corner. Over 100 samples of
-the kit's statistical process libraries at tt (`make record-process`), the
-amplifier's S21 at 140 GHz spans 14.17 to 18.16 dB with a sigma of 0.89 dB,
-no sample is under 14 dB, and the model stays within 0.07 to 0.11 dB of it.
-These two records were made before the drawn HBTs were simulated one by
-one and the replicas were built of two instances. Both tables are under
-doc/records with their runs named.
+ranges, both on commit 8291268. With every inductor's Q at 140 GHz swept
+from 10 to 20 (`make record-inductor-q`), S21 at 140 GHz at tt moves from
+13.01 to 17.85 dB, and the model stays within 0.15 dB of it at every
+corner. Over 100 samples of the kit's statistical process libraries at tt
+(`make record-process`), the amplifier's S21 at 140 GHz spans 14.33 to
+18.08 dB with a sigma of 0.84 dB, no sample is under 14 dB, and the model
+stays within 0.07 to 0.10 dB of it. Both tables are under doc/records with
+their runs named.
 
 ## 12 Layout
 

@@ -506,7 +506,9 @@ fast_cold at 11.5, 11.0 and 12.5 dB plus 0.25 dB, S11 and S22 at -6.3 dB,
 K of the amplifier at 1.05 from 1 to 300 GHz and S21 at 140 GHz at tt at
 16.3 dB (the 30-sample row lost 2.2 dB to mismatch in section 4.9), and
 then lifts slow_hot. Each attempt ran with two seeds, which agree within
-0.05 dB at slow_hot. The table gives the lowest S21 from 130 to 150 GHz
+0.05 dB at slow_hot. The record's block runs were made before the bias
+replica's emitter resistor RERF was shortened from 3.95 to 3.60 um for the
+final L_s, which moves the stages' bias by well under 1 percent. The table gives the lowest S21 from 130 to 150 GHz
 of the better seed (network search record, model).
 
 | attempt | freedom | tt | slow_hot | slow_cold | fast_cold |
@@ -900,9 +902,10 @@ stretch row and gates nothing, and it is printed as missed.
 
 The sign-off corners move passives with transistors and pair slow with low
 supply. Ten crossed corners, within the specification's supply and
-temperature ranges, were run once outside CI (`make record-crossed` at
-commit 227687b, each block's shortest testbench and the whole amplifier's,
-extracted core). They
+temperature ranges, were run outside CI (`make record-crossed`, each
+block's shortest testbench and the whole amplifier's, extracted core), first
+at commit 227687b and last at commit 81dd4b9 on the networks of section
+4.11. They
 are defined in benches/crossed_corners.toml. Slow and fast are crossed with
 the other end of the supply (slow_hot_high, slow_cold_high, fast_hot_low,
 fast_hot_high, fast_cold_low), the resistors and capacitors are crossed
@@ -911,9 +914,12 @@ fast_cold_slow_rc), and the MOS devices against the HBTs with typical
 passives (slow_mos_fast_hbt at 1.14 V and -20 C, fast_mos_slow_hbt at
 1.26 V and 85 C). The figures are in the crossed-corner record under
 doc/records. Every row not met there stands on the pending list under the
-crossed configurations' names. S11, S22, K and the S determinant, start-up,
-the collector peak, the bias currents, the model's agreement and the kick
-hold at every crossed corner.
+crossed configurations' names. On the present design S11, S22, K and the S
+determinant, start-up, the collector peaks, the bias currents, the model's
+agreement, the CE stage's K and the kick's low band hold at every crossed
+corner. s21_band, the cell's K at fast_cold_slow_rc, the cell Vce at low
+supply with fast HBTs or fast rppd, and the kick growth at fast_hot_low and
+fast_hot_high do not (sections 8.1 to 8.3 and 8.5).
 
 ### 8.1 Stages under K of 1.05 with fast HBTs and slow passives
 
@@ -940,7 +946,9 @@ take about 0.55 dB of MAG at 130 GHz at tt, where the lowest S21 of the
 whole amplifier is 11.47 dB against the 11 dB row, and they deepen the
 slow_cold miss. Neither was applied, and the three rows stand on the
 pending list. Section 5.4 later mapped the trade at every corner, and R_D
-was shortened to 1.2 um. A way out is an embedding capacitance that tracks the HBT
+was shortened to 1.2 um, which holds the CE stage at 1.059. With the
+embedding of section 4.11 the cell reads 0.938 and cell 1 of the core
+0.991 there (crossed-corner record of commit 81dd4b9). A way out is an embedding capacitance that tracks the HBT
 rather than the MIM, or more gain margin at the band edge from a fourth
 stage, and both change the architecture.
 
@@ -973,6 +981,13 @@ stage peaks at 131 GHz in place of 124 GHz with 5.32 dB in place of 5.88 dB
 slow HBTs at 85 C and are the slow_hot case of section 4.5. fast_hot_low (11.20 dB) and slow_cold_high (11.01 dB) meet the row with
 little to spare.
 
+On the networks of section 4.11 the crossed-corner record of commit 81dd4b9
+gives 8.74 dB at slow_cold_fast_rc, 11.35 dB at slow_cold_high and
+11.55 dB at fast_hot_low, and 6.58, 5.52 and 6.84 dB at slow_hot_high,
+slow_hot_fast_rc and fast_mos_slow_hbt. The networks were sized on the
+sign-off corners, and slow_cold_fast_rc binds at 130 GHz, where its stages
+have the least gain.
+
 ### 8.4 Late kick envelope rising at slow_hot_fast_rc
 
 The kick testbench's late envelope at slow_hot_fast_rc (10.6 nV) is three
@@ -984,3 +999,23 @@ ringing late in the run. rf_out drifts by about 1 uV over the
 envelope removes leaves its curvature, which peaks at the lowest frequency
 of the window. With a quadratic fit the residue is about 0.1 nV in each
 window from 1.1 to 2.0 ns, and it does not grow.
+
+### 8.5 Kick growth at 20.6 GHz with fast HBTs at 85 C
+
+On the networks of section 4.11 the kick testbench reads a growth of 0.135
+at fast_hot_high and 0.122 at fast_hot_low, over the 0.1 row, and 0.096 at
+fast_mos_slow_hbt (crossed-corner record of commit 81dd4b9, extracted
+core). Each comes from one component at cell 3's collector at
+20.617928 GHz, which is 11.4 to 11.5 pV in the early window, just over the
+10 pV floor, and 1.4 to 1.5 pV in the late one. Every other node stays
+under the floor in both windows, while each node's kick response peaks
+near 1 mV. The same component reads 12.1 pV and 0.074 at fast_cold
+(kick testbench, `signoff sim` of the four corners, extracted core), where
+the row holds. Its frequency is the same to seven digits at every corner,
+so it is taken as a residue at the edge of the testbench's 20 GHz split
+rather than a mode of the circuit, which would move with the corner. Its
+source at cell 3's collector was not traced. It decays at every corner, and the low-band fit reads every
+component from 1 to 20 GHz decaying (0.054 to 0.083). The row stands on
+the pending list at the two crossed corners. A split placed away from the
+leak, or a floor set per node, would need the measurement tests of the
+kick testbench rerun.
