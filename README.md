@@ -51,7 +51,7 @@ The blocks and their files follow.
 | extracted core | layout/extract.tcl, layout/hbt_sites.py, layout/extracted.py | Magic's flat capacitance extraction of the core with every drawn HBT kept as one device, the netlist that the testbenches simulate |
 
 The drawn core is shown below (`make layout-picture`, drawn by
-layout/picture.py from build/layout/core.gds). It is 234.8 by 58.9 um, with
+layout/picture.py from build/layout/core.gds). It is 236.0 by 58.8 um (bounding box of the GDS that `make layout` draws), with
 rfba_cell drawn once and placed three times in one orientation.
 
 ![Drawn core](doc/core_layout.png)
@@ -83,79 +83,82 @@ measured beside other runs.
 ## 3 Results
 
 Every figure below comes from the `.ci/run` of 2026-12-20 in a fresh clone
-of commit e2b50a4 with an empty HOME (`signoff run signoff/koulane.toml`,
-SIGNOFF OPEN with s21_band alone failing and on the pending list; later
-commits change documents and plots only). The drawn core's extracted
-netlist (Magic, capacitance only, every drawn HBT one device, made by `make
-layout`) takes the place of spice/core.spice. The model rows come from the
-model testbench in the same run, which cascades block runs on the same
-extracted core. bias_gen, decap and the networks are not drawn, so they run
-as schematics, and signoff labels such mixed runs "on the schematic". The
-cell testbench runs the schematic cell, because it compares it with its
-bare HBT pair. Figures of the 30-sample rows are given as their range.
+of commit 828a646 with an empty HOME (`signoff run signoff/koulane.toml`,
+SIGNOFF OPEN with s21_band at slow_hot and the CE current over mismatch
+failing, both on the pending list; later commits change documents only).
+The drawn core's extracted netlist (Magic, capacitance only, every drawn
+HBT one device, made by `make layout`) takes the place of spice/core.spice.
+The model rows come from the model testbench in the same run, which
+cascades block runs on the same extracted core. bias_gen, decap and the
+networks are not drawn, so they run as schematics, and signoff labels such
+mixed runs "on the schematic". The cell testbench runs the schematic cell,
+because it compares it with its bare HBT pair. Figures of the 30-sample
+rows are given as their range.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| lowest S21, 130 to 150 GHz (dB) | at least 11 | 11.83 | 4.14 (open) | 10.25 (open) | 13.18 |
-| S21 at 140 GHz, 30 mismatch samples (dB) | at least 14 | 14.12 to 17.95 | | | |
-| highest S11, 130 to 150 GHz (dB) | at most -6 | -8.65 | -7.11 | -7.44 | -7.34 |
-| highest S22, 130 to 150 GHz (dB) | at most -6 | -13.00 | -11.65 | -12.04 | -12.55 |
-| lowest K, 1 to 300 GHz | above 1 | 83.4 | 80.9 | 82.5 | 43.0 |
-| highest determinant of S, 1 to 300 GHz | below 1 | 0.956 | 0.941 | 0.946 | 0.969 |
-| kick growth above 20 GHz, 0.9 ns apart | at most 0.1 | 0 | 0 | 0 | 0.0075 |
-| start-up ripple, 10 ns ramp (mV) | at most 1 | 0.10 | 0.27 | 0.32 | 0.11 |
-| supply current at 20 ns over the operating point, 10 ns ramp | 0.9 to 1.1 | 0.979 | 0.946 | 0.926 | 1.006 |
-| DC power at 1.2 V (mW) | at most 50 | 39.3 | | | |
-| peak collector voltage at 1.26 V, 0 dBm in at 140 GHz (V) | at most 1.5 | 1.377 | 1.342 | 1.351 | 1.429 |
-| noise figure at 140 GHz by .noise (dB, an estimate) | reported | 8.41 | 11.17 | 9.00 | 6.64 |
-| model S21 at 140 GHz against the transistors (dB) | at most 1 | 0.09 | 0.10 | 0.08 | 0.11 |
-| 3-dB bandwidth of S21, model (GHz), stretch | at least 30 | 18.26 (missed) | | | |
-| output 1-dB compression at 140 GHz, model (dBm), stretch | at least -2 | 0.85 | -1.86 | -0.12 | 2.44 |
-| noise figure at 140 GHz by the cascade formula, model (dB) | reported | 8.38 | 11.09 | 8.97 | 6.62 |
+| lowest S21, 130 to 150 GHz (dB) | at least 11 | 11.80 | 5.48 (open) | 11.18 | 13.19 |
+| S21 at 140 GHz, 30 mismatch samples (dB) | at least 14 | 14.77 to 17.76 | | | |
+| highest S11, 130 to 150 GHz (dB) | at most -6 | -8.69 | -7.52 | -7.91 | -6.40 |
+| highest S22, 130 to 150 GHz (dB) | at most -6 | -13.14 | -11.79 | -12.23 | -13.54 |
+| lowest K, 1 to 300 GHz | above 1 | 46.6 | 78.4 | 64.3 | 27.8 |
+| highest determinant of S, 1 to 300 GHz | below 1 | 0.961 | 0.948 | 0.952 | 0.972 |
+| kick growth above 20 GHz, 0.9 ns apart | at most 0.1 | 0 | 0 | 0 | 0.074 |
+| start-up ripple, 10 ns ramp (mV) | at most 1 | 0.09 | 0.25 | 0.30 | 0.11 |
+| supply current at 20 ns over the operating point, 10 ns ramp | 0.9 to 1.1 | 0.979 | 0.945 | 0.925 | 1.007 |
+| DC power at 1.2 V (mW) | at most 50 | 39.7 | | | |
+| peak collector voltage at 1.26 V, 0 dBm in at 140 GHz (V) | at most 1.5 | 1.392 | 1.355 | 1.363 | 1.424 |
+| noise figure at 140 GHz by .noise (dB, an estimate) | reported | 8.16 | 10.87 | 8.69 | 6.39 |
+| model S21 at 140 GHz against the transistors (dB) | at most 1 | 0.09 | 0.11 | 0.08 | 0.11 |
+| 3-dB bandwidth of S21, model (GHz), stretch | at least 30 | 19.53 (missed) | | | |
+| output 1-dB compression at 140 GHz, model (dBm), stretch | at least -2 | 0.91 | -1.67 | -0.04 | 2.63 |
+| noise figure at 140 GHz by the cascade formula, model (dB) | reported | 8.13 | 10.80 | 8.66 | 6.37 |
 
-The project's own rows follow, from the same run.
+The project's own rows, in the same run, follow.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| K of one RFBA cell, 100 to 150 GHz (schematic cell) | at least 1.05 | 1.258 | 1.288 | 1.276 | 1.227 |
-| K of the CE stage of the core, 100 to 300 GHz | at least 1.05 | 1.385 | 1.665 | 1.416 | 1.206 |
-| RFBA cell against the nodal embedding (dB) | at most 0.25 | 0.0008 | 0.0008 | 0.0008 | 0.0009 |
-| kick, slowest component from 1 to 20 GHz, growth per 0.9 ns | at most 1 | 0.070 | 0.084 | 0.096 | 0.068 |
+| K of one RFBA cell, 100 to 150 GHz (schematic cell) | at least 1.05 | 1.176 | 1.282 | 1.208 | 1.186 |
+| K of the CE stage of the core, 100 to 300 GHz | at least 1.05 | 1.493 | 1.790 | 1.546 | 1.289 |
+| RFBA cell against the nodal embedding (dB) | at most 0.25 | 0.0008 | 0.0007 | 0.0008 | 0.0008 |
+| kick, slowest component from 1 to 20 GHz, growth per 0.9 ns | at most 1 | 0.069 | 0.083 | 0.074 | 0.056 |
 | start-up ripple, 2 ns ramp and held core (mV) | at most 1 | 0.05, 0.06 | 0.06, 0.10 | 0.10, 0.11 | 0.04, 0.04 |
-| supply current ratio, 2 ns ramp and held core | 0.9 to 1.1 | 0.996, 1.021 | 0.970, 1.040 | 0.968, 1.041 | 1.015, 1.014 |
-| RFBA cell currents (mA), within 5 percent of 6 mA at tt | 5.1 to 6.9 | 5.91 | 5.26 | 5.20 | 6.70 |
-| CE current (mA), within 5 percent of 10 mA at tt | 8.5 to 11.5 | 10.02 | 8.88 | 8.85 | 11.37 |
-| lowest RFBA cell Vce (V) | at least 0.85 | 0.904 | 0.855 | 0.859 | 0.951 |
+| supply current ratio, 2 ns ramp and held core | 0.9 to 1.1 | 0.996, 1.022 | 0.969, 1.040 | 0.968, 1.041 | 1.015, 1.015 |
+| RFBA cell currents (mA), within 5 percent of 6 mA at tt | 5.1 to 6.9 | 6.01 | 5.35 | 5.28 | 6.81 |
+| CE current (mA), within 5 percent of 10 mA at tt | 8.5 to 11.5 | 10.03 | 8.90 | 8.86 | 11.37 |
+| lowest RFBA cell Vce (V) | at least 0.85 | 0.905 | 0.855 | 0.860 | 0.952 |
 | CE collector DC at 1.26 V (V) | at most 0.88 | 0.850 | 0.859 | 0.863 | 0.842 |
-| cell 3 over cell 1 current | 0.95 to 1.05 | 1.000 | 0.999 | 1.000 | 1.000 |
-| highest collector peak at 1.26 V over 130, 140 and 150 GHz, 0 dBm in (V) | at most 1.5 | 1.438 | 1.342 | 1.386 | 1.482 |
-| K over 30 mismatch samples | above 1 | 54.2 to 83.0 | | | |
-| kick growth and low-band growth over 30 samples | at most 0.1, at most 1 | 0 to 0.021, 0.066 to 0.076 | | | |
-| RFBA cell and CE currents over 30 samples (mA) | 4.4 to 7.6, 7.3 to 12.7 | 4.42 to 7.07, 7.59 to 12.43 | | | |
+| cell 3 over cell 1 current | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 |
+| highest collector peak at 1.26 V, 0 dBm in at 130 GHz (V) | at most 1.5 | 1.379 | 1.287 | 1.324 | 1.457 |
+| highest collector peak at 1.26 V, 0 dBm in at 150 GHz (V) | at most 1.5 | 1.438 | 1.349 | 1.386 | 1.480 |
+| K over 30 mismatch samples | above 1 | 32.6 to 64.2 | | | |
+| kick growth and low-band growth over 30 samples | at most 0.1, at most 1 | 0 to 0, 0.067 to 0.103 | | | |
+| RFBA cell and CE currents over 30 samples (mA) | 4.4 to 7.6, 7.3 to 12.7 | 4.52 to 7.32, 7.76 to 12.82 (open) | | | |
 | Q of ind_q15 and of a matched line at 140 GHz | 14 to 16 | 15.02, 15.07 | | | |
 
 A kick growth of 0 means that every judged node's envelope above 20 GHz
 lies under the 10 pV floor in both windows while its peak lies more than
-150 dB over it. The kick response rings at 145.3, 140.0 and 141.9 GHz in
+150 dB over it. The kick response rings at 147.0, 141.6 and 143.6 GHz in
 its first 0.1 ns at tt, slow_hot and slow_cold and has died by 0.8 ns. At
-fast_cold a 340 GHz ring still shows at 0.8 ns, and 0.0075 is the residue
-at 1.7 ns over it. The low band holds only the bench supply's ring at 1.08
-to 1.13 GHz. The highest collector peak over the band is cell 3's at
-150 GHz at every corner but slow_hot. At fast_cold and 1.26 V the collectors
-peak at 1.462, 1.413, 1.482 and 1.420 V (cells 1 to 3 and the CE stage) at
-150 GHz, on a DC of 0.947, 0.840, 0.854 and 0.801 V under drive, and the CE
-collector peaks at 1.460 V at 130 GHz. S21 at 140 GHz without mismatch is
-16.33, 8.73, 14.13 and 19.66 dB at the four corners, and the model's is
-16.42, 8.84, 14.21 and 19.77 dB. The three planted faults, no_startup,
-cell2_ls_decade and cell3_no_ls, are all caught in the same run.
+fast_cold the 0.074 comes from one component at 20.6 GHz at cell 3's
+collector, 12 pV in the early window and under the floor in the late one
+(design notes 8.5). At fast_cold and 1.26 V the collectors peak at 1.459,
+1.480, 1.452 and 1.415 V (cells 1 to 3 and the CE stage) at 150 GHz, on a
+DC of 0.952, 0.881, 0.865 and 0.803 V under drive, and the CE collector
+peaks at 1.457 V at 130 GHz. S21 at 140 GHz without mismatch is 16.21,
+9.26, 14.45 and 19.14 dB at the four corners, and the model's is 16.30,
+9.36, 14.53 and 19.24 dB. The three planted faults, no_startup,
+cell2_ls_decade and cell3_no_ls, are all caught in the same run. One of
+the 30 samples draws the CE stage to 12.82 mA, over its 12.7 mA window,
+and that row stands on the pending list.
 
 The drawn core has its own configuration, signoff/core.toml, of kind
 analog, which simulates the same extracted netlist. `signoff run
 signoff/core.toml` in the same CI run ends in SIGNOFF PASS: the kit's
 KLayout DRC deck finds no error, Magic and Netgen match the layout to its
 schematic, the layout fault c_p_via fails LVS, and RFBA cell 1 of the
-extracted core, with its outside embedding, keeps K of 1.229, 1.287, 1.175
-and 1.213 from 100 to 150 GHz at tt, slow_hot, slow_cold and fast_cold
+extracted core, with its outside embedding, keeps K of 1.134, 1.196, 1.067
+and 1.198 from 100 to 150 GHz at tt, slow_hot, slow_cold and fast_cold
 (row core_cell_stability, at least 1.05).
 
 The S-parameters at tt, from `make`, are shown below. The datasheet,
@@ -196,6 +199,7 @@ CI prints. They are listed in the table below.
 | key | reason |
 |---|---|
 | koulane:spec:s21_band | met at tt (11.80 dB), slow_cold (11.18 dB) and fast_cold (13.19 dB); 5.48 dB at slow_hot at 150 GHz, where the four stages' MAG sums to 14.22 dB, mismatch between the stages takes 7.24 dB and the sections and lines 1.36 dB (gain budget record); four recorded attempts of the network search moved slow_hot from 4.25 to at most 5.78 dB (model) with the other corners held |
+| koulane:spec:ce_current_mismatch | 12.82 mA in one of the 30 samples at tt, over 12.7 mA; the common reference draws high in that sample and every stage runs high; a reference with larger mirror devices is not yet tried |
 | crossed:spec:s21_band | 8.74 dB at slow_cold_fast_rc, because cap_cmim at its low end lifts every stage's gain peak away from 130 GHz, and 5.52 to 6.84 dB at the three crossed corners with slow HBTs at 85 C |
 | crossed:spec:cell_stability, crossed_core:spec:core_cell_stability | 0.938 and 0.991 at fast_cold_slow_rc; the embedding that restores them takes the cell collectors at fast_cold over the 1.5 V peak row |
 | crossed:spec:cell_vce | 0.836 V at fast_hot_low; a shorter R_C lifts it but takes the cell currents over 6.9 mA at fast_hot_high |
@@ -211,7 +215,7 @@ to signoff/koulane.toml and signoff/core.toml. Design notes section 8 gives
 each one's cause and the mends that were tried. The CE stage's K at the
 crossed corners, listed before, is now met (1.059 at fast_cold_slow_rc).
 
-The stretch row bw3db is missed (18.26 GHz at tt against 30 GHz). A stretch
+The stretch row bw3db is missed (19.53 GHz at tt against 30 GHz). A stretch
 row gates nothing, so it is not on the pending list, and signoff prints it
 as missed. Design notes 7.7 give the reason.
 

@@ -76,8 +76,9 @@ core_cell testbenches at those corners on commit 18ae8c4.
 
 The table gives every row of the specification at every corner. The figures
 come from the `signoff run signoff/koulane.toml` of the `.ci/run` of
-2026-12-20 in a fresh clone of commit e2b50a4, which ended in SIGNOFF OPEN
-with s21_band alone failing and on the pending list. In the view column,
+2026-12-20 in a fresh clone of commit 828a646, which ended in SIGNOFF OPEN
+with s21_band at slow_hot and the CE current over mismatch failing, both on
+the pending list. In the view column,
 "extracted" means the whole amplifier in ngspice with the drawn core's
 extracted netlist (Magic, capacitance only, every drawn HBT one device) and
 the other blocks as schematics, and "model" the cascade of same-corner block
@@ -87,22 +88,22 @@ Rows judged at one corner only are empty at the others.
 
 | parameter | limit | tt | slow_hot | slow_cold | fast_cold | view |
 |---|---|---|---|---|---|---|
-| lowest S21, 130 to 150 GHz (dB) | at least 11 | 11.83 | 4.14 (unmet) | 10.25 (unmet) | 13.18 | extracted |
-| S21 at 140 GHz, 30 mismatch samples (dB) | at least 14 | 14.12 to 17.95 | | | | extracted |
-| highest S11, 130 to 150 GHz (dB) | at most -6 | -8.65 | -7.11 | -7.44 | -7.34 | extracted |
-| highest S22, 130 to 150 GHz (dB) | at most -6 | -13.00 | -11.65 | -12.04 | -12.55 | extracted |
-| lowest K, 1 to 300 GHz | above 1 | 83.4 | 80.9 | 82.5 | 43.0 | extracted |
-| highest magnitude of det S, 1 to 300 GHz | below 1 | 0.956 | 0.941 | 0.946 | 0.969 | extracted |
-| start-up ripple, 15 to 20 ns after a 10 ns ramp (mV) | at most 1 | 0.10 | 0.27 | 0.32 | 0.11 | extracted |
-| supply current at 20 ns over its operating point | 0.9 to 1.1 | 0.979 | 0.946 | 0.926 | 1.006 | extracted |
-| DC power at 1.2 V, 27 C (mW) | at most 50 | 39.3 | | | | extracted |
-| peak collector voltage at 1.26 V, 0 dBm in at 140 GHz (V) | below 1.5 | 1.377 | 1.342 | 1.351 | 1.429 | extracted |
-| peak collector voltage at 1.26 V, 0 dBm in at 130, 140 and 150 GHz (V) | below 1.5 | 1.438 | 1.342 | 1.386 | 1.482 | extracted |
-| model S21 at 140 GHz against the transistors (dB) | at most 1 | 0.09 | 0.10 | 0.08 | 0.11 | model |
-| 3-dB bandwidth of S21 (GHz), stretch | at least 30 | 18.26 (missed) |  |  |  | model |
-| output 1-dB compression at 140 GHz (dBm), stretch | at least -2 | 0.85 | -1.86 | -0.12 | 2.44 | model |
-| noise figure at 140 GHz by the cascade formula (dB) | reported | 8.38 | 11.09 | 8.97 | 6.62 | model |
-| noise figure at 140 GHz by .noise (dB, an estimate) | reported | 8.41 | 11.17 | 9.00 | 6.64 | extracted |
+| lowest S21, 130 to 150 GHz (dB) | at least 11 | 11.80 | 5.48 (unmet) | 11.18 | 13.19 | extracted |
+| S21 at 140 GHz, 30 mismatch samples (dB) | at least 14 | 14.77 to 17.76 | | | | extracted |
+| highest S11, 130 to 150 GHz (dB) | at most -6 | -8.69 | -7.52 | -7.91 | -6.40 | extracted |
+| highest S22, 130 to 150 GHz (dB) | at most -6 | -13.14 | -11.79 | -12.23 | -13.54 | extracted |
+| lowest K, 1 to 300 GHz | above 1 | 46.6 | 78.4 | 64.3 | 27.8 | extracted |
+| highest magnitude of det S, 1 to 300 GHz | below 1 | 0.961 | 0.948 | 0.952 | 0.972 | extracted |
+| start-up ripple, 15 to 20 ns after a 10 ns ramp (mV) | at most 1 | 0.09 | 0.25 | 0.30 | 0.11 | extracted |
+| supply current at 20 ns over its operating point | 0.9 to 1.1 | 0.979 | 0.945 | 0.925 | 1.007 | extracted |
+| DC power at 1.2 V, 27 C (mW) | at most 50 | 39.7 | | | | extracted |
+| peak collector voltage at 1.26 V, 0 dBm in at 140 GHz (V) | below 1.5 | 1.392 | 1.355 | 1.363 | 1.424 | extracted |
+| peak collector voltage at 1.26 V, 0 dBm in at 130, 140 and 150 GHz (V) | below 1.5 | 1.438 | 1.355 | 1.386 | 1.480 | extracted |
+| model S21 at 140 GHz against the transistors (dB) | at most 1 | 0.09 | 0.11 | 0.08 | 0.11 | model |
+| 3-dB bandwidth of S21 (GHz), stretch | at least 30 | 19.53 (missed) |  |  |  | model |
+| output 1-dB compression at 140 GHz (dBm), stretch | at least -2 | 0.91 | -1.67 | -0.04 | 2.63 | model |
+| noise figure at 140 GHz by the cascade formula (dB) | reported | 8.13 | 10.80 | 8.66 | 6.37 | model |
+| noise figure at 140 GHz by .noise (dB, an estimate) | reported | 8.16 | 10.87 | 8.69 | 6.39 | extracted |
 
 ## 6 Typical curves
 
@@ -113,12 +114,12 @@ from `make datasheet-plots` (run of 2026-12-20).
 ![S-parameters at the four corners](datasheet/sparameters.png)
 
 S21 at 140 GHz of the whole amplifier without mismatch, as the model
-testbench printed it in the sign-off run, is 16.33, 8.73, 14.13 and 19.66 dB
+testbench printed it in the sign-off run, is 16.21, 9.26, 14.45 and 19.14 dB
 at tt, slow_hot, slow_cold and fast_cold. The model's 3-dB band at tt runs
-from 134.1 to 152.4 GHz, and its 3-dB bandwidth is 23.0, 18.9 and 14.7 GHz
+from 134.7 to 154.2 GHz, and its 3-dB bandwidth is 23.8, 19.6 and 17.0 GHz
 at slow_hot, slow_cold and fast_cold, where the stretch row does not apply.
-The lowest S21 of the band lies at 130 GHz at tt and fast_cold and at
-150 GHz at slow_hot and slow_cold.
+The lowest S21 of the band lies at 130 GHz at every corner but slow_hot,
+where it lies at 150 GHz.
 
 ## 7 Stability
 
@@ -130,13 +131,13 @@ comes from `signoff run signoff/core.toml` of the same day (SIGNOFF PASS).
 
 | parameter | limit | tt | slow_hot | slow_cold | fast_cold | view |
 |---|---|---|---|---|---|---|
-| K of one RFBA cell with its embedding, 100 to 150 GHz | at least 1.05 | 1.258 | 1.288 | 1.276 | 1.227 | schematic |
-| K of the CE stage alone, 100 to 300 GHz | at least 1.05 | 1.385 | 1.665 | 1.416 | 1.206 | extracted |
-| K of RFBA cell 1 of the core alone, 100 to 150 GHz | at least 1.05 | 1.229 | 1.287 | 1.175 | 1.213 | extracted |
-| kick growth above 20 GHz, 0.9 ns apart, worst node | at most 0.1 | 0 | 0 | 0 | 0.0075 | extracted |
-| kick, slowest component from 1 to 20 GHz, growth per 0.9 ns | at most 1 | 0.070 | 0.084 | 0.096 | 0.068 | extracted |
-| lowest K over 30 mismatch samples at tt | above 1 | 54.2 to 83.0 | | | | extracted |
-| kick growth and low-band growth over 30 mismatch samples at tt | at most 0.1, at most 1 | 0 to 0.021, 0.066 to 0.076 | | | | extracted |
+| K of one RFBA cell with its embedding, 100 to 150 GHz | at least 1.05 | 1.176 | 1.282 | 1.208 | 1.186 | schematic |
+| K of the CE stage alone, 100 to 300 GHz | at least 1.05 | 1.493 | 1.790 | 1.546 | 1.289 | extracted |
+| K of RFBA cell 1 of the core alone, 100 to 150 GHz | at least 1.05 | 1.134 | 1.196 | 1.067 | 1.198 | extracted |
+| kick growth above 20 GHz, 0.9 ns apart, worst node | at most 0.1 | 0 | 0 | 0 | 0.074 | extracted |
+| kick, slowest component from 1 to 20 GHz, growth per 0.9 ns | at most 1 | 0.069 | 0.083 | 0.074 | 0.056 | extracted |
+| lowest K over 30 mismatch samples at tt | above 1 | 32.6 to 64.2 | | | | extracted |
+| kick growth and low-band growth over 30 mismatch samples at tt | at most 0.1, at most 1 | 0 to 0, 0.067 to 0.103 | | | | extracted |
 
 The kick testbench runs the amplifier twice from its operating point in one
 ngspice run, first unkicked and then with a 5 mV, 1 ps pulse into rf_in
@@ -161,12 +162,12 @@ trapezoidal at 0.2 ps, and judge the window from 15 to 20 ns.
 | parameter | limit | tt | slow_hot | slow_cold | fast_cold | view |
 |---|---|---|---|---|---|---|
 | start-up ripple, 2 ns ramp and held core (mV) | at most 1 | 0.05, 0.06 | 0.06, 0.10 | 0.10, 0.11 | 0.04, 0.04 | extracted |
-| supply current ratio, 2 ns ramp and held core | 0.9 to 1.1 | 0.996, 1.021 | 0.970, 1.040 | 0.968, 1.041 | 1.015, 1.014 | extracted |
-| RFBA cell 1 to 3 currents (mA) | 5.1 to 6.9 | 5.91 | 5.26 | 5.20 | 6.70 | extracted |
-| CE current (mA) | 8.5 to 11.5 | 10.02 | 8.88 | 8.85 | 11.37 | extracted |
-| lowest RFBA cell Vce (V) | at least 0.85 | 0.904 | 0.855 | 0.859 | 0.951 | extracted |
+| supply current ratio, 2 ns ramp and held core | 0.9 to 1.1 | 0.996, 1.022 | 0.969, 1.040 | 0.968, 1.041 | 1.015, 1.015 | extracted |
+| RFBA cell 1 to 3 currents (mA) | 5.1 to 6.9 | 6.01 | 5.35 | 5.28 | 6.81 | extracted |
+| CE current (mA) | 8.5 to 11.5 | 10.03 | 8.90 | 8.86 | 11.37 | extracted |
+| lowest RFBA cell Vce (V) | at least 0.85 | 0.905 | 0.855 | 0.860 | 0.952 | extracted |
 | CE collector DC at 1.26 V (V) | at most 0.88 | 0.850 | 0.859 | 0.863 | 0.842 | extracted |
-| stage currents over 30 mismatch samples at tt (mA) | 4.4 to 7.6 (cells), 7.3 to 12.7 (CE) | cells 4.42 to 7.07, CE 7.59 to 12.43 | | | | extracted |
+| stage currents over 30 mismatch samples at tt (mA) | 4.4 to 7.6 (cells), 7.3 to 12.7 (CE) | cells 4.52 to 7.32, CE 7.76 to 12.82 (unmet) | | | | extracted |
 
 Each stage's replica in the bias generator is built of two separate
 npn13G2 instances, half a cell for the RFBA cells and a quarter of the
@@ -217,7 +218,7 @@ their runs named.
 
 ## 12 Layout
 
-The core is drawn by layout/core.tcl and is 234.8 by 58.9 um, with the RFBA
+The core is drawn by layout/core.tcl and is 236.0 by 58.8 um (bounding box of the GDS that `make layout` draws), with the RFBA
 cell drawn once and placed three times in one orientation. It has no DRC
 error in the kit's KLayout deck, and Magic and Netgen match it to its
 schematic (`signoff run signoff/core.toml`, SIGNOFF PASS).
@@ -231,8 +232,10 @@ best figure, or is a stretch row that signoff prints as missed.
 
 | item | best figure | reason |
 |---|---|---|
-| lowest S21, 130 to 150 GHz | 4.14 dB at slow_hot, 10.25 dB at slow_cold | Both bind at 150 GHz, where the stages' MAG sums to 13.00 and 20.48 dB and 7.24 and 8.62 dB are lost to mismatch between the stages, because the networks were sized for 130 GHz at tt and fast_cold. |
-| lowest S21, 130 to 150 GHz, crossed corners | 8.61 dB at slow_cold_fast_rc, 10.97 dB at slow_cold_high, 5.12 dB at slow_hot_fast_rc | cap_cmim at its low end lifts every stage's gain peak away from 130 GHz. The crossed corners with slow HBTs at 85 C are bound as slow_hot is. |
-| K of an RFBA cell and of the CE stage alone, crossed corners | 0.909 (cell), 0.925 (cell 1 of the core) and 0.911 (CE) at fast_cold_slow_rc | Fast HBTs with cap_cmim and rppd at their high end. In the crossed-corner record of commit 227687b the whole amplifier stays stable there (K of at least 54, kick growth 0). Restoring both stages takes about 0.55 dB of MAG at 130 GHz at tt, more than the 0.47 dB that the band minimum has to spare. |
-| lowest RFBA cell Vce, crossed corners | 0.835 V at fast_hot_low | A shorter R_C lifts it but takes the cell currents over 6.9 mA at fast_hot_high. |
-| 3-dB bandwidth (stretch) | 18.26 GHz at tt | The cascade is sized for the band gain at slow_hot; a flat 30 GHz span would take gain from the band edges there. |
+| lowest S21, 130 to 150 GHz | 5.48 dB at slow_hot | It binds at 150 GHz, where the four stages' MAG sums to 14.22 dB, 7.24 dB is lost to mismatch between the stages and 1.36 dB in the sections and lines (gain budget record). The networks are sized over every corner with tt, slow_cold and fast_cold at their rows, and four recorded attempts moved slow_hot from 4.25 to at most 5.78 dB (model). |
+| CE current over 30 mismatch samples | 12.82 mA in one sample | The common reference draws high in that sample and every stage runs high. |
+| lowest S21, 130 to 150 GHz, crossed corners | 8.74 dB at slow_cold_fast_rc, 5.52 dB at slow_hot_fast_rc | cap_cmim at its low end lifts every stage's gain peak away from 130 GHz. The crossed corners with slow HBTs at 85 C are bound as slow_hot is. |
+| K of an RFBA cell alone, crossed corners | 0.938 (cell) and 0.991 (cell 1 of the core) at fast_cold_slow_rc | Fast HBTs with cap_cmim and rppd at their high end. The whole amplifier stays stable there (K of at least 29, kick growth 0, crossed-corner record of commit 81dd4b9). The embedding that restores the cell takes its collectors at fast_cold over the 1.5 V peak row. |
+| lowest RFBA cell Vce, crossed corners | 0.836 V at fast_hot_low | A shorter R_C lifts it but takes the cell currents over 6.9 mA at fast_hot_high. |
+| kick growth, crossed corners | 0.135 at fast_hot_high | One 20.6 GHz component at cell 3's collector just over the 10 pV floor, which decays. |
+| 3-dB bandwidth (stretch) | 19.53 GHz at tt | The cascade is sized for the band gain at every corner; a flat 30 GHz span would take gain from the band edges at slow_hot. |

@@ -540,8 +540,9 @@ section 4.13.
 With attempt 3's embedding (L_p of 38.1 pH, L_s of 39.1 pH) cell 2 peaked
 at 1.527 V and cell 3 at 1.502 V with 0 dBm at 150 GHz at fast_cold and
 1.26 V, and the CE collector at 1.496 V at 130 GHz (swing_150 and
-swing_130 testbenches, extracted core). Before, cells 2 and 3 peaked at
-1.418 and 1.489 V at 150 GHz, and the highest peak at 130 GHz was 1.461 V.
+swing_130 testbenches, extracted core). On commit 38eb1f2, before the
+networks changed, cells 2 and 3 peaked at 1.418 and 1.489 V at 150 GHz,
+and the highest peak at 130 GHz was 1.461 V (the same testbenches).
 The peaks come from the drive, not from the small-signal gain. The
 search's cascade put cell 2's small-signal swing 14 percent under the
 landed one, but with the larger L_s the drive pulls cell 2's collector
