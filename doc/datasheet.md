@@ -235,7 +235,7 @@ best figure, or is a stretch row that signoff prints as missed.
 | lowest S21, 130 to 150 GHz | 5.48 dB at slow_hot | It binds at 150 GHz, where the four stages' MAG sums to 14.22 dB, 7.24 dB is lost to mismatch between the stages and 1.36 dB in the sections and lines (gain budget record). The networks are sized over every corner with tt, slow_cold and fast_cold at their rows, and four recorded attempts moved slow_hot from 4.25 to at most 5.78 dB (model). |
 | CE current over 30 mismatch samples | 12.82 mA in one sample | The common reference draws high in that sample and every stage runs high. |
 | lowest S21, 130 to 150 GHz, crossed corners | 8.74 dB at slow_cold_fast_rc, 5.52 dB at slow_hot_fast_rc | cap_cmim at its low end lifts every stage's gain peak away from 130 GHz. The crossed corners with slow HBTs at 85 C are bound as slow_hot is. |
-| K of an RFBA cell alone, crossed corners | 0.938 (cell) and 0.991 (cell 1 of the core) at fast_cold_slow_rc | Fast HBTs with cap_cmim and rppd at their high end. The whole amplifier stays stable there (K of at least 29, kick growth 0, crossed-corner record of commit 81dd4b9). The embedding that restores the cell takes its collectors at fast_cold over the 1.5 V peak row. |
+| K of an RFBA cell alone, crossed corners | 0.938 (cell) and 0.991 (cell 1 of the core) at fast_cold_slow_rc | Fast HBTs with cap_cmim and rppd at their high end. The whole amplifier stays stable there (lowest K 28.96, kick growth 0, crossed-corner record of commit 81dd4b9). The embedding that restores the cell takes its collectors at fast_cold over the 1.5 V peak row. |
 | lowest RFBA cell Vce, crossed corners | 0.836 V at fast_hot_low | A shorter R_C lifts it but takes the cell currents over 6.9 mA at fast_hot_high. |
 | kick growth, crossed corners | 0.135 at fast_hot_high | One 20.6 GHz component at cell 3's collector just over the 10 pV floor, which decays. |
 | 3-dB bandwidth (stretch) | 19.53 GHz at tt | The cascade is sized for the band gain at every corner; a flat 30 GHz span would take gain from the band edges at slow_hot. |

@@ -529,7 +529,7 @@ attempt 3 from an earlier run of the search on the same stages (L_p of
 amplifier (sparam testbench, extracted core), but took the cell collectors
 over the 1.5 V peak row at fast_cold (section 4.12). Attempt 4
 is the design. On the whole amplifier it gives 11.80, 5.48, 11.18 and
-13.19 dB, with S11 of at most -6.40 dB at fast_cold and K of at least 27.8
+13.19 dB, with S11 of at most -6.40 dB at fast_cold and a lowest K of 27.80
 (`signoff sim` of sparam at the four corners, extracted core), so the row
 is met at tt, slow_cold and fast_cold. slow_hot stays 0.02 dB under its
 5.5 dB target and 5.52 dB under the row. Its analysis is the budget of
