@@ -15,7 +15,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all venv netlists layout layout-picture amplifier test check clean \
         records record-inductor-q record-process record-crossed record-budget record-networks \
-        datasheet-plots
+        record-s21-band datasheet-plots release
 
 # ----------------------------------------------------------------------------
 # Whole amplifier at typical
@@ -117,7 +117,8 @@ datasheet-plots: venv netlists layout
 
 # Each writes its table under doc/records, failed runs included, and exits
 # non-zero after writing it when any run failed.
-records: record-inductor-q record-process record-crossed record-budget record-networks
+records: record-inductor-q record-process record-crossed record-budget record-networks \
+         record-s21-band
 
 record-inductor-q: venv netlists layout
 	$(PYTHON) -m koulane.records inductor-q
@@ -138,6 +139,12 @@ record-networks: venv netlists layout
 	-signoff sim benches/crossed.toml model --samples 0 --out build/records/networks
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m koulane.networks build/records/networks/spec/model \
 	    --record doc/records/networks.md
+	$(MAKE) record-s21-band
+
+# The out-of-reach records of s21_band, one for each of the search's first
+# three attempts, split from the network search record
+record-s21-band: venv
+	$(PYTHON) -m koulane.attempts doc/records/networks.md doc/records/s21_band
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -151,6 +158,14 @@ check: venv netlists layout test
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
 	done
+
+# The release bars on every configuration, outside CI. Each configuration is
+# run even when one before it fails, and the target fails if any did.
+release: venv netlists layout
+	@status=0; for config in $(CONFIGS); do \
+	    echo "signoff run --release $$config"; \
+	    signoff run $$config --release || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
