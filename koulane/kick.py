@@ -66,11 +66,12 @@ NODES = {
     "v(xamp.cce)": "cce",
 }
 
-# The sharp 20 GHz edge keeps the low band out of the envelopes, and the
-# 1 THz edge removes the trapezoidal rule's own ringing near the Nyquist
-# frequency of the 0.1 ps step, far above any frequency where the HBTs have
-# gain. A steeper edge at 20 GHz rings long enough after the kick to reach
-# the early window.
+# The fitted low band is taken out before this filter, because its 20 GHz
+# edge alone still passes about 1 percent of a ring at 15 GHz. The 1 THz edge
+# removes the trapezoidal rule's own ringing near the Nyquist frequency of
+# the 0.1 ps step, far above any frequency where the HBTs have gain. A
+# steeper edge at 20 GHz rings long enough after the kick to reach the early
+# window.
 HIGH_BAND = signal.butter(8, [SPLIT, TOP], "bandpass", fs=1 / STEP, output="sos")
 
 # Odd extension over 0.2 ns, so that the filter sees the drift go on past the
@@ -141,6 +142,8 @@ def ring_frequency(grid, values, window):
 
 def high_band_growth(grid, response):
     """Late over early envelope above 20 GHz, with its judgment and ring frequency.
+
+    The response comes with its fitted components under 20 GHz taken out.
 
     Under the floor an envelope is numerical noise. A late envelope over the
     floor after an early one under it is growth of at least late / floor.
@@ -239,11 +242,39 @@ def needed(samples, poles, pole):
     return refit_residue(samples, others) > margin
 
 
-def low_band_components(grid, response):
-    """Frequency, growth per 0.9 ns and peak-to-peak size of each component under 20 GHz."""
+def low_band_fit(grid, response):
+    """Samples, poles, amplitudes and peak-to-peak residue of the low-band fit."""
     samples = low_band_samples(grid, response)
     poles, amplitudes, residue = damped_exponentials(samples)
+    return samples, poles, amplitudes, float(np.ptp(residue))
 
+
+def low_band_response(grid, poles, amplitudes):
+    """The fitted components under 20 GHz on the 0.1 ps grid, from the fit's start on.
+
+    Each amplitude is divided by the low-pass kernel's gain at its own pole,
+    so that the sum follows the response rather than its low-passed samples.
+    The sum starts at 0.3 ns with a step, because no fit holds before it. The
+    filter leaves under 4e-6 of that step in the early window, 0.5 ns later.
+    """
+    start = int(round(FIT[0] / STEP))
+    since = np.arange(len(grid) - start) * STEP
+    taps = (np.arange(len(LOW_BAND)) - len(LOW_BAND) // 2) * STEP
+
+    fitted = np.zeros(len(grid))
+    for pole, amplitude in zip(poles, amplitudes):
+        rate = np.log(complex(pole)) / FIT_STEP
+        if abs(rate.imag) / (2 * np.pi) >= SPLIT:
+            continue
+        gain = LOW_BAND @ np.exp(rate * taps)
+        fitted[start:] += (amplitude / gain * np.exp(rate * since)).real
+    if not np.all(np.isfinite(fitted)):
+        raise InputError("low-band fit cannot be rebuilt on the 0.1 ps grid")
+    return fitted
+
+
+def low_band_components(samples, poles, amplitudes):
+    """Frequency, growth per 0.9 ns and peak-to-peak size of each component under 20 GHz."""
     components = []
     for pole, amplitude in zip(poles, amplitudes):
         rate = np.log(complex(pole)) / FIT_STEP
@@ -260,7 +291,7 @@ def low_band_components(grid, response):
             "growth": float(np.exp(rate.real * SPAN)),
             "size": 2 * peak,
         })
-    return components, float(np.ptp(residue))
+    return components
 
 
 def judged(components, low, high):
@@ -288,8 +319,9 @@ def judge_node(grid, response):
     """Both bands of one node, each with the reason it cannot be judged, if any."""
     peak = float(np.max(np.abs(response)))
     node_range = 20 * np.log10(peak / FLOOR) if peak > 0 else -np.inf
-    high = high_band_growth(grid, response)
-    components, residue = low_band_components(grid, response)
+    samples, poles, amplitudes, residue = low_band_fit(grid, response)
+    high = high_band_growth(grid, response - low_band_response(grid, poles, amplitudes))
+    components = low_band_components(samples, poles, amplitudes)
     band = slowest(components, DRIFT_EDGE, SPLIT)
 
     # Nothing over the floor is only a judgment with the range behind it

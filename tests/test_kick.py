@@ -181,6 +181,63 @@ def test_worst_node_in_either_order(tmp_path, growing):
     assert values["ring_ghz"] == pytest.approx(170, abs=0.5)
 
 
+# Cell 3's collector at fast_hot_high: the supply ring, a bias drift and a
+# 15.3 GHz ring that decays 800-fold every 0.9 ns. The 20 GHz edge passes
+# about 1 percent of the 15.3 GHz ring, which is 12 pV in the early window.
+CELL3_LOW_BAND = (mode(0.063, 40e-9, 1.12 * GHZ)
+                  + 30e-9 * (np.exp(-SINCE / (1.5 * NS)) - np.exp(-SINCE / (0.2 * NS)))
+                  + mode(1.26e-3, 0.18e-6, 15.26 * GHZ))
+CELL3_NOISE = 0.5e-12 * np.random.default_rng(2).standard_normal(len(TIME))
+
+
+def test_skirt_of_a_decaying_low_band_ring_is_no_mode(tmp_path):
+    values = figures(write_runs(tmp_path, {"v(xamp.c3)": IN_BAND + CELL3_LOW_BAND + CELL3_NOISE}))
+
+    assert values["early_pv_c3"] < 10 and values["late_pv_c3"] < 10
+    assert values["growth"] == 0
+    assert values["lf_growth"] == pytest.approx(0.063, rel=0.01)
+    assert values["lf_ghz"] == pytest.approx(1.12, abs=0.01)
+
+
+def test_growing_mode_at_21_ghz_60_db_under_the_in_band_response(tmp_path):
+    growing = mode(1.42, 1e-6, 21 * GHZ)
+    out = IN_BAND + CELL3_LOW_BAND + CELL3_NOISE + growing
+    values = figures(write_runs(tmp_path, {"v(xamp.c3)": out}))
+
+    assert values["growth"] == pytest.approx(envelope_growth(growing), rel=0.02)
+    assert values["growth"] == pytest.approx(1.42, rel=0.03)
+    assert values["ring_ghz"] == pytest.approx(21, abs=0.5)
+
+
+def test_21_ghz_mode_rising_from_under_the_floor_is_growth(tmp_path):
+    rising = mode(100, 1e-14, 21 * GHZ)
+    out = IN_BAND + CELL3_LOW_BAND + CELL3_NOISE + rising
+    values = figures(write_runs(tmp_path, {"v(xamp.c3)": out}))
+
+    assert values["early_pv_c3"] < 10
+    assert values["late_pv_c3"] > 10
+    assert values["growth"] == pytest.approx(values["late_pv_c3"] / 10, rel=1e-6)
+    assert values["growth"] > 1
+
+
+@pytest.mark.parametrize("growth, amplitude", [(0.05, 20e-9), (1e-3, 1e-6)])
+def test_decaying_mode_at_21_ghz_reads_its_growth(tmp_path, growth, amplitude):
+    decaying = mode(growth, amplitude, 21 * GHZ)
+    values = figures(write_runs(tmp_path, {"v(xamp.c3)": IN_BAND + CELL3_LOW_BAND + decaying}))
+
+    assert values["early_pv_c3"] > 100
+    assert values["growth"] == pytest.approx(growth, rel=0.1)
+    assert values["ring_ghz"] == pytest.approx(21, abs=0.5)
+
+
+def test_growing_mode_at_19_ghz_reads_in_the_low_band(tmp_path):
+    growing = mode(1.42, 1e-6, 19 * GHZ)
+    values = figures(write_runs(tmp_path, {"v(xamp.c3)": IN_BAND + CELL3_LOW_BAND + growing}))
+
+    assert values["lf_growth"] == pytest.approx(1.42, rel=0.01)
+    assert values["lf_ghz"] == pytest.approx(19, abs=0.01)
+
+
 # ----------------------------------------------------------------------------
 # From 1 to 20 GHz
 # ----------------------------------------------------------------------------
