@@ -44,10 +44,11 @@ KAISER_BETA = 8
 FIT = (0.3 * NS, RUN_END - KERNEL_SPAN)
 FIT_STEP = 10e-12
 
-# Peak-to-peak floor of every envelope and component. The subtracted runs of
-# the amplifier at the four corners leave at most 1.6 pV above 20 GHz from
-# 1.7 to 2.0 ns, where the kick response has died (cce at fast_cold, 0.24 pV
-# at the other corners), and the low-band fit leaves at most 0.7 pV.
+# Peak-to-peak floor of every envelope and component. Once the fitted low
+# band is taken out, the subtracted runs of the amplifier at the four corners
+# leave at most 1.3 pV above 20 GHz from 0.8 to 1.1 ns and 1.8 pV from 1.7 to
+# 2.0 ns (b1 and cce at fast_cold), and 1.9 and 3.4 pV at fast_hot_high (cce).
+# The low-band fit leaves at most 0.7 pV.
 FLOOR = 10 * PV
 
 # A node that stays under the floor is only read as settled if a growing mode
