@@ -255,8 +255,10 @@ def low_band_response(grid, poles, amplitudes):
 
     Each amplitude is divided by the low-pass kernel's gain at its own pole,
     so that the sum follows the response rather than its low-passed samples.
-    The sum starts at 0.3 ns with a step, because no fit holds before it. The
-    filter leaves under 4e-6 of that step in the early window, 0.5 ns later.
+    A pole where the kernel passes under half is left out, because dividing
+    by its gain would magnify the fit's error there. The sum starts at 0.3 ns
+    with a step, because no fit holds before it. The filter leaves under 4e-6
+    of that step in the early window, 0.5 ns later.
     """
     start = int(round(FIT[0] / STEP))
     since = np.arange(len(grid) - start) * STEP
@@ -268,6 +270,8 @@ def low_band_response(grid, poles, amplitudes):
         if abs(rate.imag) / (2 * np.pi) >= SPLIT:
             continue
         gain = LOW_BAND @ np.exp(rate * taps)
+        if abs(gain) < 0.5:
+            continue
         fitted[start:] += (amplitude / gain * np.exp(rate * since)).real
     if not np.all(np.isfinite(fitted)):
         raise InputError("low-band fit cannot be rebuilt on the 0.1 ps grid")
@@ -321,8 +325,15 @@ def judge_node(grid, response):
     peak = float(np.max(np.abs(response)))
     node_range = 20 * np.log10(peak / FLOOR) if peak > 0 else -np.inf
     samples, poles, amplitudes, residue = low_band_fit(grid, response)
-    high = high_band_growth(grid, response - low_band_response(grid, poles, amplitudes))
     components = low_band_components(samples, poles, amplitudes)
+
+    # The low band is only taken out where its fit holds. A limit cycle leaves
+    # millivolts unfitted, and its fitted components are then meaningless.
+    split = residue <= FLOOR
+    if split:
+        high = high_band_growth(grid, response - low_band_response(grid, poles, amplitudes))
+    else:
+        high = high_band_growth(grid, response)
     band = slowest(components, DRIFT_EDGE, SPLIT)
 
     # Nothing over the floor is only a judgment with the range behind it
@@ -341,12 +352,15 @@ def judge_node(grid, response):
         "growth_high": high["growth"],
         "low_growth": band["growth"] if band else 0.0,
         "low_doubt": low_doubt,
+        "split": split,
         "drift": largest(components, 0.0, DRIFT_EDGE),
     }
 
 
 def report_node(report, label, node):
     high, band, drift = node["high"], node["band"], node["drift"]
+    if not node["split"]:
+        report.note(f"above 20 GHz read at {label} with its low band left in")
     report.figure(f"peak_uv_{label}", node["peak"] / UV)
     report.figure(f"early_pv_{label}", high["early"] / PV)
     report.figure(f"late_pv_{label}", high["late"] / PV)

@@ -170,6 +170,20 @@ def test_late_rise_from_under_the_floor_is_growth(tmp_path):
     assert values["growth"] > 1
 
 
+def test_clipped_limit_cycle_with_a_bias_shift_reads_its_growth(tmp_path):
+    # Grows 1e6-fold every 0.9 ns from 1 uV and clips at 0.4 V, pulling the
+    # bias down, so that no few damped exponentials fit its low band
+    linear = mode(1e6, 1e-6, 152 * GHZ)
+    cycle = 0.4 * np.tanh(linear / 0.2) - 0.1 * np.tanh((linear / 0.2) ** 2)
+    status, stdout, stderr = run_kick(write_runs(tmp_path, {"v(xamp.c2)": cycle}))
+    values = printed_figures(stdout)
+
+    assert status == 0, stderr
+    assert values["growth"] == pytest.approx(envelope_growth(cycle), rel=0.01)
+    assert values["growth"] > 0.1
+    assert "above 20 GHz read at c2 with its low band left in" in stderr
+
+
 @pytest.mark.parametrize("growing", ["v(rf_out)", "v(xamp.c2)"])
 def test_worst_node_in_either_order(tmp_path, growing):
     rising = IN_BAND + mode(3, 1e-8, 170 * GHZ)
