@@ -144,7 +144,7 @@ def ring_frequency(grid, values, window):
 def high_band_growth(grid, response):
     """Late over early envelope above 20 GHz, with its judgment and ring frequency.
 
-    The response comes with its fitted components under 20 GHz taken out.
+    The response comes with its fitted low band taken out where that fit holds.
 
     Under the floor an envelope is numerical noise. A late envelope over the
     floor after an early one under it is growth of at least late / floor.
