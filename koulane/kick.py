@@ -44,10 +44,11 @@ KAISER_BETA = 8
 FIT = (0.3 * NS, RUN_END - KERNEL_SPAN)
 FIT_STEP = 10e-12
 
-# Peak-to-peak floor of every envelope and component. The subtracted runs of
-# the amplifier at the four corners leave at most 1.6 pV above 20 GHz from
-# 1.7 to 2.0 ns, where the kick response has died (cce at fast_cold, 0.24 pV
-# at the other corners), and the low-band fit leaves at most 0.7 pV.
+# Peak-to-peak floor of every envelope and component. Once the fitted low
+# band is taken out, the subtracted runs of the amplifier at the four corners
+# leave at most 1.3 pV above 20 GHz from 0.8 to 1.1 ns and 1.8 pV from 1.7 to
+# 2.0 ns (b1 and cce at fast_cold), and 1.9 and 3.4 pV at fast_hot_high (cce).
+# The low-band fit leaves at most 0.7 pV.
 FLOOR = 10 * PV
 
 # A node that stays under the floor is only read as settled if a growing mode
@@ -66,11 +67,12 @@ NODES = {
     "v(xamp.cce)": "cce",
 }
 
-# The sharp 20 GHz edge keeps the low band out of the envelopes, and the
-# 1 THz edge removes the trapezoidal rule's own ringing near the Nyquist
-# frequency of the 0.1 ps step, far above any frequency where the HBTs have
-# gain. A steeper edge at 20 GHz rings long enough after the kick to reach
-# the early window.
+# The fitted low band is taken out before this filter, because its 20 GHz
+# edge alone still passes about 1 percent of a ring at 15 GHz. The 1 THz edge
+# removes the trapezoidal rule's own ringing near the Nyquist frequency of
+# the 0.1 ps step, far above any frequency where the HBTs have gain. A
+# steeper edge at 20 GHz rings long enough after the kick to reach the early
+# window.
 HIGH_BAND = signal.butter(8, [SPLIT, TOP], "bandpass", fs=1 / STEP, output="sos")
 
 # Odd extension over 0.2 ns, so that the filter sees the drift go on past the
@@ -141,6 +143,8 @@ def ring_frequency(grid, values, window):
 
 def high_band_growth(grid, response):
     """Late over early envelope above 20 GHz, with its judgment and ring frequency.
+
+    The response comes with its fitted low band taken out where that fit holds.
 
     Under the floor an envelope is numerical noise. A late envelope over the
     floor after an early one under it is growth of at least late / floor.
@@ -239,11 +243,43 @@ def needed(samples, poles, pole):
     return refit_residue(samples, others) > margin
 
 
-def low_band_components(grid, response):
-    """Frequency, growth per 0.9 ns and peak-to-peak size of each component under 20 GHz."""
+def low_band_fit(grid, response):
+    """Samples, poles, amplitudes and peak-to-peak residue of the low-band fit."""
     samples = low_band_samples(grid, response)
     poles, amplitudes, residue = damped_exponentials(samples)
+    return samples, poles, amplitudes, float(np.ptp(residue))
 
+
+def low_band_response(grid, poles, amplitudes):
+    """The fitted components under 20 GHz on the 0.1 ps grid, from the fit's start on.
+
+    Each amplitude is divided by the low-pass kernel's gain at its own pole,
+    so that the sum follows the response rather than its low-passed samples.
+    A pole where the kernel passes under half is left out, because dividing
+    by its gain would magnify the fit's error there. The sum starts at 0.3 ns
+    with a step, because no fit holds before it. The filter leaves under 4e-6
+    of that step in the early window, 0.5 ns later.
+    """
+    start = int(round(FIT[0] / STEP))
+    since = np.arange(len(grid) - start) * STEP
+    taps = (np.arange(len(LOW_BAND)) - len(LOW_BAND) // 2) * STEP
+
+    fitted = np.zeros(len(grid))
+    for pole, amplitude in zip(poles, amplitudes):
+        rate = np.log(complex(pole)) / FIT_STEP
+        if abs(rate.imag) / (2 * np.pi) >= SPLIT:
+            continue
+        gain = LOW_BAND @ np.exp(rate * taps)
+        if abs(gain) < 0.5:
+            continue
+        fitted[start:] += (amplitude / gain * np.exp(rate * since)).real
+    if not np.all(np.isfinite(fitted)):
+        raise InputError("low-band fit cannot be rebuilt on the 0.1 ps grid")
+    return fitted
+
+
+def low_band_components(samples, poles, amplitudes):
+    """Frequency, growth per 0.9 ns and peak-to-peak size of each component under 20 GHz."""
     components = []
     for pole, amplitude in zip(poles, amplitudes):
         rate = np.log(complex(pole)) / FIT_STEP
@@ -260,7 +296,7 @@ def low_band_components(grid, response):
             "growth": float(np.exp(rate.real * SPAN)),
             "size": 2 * peak,
         })
-    return components, float(np.ptp(residue))
+    return components
 
 
 def judged(components, low, high):
@@ -288,8 +324,16 @@ def judge_node(grid, response):
     """Both bands of one node, each with the reason it cannot be judged, if any."""
     peak = float(np.max(np.abs(response)))
     node_range = 20 * np.log10(peak / FLOOR) if peak > 0 else -np.inf
-    high = high_band_growth(grid, response)
-    components, residue = low_band_components(grid, response)
+    samples, poles, amplitudes, residue = low_band_fit(grid, response)
+    components = low_band_components(samples, poles, amplitudes)
+
+    # The low band is only taken out where its fit holds. A limit cycle leaves
+    # millivolts unfitted, and its fitted components are then meaningless.
+    split = residue <= FLOOR
+    if split:
+        high = high_band_growth(grid, response - low_band_response(grid, poles, amplitudes))
+    else:
+        high = high_band_growth(grid, response)
     band = slowest(components, DRIFT_EDGE, SPLIT)
 
     # Nothing over the floor is only a judgment with the range behind it
@@ -308,12 +352,15 @@ def judge_node(grid, response):
         "growth_high": high["growth"],
         "low_growth": band["growth"] if band else 0.0,
         "low_doubt": low_doubt,
+        "split": split,
         "drift": largest(components, 0.0, DRIFT_EDGE),
     }
 
 
 def report_node(report, label, node):
     high, band, drift = node["high"], node["band"], node["drift"]
+    if not node["split"]:
+        report.note(f"above 20 GHz read at {label} with its low band left in")
     report.figure(f"peak_uv_{label}", node["peak"] / UV)
     report.figure(f"early_pv_{label}", high["early"] / PV)
     report.figure(f"late_pv_{label}", high["late"] / PV)
