@@ -649,7 +649,12 @@ slow_cold reads a growth of 1.419 with its 5 mV kick and 1.416 with the
 kick cut 1000-fold to 5 uV (deck edited in the copy only, extracted core).
 The mode rings at 148.3 GHz at every node, and at 5 uV its early envelope
 at rf_out is still 2.0 uV, five orders over the floor. The fault stays
-listed and must fail kick_growth.
+listed and must fail kick_growth. On the networks of section 4.11 and the
+measure of section 8.5 the fault reads 1.466 at tt and 1.743 at fast_cold
+with the 5 mV kick, and 2.039 at tt and 138.9 at slow_cold with the kick
+cut to 5 uV, where the mode is still rising out of the kick rather than
+sagging in its limit cycle (the same copies, `signoff sim` of the kick
+testbench, extracted core).
 
 ### 5.3 A drift that draws a low-band pole
 
@@ -1003,20 +1008,37 @@ window from 1.1 to 2.0 ns, and it does not grow.
 
 ### 8.5 Kick growth at 20.6 GHz with fast HBTs at 85 C
 
-On the networks of section 4.11 the kick testbench reads a growth of 0.135
-at fast_hot_high and 0.122 at fast_hot_low, over the 0.1 row, and 0.096 at
-fast_mos_slow_hbt (crossed-corner record of commit 81dd4b9, extracted
-core). Each comes from one component at cell 3's collector at
-20.617928 GHz, which is 11.4 to 11.5 pV in the early window, just over the
-10 pV floor, and 1.4 to 1.5 pV in the late one. Every other node stays
-under the floor in both windows, while each node's kick response peaks
-near 1 mV. The same component reads 12.1 pV and 0.074 at fast_cold
-(kick testbench, `signoff sim` of the four corners, extracted core), where
-the row holds. Its frequency is the same to seven digits at every corner,
-so it is taken as a residue at the edge of the testbench's 20 GHz split
-rather than a mode of the circuit, which would move with the corner. Its
-source at cell 3's collector was not traced. It decays at every corner, and the low-band fit reads every
-component from 1 to 20 GHz decaying (0.054 to 0.083). The row stands on
-the pending list at the two crossed corners. A split placed away from the
-leak, or a floor set per node, would need the measurement tests of the
-kick testbench rerun.
+The kick testbench read a growth of 0.135 at fast_hot_high and 0.120 at
+fast_hot_low, over the 0.1 row, and 0.0675 at fast_cold (`signoff sim` of
+the kick testbench at those corners, extracted core, with the measure of
+section 5.2). Each came from cell 3's collector, 11.4 to 12.1 pV in the
+early window and 1.4 to 1.6 pV of numerical noise in the late one. Its
+20.617928 GHz was the ring-frequency estimator's own figure, the first
+spectral bin above its 20 GHz clip plus half a bin, so it was the same at
+every corner. The content was a ring of the circuit under the split, at
+13.8 GHz at the slow corners, 14.5 GHz at tt and 15.3 GHz at the fast
+ones. At fast_hot_high it is 45 nV at 0.3 ns and decays 800-fold every
+0.9 ns. The 20 GHz band-pass still passes 1.1 percent of it at 15.3 GHz.
+With that component doubled in the fitted waveform the early envelope rose
+to 22.8 pV, and with it removed it fell to 0.93 pV, while the 1.1 GHz supply
+ring left the envelope unchanged. A 10 mV kick made the ring 2.4 times
+larger at the same rate.
+
+The testbench now rebuilds the fitted components under 20 GHz on the
+0.1 ps grid from 0.3 ns on, each divided by the low-pass kernel's gain at
+its own pole, and subtracts them before the 20 GHz filter. The limits and
+the 10 pV floor are unchanged. The growth then reads 0 at fast_hot_high,
+fast_hot_low, tt, slow_hot, slow_cold and fast_cold, with cell 3's
+collector at 0.93 and 1.55 pV at fast_hot_high in the early and late
+windows (the same testbench and corners). A known-answer test holds the
+skirt of a 15.3 GHz ring, which the earlier measure read as 0.108 at
+20.6 GHz, and others hold a growing 21 GHz mode 60 dB under the in-band
+response and decaying 21 GHz modes.
+
+The first version subtracted the fit at every node. With
+cell2_ls_decade.patch applied to a copy, the fit of the limit cycle left
+0.4 to 60 mV unfitted and its rebuilt components reached about 10 kV, so
+the testbench read 0.003 at tt and 0.008 at fast_cold and passed the fault.
+The low band is now taken out only at a node whose fit leaves no more than
+the floor unfitted, the same test that decides whether its low band can be
+judged, and the fault reads 1.466 and 1.743 (section 5.2).
