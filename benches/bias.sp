@@ -37,6 +37,26 @@ if (iref_ua < 25) | (iref_ua > 100)
   quit 1
 end
 
+* law current that QS1 to QS4 take back from ncopy
+let iqs12 = @q.xamp.xbias.xqs1.qnpn13g2[ic] + @q.xamp.xbias.xqs2.qnpn13g2[ic]
+let iqs34 = @q.xamp.xbias.xqs3.qnpn13g2[ic] + @q.xamp.xbias.xqs4.qnpn13g2[ic]
+let iqs_ua = 1e6 * (iqs12 + iqs34)
+echo "iqs_ua = $&iqs_ua"
+
+* ----------------------------------------------------------------------------
+* Replica branches
+* ----------------------------------------------------------------------------
+
+* emitter currents of the replica HBTs, design values 3.0 and 2.5 mA
+let irf1 = @q.xamp.xbias.xqrf1.qnpn13g2[ic] + @q.xamp.xbias.xqrf1.qnpn13g2[ib]
+let irf2 = @q.xamp.xbias.xqrf2.qnpn13g2[ic] + @q.xamp.xbias.xqrf2.qnpn13g2[ib]
+let ice1 = @q.xamp.xbias.xqce1.qnpn13g2[ic] + @q.xamp.xbias.xqce1.qnpn13g2[ib]
+let ice2 = @q.xamp.xbias.xqce2.qnpn13g2[ic] + @q.xamp.xbias.xqce2.qnpn13g2[ib]
+let irep_rf_ma = 1000 * (irf1 + irf2)
+let irep_ce_ma = 1000 * (ice1 + ice2)
+echo "irep_rf_ma = $&irep_rf_ma"
+echo "irep_ce_ma = $&irep_ce_ma"
+
 * ----------------------------------------------------------------------------
 * Stage currents and voltages
 * ----------------------------------------------------------------------------

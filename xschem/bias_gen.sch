@@ -138,44 +138,46 @@ C {lab_pin.sym} 1760 -1130 0 1 {name=l205 lab=ctat}
 C {lab_pin.sym} 1720 -1160 0 0 {name=l206 lab=gate}
 C {lab_pin.sym} 1760 -1190 0 1 {name=l207 lab=vcc}
 C {lab_pin.sym} 1760 -1160 0 1 {name=l208 lab=vcc}
-T {1.5 x the core current feeds QV and RV,
-which keeps QV at 15 uA at slow_cold
-(bias bench, schematic)} 1710 -1115 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1740 -1360 0 0 {name=QV model=npn13G2 spiceprefix=X Nx=1}
+T {1.5 x the core current feeds QV1 to QV4
+and RV, which keeps the four at 15 uA in
+all at slow_cold (bias bench, schematic)} 1710 -1115 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1740 -1360 0 0 {name=QV1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1760 -1390 0 1 {name=l209 lab=ctat}
 C {lab_pin.sym} 1720 -1360 0 0 {name=l210 lab=ctat}
-C {lab_pin.sym} 1760 -1330 0 1 {name=l211 lab=gnd}
+C {lab_pin.sym} 1760 -1330 0 1 {name=l211 lab=ev}
 C {lab_pin.sym} 1760 -1360 0 1 {name=l212 lab=gnd}
-T {sets Vbe across RV} 1710 -1315 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2020 -1360 0 0 {name=RV w=1e-06 l=7e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {with QV2 to QV4 and REV, sets the
+voltage across RV} 1710 -1315 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2020 -1360 0 0 {name=RV w=1e-06 l=6.78e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2020 -1390 0 1 {name=l213 lab=ctat}
 C {lab_pin.sym} 2020 -1330 0 1 {name=l214 lab=gnd}
-T {18.3 kohm, Vbe / RV = 41 uA at tt
-is the CTAT part of the law} 1990 -1315 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2300 -1360 0 0 {name=QS model=npn13G2 spiceprefix=X Nx=1}
+T {17.6 kohm, 42 uA at tt with 0.74 V
+across it, is the CTAT part of the law} 1990 -1315 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2300 -1360 0 0 {name=QS1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2320 -1390 0 1 {name=l215 lab=ncopy}
 C {lab_pin.sym} 2280 -1360 0 0 {name=l216 lab=ctat}
-C {lab_pin.sym} 2320 -1330 0 1 {name=l217 lab=gnd}
+C {lab_pin.sym} 2320 -1330 0 1 {name=l217 lab=es}
 C {lab_pin.sym} 2320 -1360 0 1 {name=l218 lab=gnd}
-T {takes back the current of QV,
-so ncopy gets 0.25 x the core
-current plus Vbe / RV} 2270 -1315 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2300 -1160 0 0 {name=QBETA1 model=npn13G2 spiceprefix=X Nx=3}
+T {QS1 to QS4 take back the current
+of QV1 to QV4, so ncopy gets 0.25 x
+the core current plus that of RV} 2270 -1315 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2300 -1160 0 0 {name=QBETA1 model=npn13G2 spiceprefix=X Nx=6}
 C {lab_pin.sym} 2320 -1190 0 1 {name=l219 lab=vcc}
 C {lab_pin.sym} 2280 -1160 0 0 {name=l220 lab=ctat}
-C {lab_pin.sym} 2320 -1130 0 1 {name=l221 lab=gnd}
+C {lab_pin.sym} 2320 -1130 0 1 {name=l221 lab=eb}
 C {lab_pin.sym} 2320 -1160 0 1 {name=l222 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 2460 -1160 0 0 {name=QBETA2 model=npn13G2 spiceprefix=X Nx=3}
+C {sg13g2_pr/npn13G2.sym} 2460 -1160 0 0 {name=QBETA2 model=npn13G2 spiceprefix=X Nx=6}
 C {lab_pin.sym} 2480 -1190 0 1 {name=l223 lab=vcc}
 C {lab_pin.sym} 2440 -1160 0 0 {name=l224 lab=ctat}
-C {lab_pin.sym} 2480 -1130 0 1 {name=l225 lab=gnd}
+C {lab_pin.sym} 2480 -1130 0 1 {name=l225 lab=eb}
 C {lab_pin.sym} 2480 -1160 0 1 {name=l226 lab=gnd}
-T {Their base current, 6 I(QV) / beta,
-adds to ncopy and stands in for the
-cell base currents drawn from vb_rf.
-Nx = 3 each suits the half-cell replica,
-which loses 6 / beta to the cell bases.
-They carry 0.20 mA at tt (bias bench).} 2270 -1115 0 0 0.2 0.2 {}
+T {QBETA1 to QBETA4, Nx = 6 each, have
+24 units against the 4 of QV1 to QV4, so
+they carry 6 I(QV), 0.19 mA at tt (bias
+bench). Their base current, 6 I(QV) / beta,
+adds to ncopy and stands in for the cell
+base currents drawn from vb_rf, which
+cost the half-cell replica 6 / beta.} 2270 -1115 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1740 -560 0 0 {name=MN1 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=3p ad=3p ps=20.6u pd=20.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -397,3 +399,71 @@ C {sg13g2_pr/cap_cmim.sym} 3360 240 0 0 {name=CCE model=cap_cmim w=25e-6 l=25e-6
 C {lab_pin.sym} 3360 210 0 1 {name=l149 lab=vb_ce}
 C {lab_pin.sym} 3360 270 0 1 {name=l150 lab=gnd}
 T {1.9 pF bypass} 3330 285 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1740 -1760 0 0 {name=QV2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1760 -1790 0 1 {name=l400 lab=ctat}
+C {lab_pin.sym} 1720 -1760 0 0 {name=l401 lab=ctat}
+C {lab_pin.sym} 1760 -1730 0 1 {name=l402 lab=ev}
+C {lab_pin.sym} 1760 -1760 0 1 {name=l403 lab=gnd}
+T {separate instance} 1710 -1715 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1900 -1760 0 0 {name=QV3 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1920 -1790 0 1 {name=l404 lab=ctat}
+C {lab_pin.sym} 1880 -1760 0 0 {name=l405 lab=ctat}
+C {lab_pin.sym} 1920 -1730 0 1 {name=l406 lab=ev}
+C {lab_pin.sym} 1920 -1760 0 1 {name=l407 lab=gnd}
+T {separate instance} 1870 -1715 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2060 -1760 0 0 {name=QV4 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2080 -1790 0 1 {name=l408 lab=ctat}
+C {lab_pin.sym} 2040 -1760 0 0 {name=l409 lab=ctat}
+C {lab_pin.sym} 2080 -1730 0 1 {name=l410 lab=ev}
+C {lab_pin.sym} 2080 -1760 0 1 {name=l411 lab=gnd}
+T {separate instance} 2030 -1715 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2300 -1760 0 0 {name=QS2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2320 -1790 0 1 {name=l412 lab=ncopy}
+C {lab_pin.sym} 2280 -1760 0 0 {name=l413 lab=ctat}
+C {lab_pin.sym} 2320 -1730 0 1 {name=l414 lab=es}
+C {lab_pin.sym} 2320 -1760 0 1 {name=l415 lab=gnd}
+T {separate instance} 2270 -1715 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2460 -1760 0 0 {name=QS3 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2480 -1790 0 1 {name=l416 lab=ncopy}
+C {lab_pin.sym} 2440 -1760 0 0 {name=l417 lab=ctat}
+C {lab_pin.sym} 2480 -1730 0 1 {name=l418 lab=es}
+C {lab_pin.sym} 2480 -1760 0 1 {name=l419 lab=gnd}
+T {separate instance} 2430 -1715 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2620 -1760 0 0 {name=QS4 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2640 -1790 0 1 {name=l420 lab=ncopy}
+C {lab_pin.sym} 2600 -1760 0 0 {name=l421 lab=ctat}
+C {lab_pin.sym} 2640 -1730 0 1 {name=l422 lab=es}
+C {lab_pin.sym} 2640 -1760 0 1 {name=l423 lab=gnd}
+T {separate instance} 2590 -1715 0 0 0.2 0.2 {}
+T {The area draw between a single QS and QV moves every stage by
+about 7 percent (one sigma, bias bench over 30 samples), so each
+side is four separate instances.} 1710 -1900 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2620 -1160 0 0 {name=QBETA3 model=npn13G2 spiceprefix=X Nx=6}
+C {lab_pin.sym} 2640 -1190 0 1 {name=l424 lab=vcc}
+C {lab_pin.sym} 2600 -1160 0 0 {name=l425 lab=ctat}
+C {lab_pin.sym} 2640 -1130 0 1 {name=l426 lab=eb}
+C {lab_pin.sym} 2640 -1160 0 1 {name=l427 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 2780 -1160 0 0 {name=QBETA4 model=npn13G2 spiceprefix=X Nx=6}
+C {lab_pin.sym} 2800 -1190 0 1 {name=l428 lab=vcc}
+C {lab_pin.sym} 2760 -1160 0 0 {name=l429 lab=ctat}
+C {lab_pin.sym} 2800 -1130 0 1 {name=l430 lab=eb}
+C {lab_pin.sym} 2800 -1160 0 1 {name=l431 lab=gnd}
+C {sg13g2_pr/rppd.sym} 1760 -1560 0 0 {name=REV w=2e-6 l=4.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1760 -1590 0 1 {name=l432 lab=ev}
+C {lab_pin.sym} 1760 -1530 0 1 {name=l433 lab=gnd}
+T {590 ohm, 19 mV at tt. It halves what an
+area draw does to the QS current, and makes
+up the Vbe that a quarter of the density
+costs, so the law keeps its temperature
+slope (stage currents at slow_hot, slow_cold
+and fast_cold within 0.2 percent of the
+single-pair law against tt, bias bench).} 1730 -1515 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2320 -1560 0 0 {name=RES w=2e-6 l=4.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2320 -1590 0 1 {name=l434 lab=es}
+C {lab_pin.sym} 2320 -1530 0 1 {name=l435 lab=gnd}
+T {590 ohm, equal to REV} 2290 -1515 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2660 -1560 0 0 {name=REB w=4e-6 l=1.27e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2660 -1590 0 1 {name=l436 lab=eb}
+C {lab_pin.sym} 2660 -1530 0 1 {name=l437 lab=gnd}
+T {100 ohm, a sixth of REV,
+so QBETA keeps 6 I(QV)} 2630 -1515 0 0 0.2 0.2 {}
