@@ -313,6 +313,86 @@ under the 6.9 mA of their current rows (bias testbench of the crossed
 configuration, extracted core), so the bias has no room left to rise there
 either.
 
+### 3.17 The bias law's QS and QV set the common spread
+
+Over the 30 samples at tt the CE stage drew 12.82 mA in sample 17, over its
+12.7 mA row, and every stage ran high in that sample (bias testbench,
+extracted core, commit ab4881f). Scratch reruns of the bias testbench's
+decks split each stage's spread. In them the kit's area and MOS draws of
+one group were set to zero while every other draw stayed in place. The
+table gives one sigma over the 30 samples.
+
+| part of the spread (percent) | cell 1 | cell 2 | cell 3 | CE |
+|---|---|---|---|---|
+| whole spread | 12.4 | 7.9 | 9.8 | 12.4 |
+| the stage's own HBTs | 7.4 | 5.7 | 5.3 | 5.3 |
+| replica HBTs | 5.8 | 5.8 | 5.8 | 5.2 |
+| reference | 7.5 | 7.5 | 7.5 | 7.7 |
+| of the reference, QS against QV | 6.6 | 6.6 | 6.6 | 6.6 |
+
+QS takes back QV's current, 32 of the 53 uA at ncopy, so the area draw
+between the single QS and the single QV moved every stage together. The
+PTAT core's own draw reaches the stages only through its 0.25 share of the
+reference, 1.6 percent. In sample 17 QS drew 0.81 of its area against 1.09
+for QV, which alone raised the CE stage by 11.8 percent. The stage's own
+pair added 7.2 percent, QU 4.0 and the replica 3.6.
+
+QV and QS are now four separate Nx = 1 instances a side. At a quarter of
+the density they lose about 36 mV of Vbe, and with RV retuned alone that
+would lower the cells by 1.2 percent at slow_hot and raise them by 1 percent
+at fast_cold against tt (scratch operating points, extracted core). REV and
+RES, 590 ohm under each group, make up that Vbe, because their drop follows
+the QV current, which is larger hot and smaller cold. They also halve what
+an area draw does to the QS current. QBETA1 to QBETA4 (Nx = 6 each, with a
+100 ohm REB) keep the base-current stand-in at 6 I(QV) over beta, and RV is
+67.8 um long. The new devices are netlisted after the old ones, so every
+other device keeps its draw in the fixed-seed samples and the samples can
+be compared one by one.
+
+| corner | cells before (mA) | cells after (mA) | CE before (mA) | CE after (mA) | lowest cell Vce after (V) |
+|---|---|---|---|---|---|
+| tt | 6.007 | 6.003 | 10.031 | 10.023 | 0.905 |
+| slow_hot | 5.351 | 5.339 | 8.895 | 8.876 | 0.856 |
+| slow_cold | 5.284 | 5.271 | 8.863 | 8.842 | 0.860 |
+| fast_cold | 6.808 | 6.808 | 11.372 | 11.372 | 0.952 |
+
+The table comes from `signoff sim` of the bias testbench at the four
+corners (extracted core). Power at tt is 41.46 mW on the bias testbench.
+The start-up rows read 0.927 to 1.039 with at most 0.27 mV of ripple (the
+three start-up testbenches at the four corners), and the supply current of
+the slowest, startup at slow_cold, rises without overshoot to 0.927 of its
+operating point at 20 ns. With no_startup.patch applied to a copy, startup
+at tt reads 0.0036.
+
+The aim was 5 percent of each window's width to spare over the 30 samples,
+so cells within 4.56 to 7.44 mA and the CE stage within 7.57 to 12.43 mA.
+Three attempts were made (bias testbench at tt, 30 samples, extracted core).
+Attempts 2 and 3 were edits of the netlists that signoff wrote, not of the
+design.
+
+| attempt | cell 1 (mA) | cell 2 (mA) | cell 3 (mA) | CE (mA) | power at tt (mW) |
+|---|---|---|---|---|---|
+| before | 4.52 to 7.32, sigma 0.73 | 5.16 to 6.88, sigma 0.47 | 4.72 to 7.05, sigma 0.57 | 7.76 to 12.82, sigma 1.25 | 41.49 |
+| 1, four instances a side (the design) | 4.95 to 7.59, sigma 0.66 | 5.61 to 6.71, sigma 0.30 | 5.40 to 6.76, sigma 0.39 | 8.46 to 11.93, sigma 1.00 | 41.46 |
+| 2, eight a side, 36 mV of degeneration | 5.05 to 7.48, sigma 0.65 | 5.55 to 6.77, sigma 0.30 | 5.40 to 6.70, sigma 0.37 | 8.49 to 11.81, sigma 0.98 | 41.53 |
+| 3, as 1 with an RFBA replica of three instances | 5.16 to 7.73, sigma 0.62 | 5.62 to 6.87, sigma 0.32 | 5.12 to 6.74, sigma 0.39 | 8.43 to 11.93, sigma 1.00 | 43.42 |
+
+Over 60 samples of another seed (`--seed 7 --samples 60`) the four sigmas
+fell from 0.63, 0.67, 0.72 and 1.05 mA before to 0.47, 0.52, 0.50 and
+0.63 mA with attempt 1, and attempts 2 and 3 lay within a few percent of
+attempt 1. Attempt 2 adds 12 HBTs for no gain outside sampling noise, and
+attempt 3 costs 2 mW, so attempt 1 is the design. The CE row now has its
+margin, and so do cells 2 and 3. Cell 1 in sample 7 rose from 7.32 to
+7.59 mA, 0.01 mA under its 7.6 mA row and over the 7.44 mA aim, because its
+own pair drew 1.24 and 1.15 of its area, which alone raises it by
+13.9 percent. The replica adds 2.9 percent, QS and QV 2.6, the PTAT core
+1.8 and the MOS mirrors 1.2. No change to the reference reaches the
+stage's own pair, and a replica of more instances costs power, so the
+margin on cell 1 stays short of the aim. A QU of two instances against
+sixteen would take the PTAT core's part from 1.6 to about 1.1 percent, but
+each instance would then carry 25 uA, the floor of the start-up testbench's
+reference check.
+
 ## 4 Whole amplifier
 
 ### 4.1 Cascade sized at tt only
