@@ -15,7 +15,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all venv netlists layout layout-picture amplifier test check clean \
         records record-inductor-q record-process record-crossed record-budget record-networks \
-        datasheet-plots
+        record-trim datasheet-plots touchstone
 
 # ----------------------------------------------------------------------------
 # Whole amplifier at typical
@@ -112,6 +112,15 @@ datasheet-plots: venv netlists layout
 	$(PYTHON) -m koulane.plots build/datasheet doc/datasheet
 
 # ----------------------------------------------------------------------------
+# Touchstone files
+# ----------------------------------------------------------------------------
+
+# build/touchstone/koulane_CORNER.s2p at every sign-off and crossed corner and
+# their table in build/touchstone/summary.md. Fails on any missing file.
+touchstone: venv netlists layout
+	$(PYTHON) -m koulane.views touchstone
+
+# ----------------------------------------------------------------------------
 # Records too long for CI
 # ----------------------------------------------------------------------------
 
@@ -130,6 +139,11 @@ record-crossed: venv netlists layout
 
 record-budget: venv netlists layout
 	$(PYTHON) -m koulane.records budget
+
+# Each trim code at every sign-off corner, set through the testbed's
+# trim_code parameter, so the default runs stay as they are.
+record-trim: venv netlists layout
+	$(PYTHON) -m koulane.views trim
 
 # The model's block runs at every corner, then the network search's attempts.
 # signoff sim exits non-zero while a row is missed, so its status is not used.
