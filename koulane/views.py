@@ -132,10 +132,12 @@ def touchstone_view(folder, jobs):
             target = folder / f"koulane_{corner}.s2p"
             error = None
             try:
+                if not (run / "koulane.s2p").is_file():
+                    raise InputError(f"signoff sim left no koulane.s2p in {run.relative_to(ROOT)}")
                 require_extracted(run)
                 shutil.copyfile(run / "koulane.s2p", target)
             except (InputError, OSError) as problem:
-                error = f"no file from {run.relative_to(ROOT)} ({problem})"
+                error = str(problem)
             files.append((target, config, error))
 
     table, failures = touchstone_table(files)
