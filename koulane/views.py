@@ -174,13 +174,19 @@ def trim_run(out, bench, corner, code, supply=None):
     folder = out / "spec" / bench / name
     deck = read_text(folder / "run.sp")
 
-    heading = re.match(r"\* run at (\S+), (\S+) V,", deck)
+    heading = re.match(r"\* run at (\S+), (\S+) V, (\S+) C((?:, \w+ \w+)*)\n", deck)
     codes = re.findall(r"^\.param trim_code=(\S+)$", deck, re.MULTILINE)
+    if heading is None:
+        raise InputError(f"{folder}/run.sp: no corner heading")
     expected = supply or corner["vdd"]
-    if heading is None or heading[1] != corner["name"]:
+    process, vdd, temp, libraries = heading.groups()
+    settings = dict(pair.split() for pair in libraries.split(", ")[1:])
+    wanted = {key: corner[key] for key in ("res", "cap", "hbt") if key in corner}
+    if (process != corner["process"] or abs(float(temp) - corner["temp"]) > 1e-9
+            or settings != wanted):
         raise InputError(f"{folder}/run.sp: not a run at {corner['name']}")
-    if abs(float(heading[2]) - expected) > 1e-9:
-        raise InputError(f"{folder}/run.sp: run at {heading[2]} V, not {expected:g} V")
+    if abs(float(vdd) - expected) > 1e-9:
+        raise InputError(f"{folder}/run.sp: run at {vdd} V, not {expected:g} V")
     if not codes or any(float(value) != code for value in codes):
         raise InputError(f"{folder}/run.sp: trim_code is not set to {code}")
     require_extracted(folder)

@@ -11,7 +11,9 @@ from koulane.inputs import InputError
 from koulane.views import (EXTRACTED_MARK, rising_failures, touchstone_figures,
                            touchstone_table, trim_run)
 
-TT = {"name": "tt", "vdd": 1.2}
+TT = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27}
+SLOW_HOT = {"name": "slow_hot", "process": "ss", "vdd": 1.14, "temp": 85,
+            "res": "wcs", "cap": "wcs", "hbt": "wcs"}
 
 
 # ----------------------------------------------------------------------------
@@ -113,6 +115,29 @@ def test_trim_run_refuses_a_wrong_or_empty_run(tmp_path, deck, log, extracted, m
     write_run(tmp_path, "swing", "tt_trim_code_2.0_vdd_1.26", deck, log, extracted)
     with pytest.raises(InputError, match=message):
         trim_run(tmp_path, "swing", TT, 2, 1.26)
+
+
+BIAS_LOG = "iref_ua = 55\nic_cell1_ma = 6\nic_cell2_ma = 6\nic_cell3_ma = 6\nic_ce_ma = 10\n" \
+           "power_mw = 40\n"
+
+
+@pytest.mark.parametrize("heading, message", [
+    ("* run at ss, 1.14 V, 85 C, res wcs, cap wcs, hbt bcs", "not a run at slow_hot"),
+    ("* run at ss, 1.14 V, -20 C, res wcs, cap wcs, hbt wcs", "not a run at slow_hot"),
+    ("* run at ss, 1.14 V, 85 C", "not a run at slow_hot"),
+    ("* run at ss, 1.26 V, 85 C, res wcs, cap wcs, hbt wcs", "not 1.14 V"),
+    ("* bias deck", "no corner heading"),
+])
+def test_trim_run_knows_its_corner_from_the_heading(tmp_path, heading, message):
+    good = write_run(tmp_path / "good", "bias", "slow_hot_trim_code_3.0",
+                     "* run at ss, 1.14 V, 85 C, res wcs, cap wcs, hbt wcs\n.param trim_code=3.0\n",
+                     BIAS_LOG)
+    assert trim_run(good.parents[2], "bias", SLOW_HOT, 3)["iref_ua"] == 55
+
+    write_run(tmp_path / "bad", "bias", "slow_hot_trim_code_3.0",
+              f"{heading}\n.param trim_code=3.0\n", BIAS_LOG)
+    with pytest.raises(InputError, match=message):
+        trim_run(tmp_path / "bad", "bias", SLOW_HOT, 3)
 
 
 def test_trim_run_fails_without_its_folder(tmp_path):
