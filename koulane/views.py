@@ -29,7 +29,7 @@ TOUCHSTONE_RUNS = (
 TRIM_CONFIG  = "signoff/koulane.toml"
 TRIM_CODES   = (0, 1, 2, 3)
 SWING_SUPPLY = 1.26
-SWINGS       = (("swing_130", 130), ("swing", 140), ("swing_150", 150))
+SWINGS       = ("swing_130", "swing", "swing_150")
 PEAK_LIMIT   = 1.5
 TRIM_FIGURES = {
     "sparam":    ("s21_min_db", "s21_min_ghz", "s21_140_db"),
@@ -216,6 +216,24 @@ def rising_failures(results, corners):
     return failures
 
 
+def rise_text(results, corners):
+    """Rise of the reference and of the stage currents from the first code to the last."""
+    rises = {figure: [] for figure in RISING}
+    for corner in corners:
+        for figure in RISING:
+            first = results.get((corner, TRIM_CODES[0], "bias"), {}).get(figure)
+            last = results.get((corner, TRIM_CODES[-1], "bias"), {}).get(figure)
+            if first and last:
+                rises[figure].append(100 * (last / first - 1))
+    stages = [rise for figure in RISING[1:] for rise in rises[figure]]
+    if not rises["iref_ua"] or not stages:
+        return []
+    return [f"From code {code_text(TRIM_CODES[0])} to {code_text(TRIM_CODES[-1])} the reference "
+            f"rises by {min(rises['iref_ua']):.1f} to {max(rises['iref_ua']):.1f} percent over "
+            f"the corners, and the stage currents by {min(stages):.1f} to {max(stages):.1f} "
+            "percent.", ""]
+
+
 def trim_tables(results, corners):
     def value(corner, code, bench, figure, digits=2):
         return number(results.get((corner, code, bench), {}).get(figure), digits)
@@ -237,7 +255,7 @@ def trim_tables(results, corners):
                                      value(corner, code, "sparam", "s21_min_ghz", 0),
                                      value(corner, code, "sparam", "s21_140_db")]))
             swings = [results.get((corner, code, bench), {}).get("vc_peak_v")
-                      for bench, _ in SWINGS]
+                      for bench in SWINGS]
             highest = None if None in swings else max(swings)
             if highest is not None and highest >= PEAK_LIMIT:
                 over.append(f"{code_text(code)} at {corner}")
@@ -288,7 +306,9 @@ def trim_record(output, jobs):
              "The currents and the power are the bias testbench's operating point at each "
              f"corner's own supply ({supplies}). The power is drawn from the supply source, the "
              "feed included. The reference is the collector current of the PTAT core's unit "
-             "device.", "", *bias, "",
+             "device. Each code must raise the reference and every stage current over the code "
+             "before it, or the record lists a failure.", "", *bias, "",
+             *rise_text(results, names),
              "## Gain", "",
              "The sparam testbench ran at each corner's own supply.", "", *gain, "",
              "## Collector peaks", "",

@@ -8,7 +8,7 @@ import pytest
 
 from conftest import CASES, k_from_z, raw_touchstone
 from koulane.inputs import InputError
-from koulane.views import (EXTRACTED_MARK, rising_failures, touchstone_figures,
+from koulane.views import (EXTRACTED_MARK, rise_text, rising_failures, touchstone_figures,
                            touchstone_table, trim_run)
 
 TT = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27}
@@ -150,6 +150,10 @@ def test_currents_must_rise_with_the_code():
     results = {("tt", code, "bias"): {name: 10.0 + code for name in figures}
                for code in range(4)}
     assert rising_failures(results, ["tt"]) == []
+
+    assert rise_text(results, ["tt"])[0] == (
+        "From code 00 to 11 the reference rises by 30.0 to 30.0 percent over the corners, "
+        "and the stage currents by 30.0 to 30.0 percent.")
 
     results["tt", 2, "bias"]["ic_ce_ma"] = 11.0
     assert rising_failures(results, ["tt"]) == [
