@@ -127,7 +127,7 @@ touchstone: venv netlists layout
 # Each writes its table under doc/records, failed runs included, and exits
 # non-zero after writing it when any run failed.
 records: record-inductor-q record-process record-crossed record-budget record-networks \
-         record-s21-band
+         record-s21-band record-trim
 
 record-inductor-q: venv netlists layout
 	$(PYTHON) -m koulane.records inductor-q
