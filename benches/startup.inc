@@ -45,6 +45,12 @@ set icc_reference = "$&icc_reference"
 let icc_op_ma = 1000 * icc_reference
 echo "icc_op_ma = $&icc_op_ma"
 
+* DC power at the reference point. The start below still rises at 20 ns,
+* so its average would read a few percent low; icc_ratio ties this point to
+* the running state.
+let power_op = 1000 * v(vsupply) * icc_reference
+set power_op = "$&power_op"
+
 * ----------------------------------------------------------------------------
 * 20 ns start
 * ----------------------------------------------------------------------------
@@ -64,7 +70,8 @@ let icc_ratio = icc_end / $icc_reference
 let ripple = 1000 * max(max(in_pp, out_pp), vcc_pp)
 echo "icc_ratio = $&icc_ratio"
 echo "ripple_mv = $&ripple"
-echo "power_mw = $&power_end"
+echo "power_mw = $power_op"
+echo "power_end_mw = $&power_end"
 let in_mv = 1000 * in_pp
 let out_mv = 1000 * out_pp
 let vcc_mv = 1000 * vcc_pp

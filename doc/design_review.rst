@@ -21,7 +21,9 @@ three-ports. The landed design was then rerun from a clean clone, its
 netlists were read and single testbenches were rerun with one change each,
 which gave cases 22 to 25, and the revised plan was read once more by
 arithmetic, which gave cases 26 to 30. A search of the five L-sections on
-the landed stages gave case 31. Each fault below was fixed in the plan or in the design, or is
+the landed stages gave case 31. The gain block was rerun once more from a
+clean clone before its release, and a kick of another form, applied at the
+sign-off corners and four crossed ones, gave case 41. Each fault below was fixed in the plan or in the design, or is
 written down as open, and no limit of the specification was eased.
 
 2 Findings
@@ -317,7 +319,10 @@ that covers it. Severity is blocker (the design cannot meet its rows), serious
        quarter of the CE stage (2.5 mA), with resistor copies of 2 R_B and
        4 (R_B + R_S) and replica PMOS of twice the width.
      - power at tt; the three start-up testbenches and the no_startup
-       fault; the cell current mismatch rows
+       fault; the cell current mismatch rows. The single QS and QV of the
+       bias law later proved to move every stage together by one draw, so
+       each is now four instances with emitter degeneration, and the CE
+       current row is met over the 30 samples (design notes 3.17)
    * - 30
      - A high-pass above 20 GHz leaves 1 to 20 GHz unjudged, while a pV
        floor on the subtracted response would fail a stable amplifier on
@@ -342,5 +347,29 @@ that covers it. Severity is blocker (the design cannot meet its rows), serious
        L_p and L_s are sized together over every corner, and s21_band at
        slow_hot stays on the pending list with the gain budget at its band
        minimum as its analysis. More cells are not a way to the row.
-     - s21_band at every corner; the network search and gain budget
-       records; the crossed-corner record
+       The row carries out_of_reach in its limits, with the search's
+       first three attempts recorded one to a file by ``make
+       record-s21-band``, and the own row s21_band_met holds 11 dB at tt,
+       slow_cold and fast_cold, so that a loss where the row is met still
+       fails.
+     - s21_band at every corner; s21_band_met; the network search, the
+       three out-of-reach and gain budget records; the crossed-corner
+       record
+   * - 41
+     - The crossed kick_growth rows fail (0.135 and 0.122 at fast_hot_high
+       and fast_hot_low) on one component at cell 3's collector read at
+       20.617929 GHz, the same to seven digits at every corner. A 5 mV and
+       a 10 mV kick read it at 11.5 and 28.1 pV early and 1.6 and 0.7 pV
+       late, a growth of 0.141 and 0.025, so it is not a mode but the
+       low-band response passed by the edge of the 20 GHz split.
+     - medium
+     - The fitted components under 20 GHz are rebuilt on the 0.1 ps grid
+       and taken out before the 20 GHz filter wherever the low-band fit
+       holds. The limits and the 10 pV floor are unchanged. The content
+       was a 13.8 to 15.3 GHz ring that decays 800-fold every 0.9 ns, and
+       the 20.6 GHz figure was the ring-frequency estimator's first bin
+       above its clip (design notes 8.5).
+     - kick rows at the sign-off corners, over 30 samples and at the
+       crossed corners; test_kick.py (the skirt of a 15.3 GHz ring, a
+       growing 21 GHz mode 60 dB under the in-band response, decaying
+       21 GHz modes); the cell2_ls_decade fault with its kick cut 1000-fold

@@ -47,6 +47,8 @@ The blocks and their files follow.
 | core, koulane | spice/core.spice, spice/koulane.spice | the four cells, and the whole amplifier |
 | model | koulane/model.py, koulane/cascade.py, benches/model/ | cascade of same-corner block runs: S21, 3-dB bandwidth, noise figure and compression |
 | network search | koulane/networks.py | the five sections and the cells' L_p and L_s sized over every corner on the model's block runs |
+| out-of-reach records | koulane/attempts.py | the three attempt records of s21_band, split from the network search record |
+| user views | koulane/views.py | Touchstone files at every corner and the trim table |
 | core layout | layout/core.tcl | Magic drawing of the core, with layout/npn_cells.py (KLayout npn13G2 PCells) and layout/extblock.py |
 | extracted core | layout/extract.tcl, layout/hbt_sites.py, layout/extracted.py | Magic's flat capacitance extraction of the core with every drawn HBT kept as one device, the netlist that the testbenches simulate |
 
@@ -60,14 +62,16 @@ rfba_cell drawn once and placed three times in one orientation.
 
 Every testbench includes benches/testbed.inc, which holds the supply feed
 (0.2 ohm and 0.5 nH), the trim ties (10 kohm to ground) and the 50 ohm
-port terminations. The CPU column was measured with `signoff sim` at tt on
+port terminations. The ties read the parameter trim_code, 0 by default, so
+only a run that sets it through `signoff sim --at` ties a pin high, through
+the same 10 kohm to the supply. The CPU column was measured with `signoff sim` at tt on
 this machine and includes about 1.5 s of set-up. The swing times were
 measured beside other runs.
 
 | bench | analysis | figures | CPU per corner |
 |---|---|---|---|
 | sparam | .sp from 1 to 300 GHz, then the scikit-rf reduction | s21_min_db, s21_140_db, s11_max_db, s22_max_db, k_min, delta_max | 4 s |
-| kick | an unkicked run, then a 5 mV, 1 ps kick into rf_in through 50 ohm from the same operating point, 2.2 ns each, trapezoidal at 0.1 ps; the difference at rf_out, rf_in, every RFBA base and collector and the CE collector | growth above 20 GHz, lf_growth from 1 to 20 GHz, ring_ghz, and each node's envelopes, components and drift | 63 s |
+| kick | an unkicked run, then a 5 mV, 1 ps kick into rf_in through 50 ohm from the same operating point, 2.2 ns each, trapezoidal at 0.1 ps; the difference at rf_out, rf_in, every RFBA base and collector and the CE collector | growth above 20 GHz with the fitted low band taken out, lf_growth from 1 to 20 GHz, ring_ghz, and each node's envelopes, components and drift | 63 s |
 | startup | 10 ns supply ramp, 20 ns, trapezoidal at 0.2 ps | icc_ratio, ripple_mv, power_mw | 134 s |
 | startup_ramp2 | 2 ns supply ramp, as startup | as startup | about 135 s |
 | startup_held | full supply with the bias core held at zero, as startup | as startup | about 135 s |
@@ -82,84 +86,153 @@ measured beside other runs.
 
 ## 3 Results
 
-Every figure below comes from the `.ci/run` of 2026-12-20 in a fresh clone
-of commit 828a646 with an empty HOME (`signoff run signoff/koulane.toml`,
-SIGNOFF OPEN with s21_band at slow_hot and the CE current over mismatch
-failing, both on the pending list; later commits change documents only).
-The drawn core's extracted netlist (Magic, capacitance only, every drawn
-HBT one device, made by `make layout`) takes the place of spice/core.spice.
-The model rows come from the model testbench in the same run, which
-cascades block runs on the same extracted core. bias_gen, decap and the
-networks are not drawn, so they run as schematics, and signoff labels such
-mixed runs "on the schematic". The cell testbench runs the schematic cell,
-because it compares it with its bare HBT pair. Figures of the 30-sample
-rows are given as their range.
+Every figure below comes from `make release` of 2026-12-20 in a fresh
+clone of commit 5b461ad with an empty HOME, which runs `signoff run
+--release` on both configurations. signoff/koulane.toml ends in SIGNOFF
+OPEN with one failing item, s21_band at slow_hot, which stands out of
+reach with its three records and may stand at a release. signoff/core.toml
+ends in SIGNOFF PASS. Later commits change documents only. The drawn core's
+extracted netlist (Magic, capacitance only, every drawn HBT one device,
+made by `make layout`) takes the place of spice/core.spice. The model rows
+come from the model testbench in the same run, which cascades block runs on
+the same extracted core. bias_gen, decap and the networks are not drawn, so
+they run as schematics, and signoff labels such mixed runs "on the
+schematic". The cell testbench runs the schematic cell, because it compares
+it with its bare HBT pair. Figures of the 30-sample rows are given as their
+range.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| lowest S21, 130 to 150 GHz (dB) | at least 11 | 11.80 | 5.48 (open) | 11.18 | 13.19 |
-| S21 at 140 GHz, 30 mismatch samples (dB) | at least 14 | 14.77 to 17.76 | | | |
-| highest S11, 130 to 150 GHz (dB) | at most -6 | -8.69 | -7.52 | -7.91 | -6.40 |
+| lowest S21, 130 to 150 GHz (dB) | at least 11 | 11.80 | 5.48 (out of reach) | 11.17 | 13.19 |
+| S21 at 140 GHz, 30 mismatch samples (dB) | at least 14 | 14.86 to 17.80 | | | |
+| highest S11, 130 to 150 GHz (dB) | at most -6 | -8.69 | -7.53 | -7.91 | -6.40 |
 | highest S22, 130 to 150 GHz (dB) | at most -6 | -13.14 | -11.79 | -12.23 | -13.54 |
-| lowest K, 1 to 300 GHz | above 1 | 46.6 | 78.4 | 64.3 | 27.8 |
+| lowest K, 1 to 300 GHz | above 1 | 46.6 | 78.4 | 64.5 | 27.8 |
 | highest determinant of S, 1 to 300 GHz | below 1 | 0.961 | 0.948 | 0.952 | 0.972 |
-| kick growth above 20 GHz, 0.9 ns apart | at most 0.1 | 0 | 0 | 0 | 0.074 |
-| start-up ripple, 10 ns ramp (mV) | at most 1 | 0.09 | 0.25 | 0.30 | 0.11 |
-| supply current at 20 ns over the operating point, 10 ns ramp | 0.9 to 1.1 | 0.979 | 0.945 | 0.925 | 1.007 |
+| kick growth above 20 GHz, 0.9 ns apart | at most 0.1 | 0 | 0 | 0 | 0 |
+| start-up ripple, 10 ns ramp (mV) | at most 1 | 0.09 | 0.22 | 0.26 | 0.10 |
+| supply current at 20 ns over the operating point, 10 ns ramp | 0.9 to 1.1 | 0.979 | 0.947 | 0.927 | 1.007 |
 | DC power at 1.2 V (mW) | at most 50 | 39.7 | | | |
-| peak collector voltage at 1.26 V, 0 dBm in at 140 GHz (V) | at most 1.5 | 1.392 | 1.355 | 1.363 | 1.424 |
+| peak collector voltage at 1.26 V, 0 dBm in at 140 GHz (V) | at most 1.5 | 1.392 | 1.355 | 1.363 | 1.423 |
 | noise figure at 140 GHz by .noise (dB, an estimate) | reported | 8.16 | 10.87 | 8.69 | 6.39 |
-| model S21 at 140 GHz against the transistors (dB) | at most 1 | 0.09 | 0.11 | 0.08 | 0.11 |
-| 3-dB bandwidth of S21, model (GHz), stretch | at least 30 | 19.53 (missed) | | | |
-| output 1-dB compression at 140 GHz, model (dBm), stretch | at least -2 | 0.91 | -1.67 | -0.04 | 2.63 |
+| model S21 at 140 GHz against the transistors (dB) | at most 1 | 0.09 | 0.10 | 0.08 | 0.11 |
+| 3-dB bandwidth of S21, model (GHz), stretch | at least 30 | 19.54 (missed) | | | |
+| output 1-dB compression at 140 GHz, model (dBm), stretch | at least -2 | 0.91 | -1.66 | -0.04 | 2.63 |
 | noise figure at 140 GHz by the cascade formula, model (dB) | reported | 8.13 | 10.80 | 8.66 | 6.37 |
 
 The project's own rows, in the same run, follow.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| K of one RFBA cell, 100 to 150 GHz (schematic cell) | at least 1.05 | 1.176 | 1.282 | 1.208 | 1.186 |
+| lowest S21, 130 to 150 GHz, where s21_band is met (dB) | at least 11 | 11.80 | | 11.17 | 13.19 |
+| K of one RFBA cell, 100 to 150 GHz (schematic cell) | at least 1.05 | 1.177 | 1.282 | 1.210 | 1.186 |
 | K of the CE stage of the core, 100 to 300 GHz | at least 1.05 | 1.493 | 1.790 | 1.546 | 1.289 |
 | RFBA cell against the nodal embedding (dB) | at most 0.25 | 0.0008 | 0.0007 | 0.0008 | 0.0008 |
-| kick, slowest component from 1 to 20 GHz, growth per 0.9 ns | at most 1 | 0.069 | 0.083 | 0.074 | 0.056 |
-| start-up ripple, 2 ns ramp and held core (mV) | at most 1 | 0.05, 0.06 | 0.06, 0.10 | 0.10, 0.11 | 0.04, 0.04 |
-| supply current ratio, 2 ns ramp and held core | 0.9 to 1.1 | 0.996, 1.022 | 0.969, 1.040 | 0.968, 1.041 | 1.015, 1.015 |
-| RFBA cell currents (mA), within 5 percent of 6 mA at tt | 5.1 to 6.9 | 6.01 | 5.35 | 5.28 | 6.81 |
-| CE current (mA), within 5 percent of 10 mA at tt | 8.5 to 11.5 | 10.03 | 8.90 | 8.86 | 11.37 |
-| lowest RFBA cell Vce (V) | at least 0.85 | 0.905 | 0.855 | 0.860 | 0.952 |
-| CE collector DC at 1.26 V (V) | at most 0.88 | 0.850 | 0.859 | 0.863 | 0.842 |
+| kick, slowest component from 1 to 20 GHz, growth per 0.9 ns | at most 1 | 0.334 | 0.083 | 0.074 | 0.061 |
+| start-up ripple, 2 ns ramp and held core (mV) | at most 1 | 0.04, 0.06 | 0.06, 0.09 | 0.10, 0.10 | 0.03, 0.04 |
+| supply current ratio, 2 ns ramp and held core | 0.9 to 1.1 | 0.996, 1.021 | 0.970, 1.038 | 0.969, 1.039 | 1.015, 1.014 |
+| RFBA cell currents (mA), within 5 percent of 6 mA at tt | 5.1 to 6.9 | 6.00 | 5.34 | 5.27 | 6.81 |
+| CE current (mA), within 5 percent of 10 mA at tt | 8.5 to 11.5 | 10.02 | 8.88 | 8.84 | 11.37 |
+| lowest RFBA cell Vce (V) | at least 0.85 | 0.905 | 0.856 | 0.860 | 0.952 |
+| CE collector DC at 1.26 V (V) | at most 0.88 | 0.850 | 0.858 | 0.862 | 0.842 |
 | cell 3 over cell 1 current | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 |
-| highest collector peak at 1.26 V, 0 dBm in at 130 GHz (V) | at most 1.5 | 1.379 | 1.287 | 1.324 | 1.457 |
-| highest collector peak at 1.26 V, 0 dBm in at 150 GHz (V) | at most 1.5 | 1.438 | 1.349 | 1.386 | 1.480 |
-| K over 30 mismatch samples | above 1 | 32.6 to 64.2 | | | |
-| kick growth and low-band growth over 30 samples | at most 0.1, at most 1 | 0 to 0, 0.067 to 0.103 | | | |
-| RFBA cell and CE currents over 30 samples (mA) | 4.4 to 7.6, 7.3 to 12.7 | 4.52 to 7.32, 7.76 to 12.82 (open) | | | |
+| highest collector peak at 1.26 V, 0 dBm in at 130 GHz (V) | at most 1.5 | 1.379 | 1.287 | 1.324 | 1.458 |
+| highest collector peak at 1.26 V, 0 dBm in at 150 GHz (V) | at most 1.5 | 1.438 | 1.349 | 1.386 | 1.483 |
+| K over 30 mismatch samples | above 1 | 30.4 to 53.1 | | | |
+| kick growth and low-band growth over 30 samples | at most 0.1, at most 1 | 0 to 0, 0.067 to 0.169 | | | |
+| RFBA cell 1, 2 and 3 currents over 30 samples (mA) | 4.4 to 7.6 | 4.95 to 7.59, 5.61 to 6.71, 5.40 to 6.76 | | | |
+| CE current over 30 samples (mA) | 7.3 to 12.7 | 8.46 to 11.93 | | | |
 | Q of ind_q15 and of a matched line at 140 GHz | 14 to 16 | 15.02, 15.07 | | | |
 
-A kick growth of 0 means that every judged node's envelope above 20 GHz
-lies under the 10 pV floor in both windows while its peak lies more than
-150 dB over it. The kick response rings at 147.0, 141.6 and 143.6 GHz in
-its first 0.1 ns at tt, slow_hot and slow_cold and has died by 0.8 ns. At
-fast_cold the 0.074 comes from one component at 20.6 GHz at cell 3's
-collector, 12 pV in the early window and under the floor in the late one
-(design notes 8.5). At fast_cold and 1.26 V the collectors peak at 1.459,
-1.480, 1.452 and 1.415 V (cells 1 to 3 and the CE stage) at 150 GHz, on a
-DC of 0.952, 0.881, 0.865 and 0.803 V under drive, and the CE collector
-peaks at 1.457 V at 130 GHz. S21 at 140 GHz without mismatch is 16.21,
-9.26, 14.45 and 19.14 dB at the four corners, and the model's is 16.30,
-9.36, 14.53 and 19.24 dB. The three planted faults, no_startup,
-cell2_ls_decade and cell3_no_ls, are all caught in the same run. One of
-the 30 samples draws the CE stage to 12.82 mA, over its 12.7 mA window,
-and that row stands on the pending list.
+A kick growth of 0 means that every judged node's envelope above 20 GHz,
+once the fitted low band is taken out, lies under the 10 pV floor in both
+windows while its peak lies more than 150 dB over it. The kick response
+rings at 147.0, 141.6, 143.6 and 152.6 GHz in its first 0.1 ns at tt,
+slow_hot, slow_cold and fast_cold and has died by 0.8 ns. The low band
+holds the bench supply's ring at 1.09 to 1.10 GHz, decaying to about 0.07
+every 0.9 ns. At tt the slowest low-band component is an 84 pV pole pair at
+1.057 GHz at cell 1's base beside that ring's 32 nV, which decays to 0.33.
+At fast_cold and 1.26 V the collectors peak at 1.456, 1.483, 1.451 and
+1.411 V (cells 1 to 3 and the CE stage) at 150 GHz, on a DC of 0.949,
+0.883, 0.864 and 0.802 V under drive, and the CE collector peaks at
+1.458 V at 130 GHz. S21 at 140 GHz without mismatch is 16.20, 9.25, 14.44
+and 19.14 dB at the four corners, and the model's is 16.29, 9.36, 14.52
+and 19.24 dB. The three planted faults, no_startup, cell2_ls_decade and
+cell3_no_ls, are all caught in the same run.
+
+Over the 30 samples every stage current keeps at least 5 percent of its
+window's width to spare, except RFBA cell 1 in sample 7, at 7.59 mA
+against the 7.44 mA that the margin asks for and the 7.6 mA row. That
+sample's own two HBTs drew 1.24 and 1.15 of their area, which no change to
+the reference or the replicas reaches, and three recorded attempts did
+not bring it under 7.44 mA (design notes 3.17). The row is met.
 
 The drawn core has its own configuration, signoff/core.toml, of kind
-analog, which simulates the same extracted netlist. `signoff run
-signoff/core.toml` in the same CI run ends in SIGNOFF PASS: the kit's
-KLayout DRC deck finds no error, Magic and Netgen match the layout to its
+analog, which simulates the same extracted netlist. `signoff run --release
+signoff/core.toml` in the same run ends in SIGNOFF PASS: the kit's KLayout
+DRC deck finds no error, Magic and Netgen match the layout to its
 schematic, the layout fault c_p_via fails LVS, and RFBA cell 1 of the
 extracted core, with its outside embedding, keeps K of 1.134, 1.196, 1.067
 and 1.198 from 100 to 150 GHz at tt, slow_hot, slow_cold and fast_cold
 (row core_cell_stability, at least 1.05).
+
+### 3.1 Release
+
+`make release` gives the verdicts below. The release bars let a row that
+three recorded attempts show out of reach stand unmet, so s21_band at
+slow_hot is the only item left open in the gain block's configurations.
+
+| configuration | verdict | open items |
+|---|---|---|
+| signoff/core.toml | SIGNOFF PASS | none |
+| signoff/koulane.toml | SIGNOFF OPEN | s21_band at slow_hot, 5.48 dB against 11 dB, out of reach with its best attempt at 5.78 dB (model) |
+
+The rows of the crossed corners stay open outside the release
+configurations (section 6). The transmitter chain's blocks and the drawn
+bias generator and decap are not built yet, and stand on the pending list
+under keys with no colon.
+
+### 3.2 Touchstone files and trim table
+
+`make touchstone` writes the whole amplifier's S-parameters from 1 to
+300 GHz in 1 GHz steps as build/touchstone/koulane_CORNER.s2p, from the
+sparam testbench on the extracted core without mismatch. They are not
+committed. The run of 2026-12-20 on commit 5b461ad gave the files below,
+each with figures read back from it.
+
+| file | lowest S21, 130 to 150 GHz (dB) | at (GHz) | lowest K, 1 to 300 GHz |
+|---|---|---|---|
+| koulane_tt.s2p | 11.80 | 130 | 46.6 |
+| koulane_slow_hot.s2p | 5.48 | 150 | 78.4 |
+| koulane_slow_cold.s2p | 11.17 | 130 | 64.5 |
+| koulane_fast_cold.s2p | 13.19 | 130 | 27.8 |
+| koulane_slow_hot_high.s2p | 6.58 | 150 | 74.2 |
+| koulane_slow_cold_high.s2p | 11.35 | 130 | 63.9 |
+| koulane_fast_hot_low.s2p | 11.53 | 130 | 38.0 |
+| koulane_fast_hot_high.s2p | 11.73 | 130 | 38.3 |
+| koulane_fast_cold_low.s2p | 13.05 | 130 | 27.8 |
+| koulane_slow_hot_fast_rc.s2p | 5.54 | 150 | 77.1 |
+| koulane_slow_cold_fast_rc.s2p | 8.73 | 130 | 58.5 |
+| koulane_fast_cold_slow_rc.s2p | 15.68 | 130 | 28.9 |
+| koulane_slow_mos_fast_hbt.s2p | 14.24 | 130 | 29.7 |
+| koulane_fast_mos_slow_hbt.s2p | 6.84 | 150 | 76.3 |
+
+The trim table, doc/records/trim.md (`make record-trim`), gives the stage
+currents, DC power, lowest S21 from 130 to 150 GHz, S21 at 140 GHz and the
+highest collector peak for each of the four trim codes at every sign-off
+corner. At tt code 11 raises the RFBA cells from 6.00 to 6.24 mA, the CE
+stage from 10.02 to 10.42 mA, the power from 41.5 to 43.2 mW and the band
+minimum from 11.80 to 11.98 dB. Over the sign-off corners the codes raise
+the reference by 10.6 to 12.5 percent but the stage currents only by 3.4 to
+4.5 percent, because only part of the reference follows the PTAT current,
+so the trim cannot recentre a slow corner. At slow_hot code 11 lowers the
+band minimum from 5.48 to 5.39 dB. At fast_cold codes 10 and 11 take the
+cells to 6.96 and 7.04 mA and the CE stage to 11.63 and 11.76 mA, over the
+windows of their corner rows. Every collector peak stays under 1.5 V at
+every code (trim record of 2026-12-20 on commit 5b461ad, extracted core).
+The record's code 00 gives the release run's figures, with the collector
+peaks within 2 mV, because the two builds' extractions list the core's
+capacitors in another order.
 
 The S-parameters at tt, from `make`, are shown below. The datasheet,
 doc/datasheet.md, gives the curves at every corner, the noise figure,
@@ -185,7 +258,11 @@ make layout          # GDS of the drawn core, the netlist its LVS compares with,
 make layout-picture  # doc/core_layout.png from the GDS
 make check           # pytest, then signoff run on every configuration in signoff/
 make datasheet-plots # the PNG files of doc/datasheet from sparam, kick, noise and model at every corner
-make records         # the inductor-Q, process, crossed-corner, gain-budget and network-search records under doc/records (not run in CI)
+make records         # the inductor-Q, process, crossed-corner, gain-budget, network-search, out-of-reach and trim records under doc/records (not run in CI)
+make record-s21-band # the three out-of-reach records of s21_band, split from the network search record
+make record-trim     # doc/records/trim.md, the four trim codes at every sign-off corner
+make touchstone      # build/touchstone/koulane_CORNER.s2p at the sign-off and crossed corners, with summary.md
+make release         # signoff run --release on every configuration in signoff/ (not run in CI)
 ```
 
 CI runs `.ci/run`, which installs what it uses and runs `make check` in a
@@ -198,24 +275,25 @@ CI prints. They are listed in the table below.
 
 | key | reason |
 |---|---|
-| koulane:spec:s21_band | met at tt (11.80 dB), slow_cold (11.18 dB) and fast_cold (13.19 dB); 5.48 dB at slow_hot at 150 GHz, where the four stages' MAG sums to 14.22 dB, mismatch between the stages takes 7.24 dB and the sections and lines 1.36 dB (gain budget record); four recorded attempts of the network search moved slow_hot from 4.25 to at most 5.78 dB (model) with the other corners held |
-| koulane:spec:ce_current_mismatch | 12.82 mA in one of the 30 samples at tt, over 12.7 mA; the common reference draws high in that sample and every stage runs high; a reference with larger mirror devices is not yet tried |
-| crossed:spec:s21_band | 8.74 dB at slow_cold_fast_rc, because cap_cmim at its low end lifts every stage's gain peak away from 130 GHz, and 5.52 to 6.84 dB at the three crossed corners with slow HBTs at 85 C |
-| crossed:spec:cell_stability, crossed_core:spec:core_cell_stability | 0.938 and 0.991 at fast_cold_slow_rc; the embedding that restores them takes the cell collectors at fast_cold over the 1.5 V peak row |
-| crossed:spec:cell_vce | 0.836 V at fast_hot_low; a shorter R_C lifts it but takes the cell currents over 6.9 mA at fast_hot_high |
-| crossed:spec:kick_growth | 0.135 at fast_hot_high and 0.122 at fast_hot_low, from one 20.6 GHz component at cell 3's collector just over the 10 pV floor, which decays |
+| koulane:spec:s21_band | out of reach at slow_hot, 5.48 dB at 150 GHz, where the four stages' MAG sums to 14.22 dB and mismatch between the stages takes 7.24 dB (gain budget record); the three out-of-reach records moved slow_hot from 4.25 to at most 5.78 dB (model) with the other corners held; met at tt (11.80 dB), slow_cold (11.17 dB) and fast_cold (13.19 dB), where the own row s21_band_met holds it |
+| crossed:spec:s21_band | 8.73 dB at slow_cold_fast_rc, because cap_cmim at its low end lifts every stage's gain peak away from 130 GHz, and 5.54 to 6.84 dB at the three crossed corners with slow HBTs at 85 C |
+| crossed:spec:cell_stability, crossed_core:spec:core_cell_stability | 0.937 and 0.991 at fast_cold_slow_rc; the embedding that restores them takes the cell collectors at fast_cold over the 1.5 V peak row |
+| crossed:spec:cell_vce | 0.837 V at fast_hot_low, 0.843 V at fast_cold_low and 0.847 V at slow_hot_fast_rc; a shorter R_C lifts it but takes the cell currents over 6.9 mA at fast_hot_high |
+| power_stage, pa_bias, balun, match_pa_in, match_pa_out, koulane_tx, cn_textbook | the transmitter chain and its planted fault, not built yet |
+| bias_gen_layout, decap_layout | bias_gen and decap, not drawn yet |
 
 The crossed rows come from the crossed-corner record (`make record-crossed`
-at commit 81dd4b9, extracted core), which runs each block's shortest
+at commit 5b461ad, extracted core), which runs each block's shortest
 testbench outside CI at ten corners that cross process, supply,
 temperature, passives, and the MOS against the HBTs
 (benches/crossed_corners.toml). Their keys name the configurations
 benches/crossed.toml and benches/crossed_core.toml, which add those corners
 to signoff/koulane.toml and signoff/core.toml. Design notes section 8 gives
-each one's cause and the mends that were tried. The CE stage's K at the
-crossed corners, listed before, is now met (1.059 at fast_cold_slow_rc).
+each one's cause and the mends that were tried. The kick growth at the
+crossed corners, listed before, now reads 0 at all ten (design notes 8.5),
+and cell Vce at slow_cold_fast_rc is now met (0.850 V).
 
-The stretch row bw3db is missed (19.53 GHz at tt against 30 GHz). A stretch
+The stretch row bw3db is missed (19.54 GHz at tt against 30 GHz). A stretch
 row gates nothing, so it is not on the pending list, and signoff prints it
 as missed. Design notes 7.7 give the reason.
 
@@ -224,22 +302,26 @@ as missed. Design notes 7.7 give the reason.
 The faults found in the plan and the test that covers each are in
 doc/design_review.rst. Design failures met while sizing, with cause and fix,
 are in doc/design_notes.md, which also records the attempts at the band
-gain, the network search over every corner (section 4.11) and the gain
-budget at slow_hot's band minimum (section 4.13).
+gain, the network search over every corner (section 4.11), the gain budget
+at slow_hot's band minimum (section 4.13) and the attempts at the stage
+currents over mismatch (section 3.17).
 The planted faults are tests/faults/no_startup.patch (start-up branch
 removed, startup_bias must fail), tests/faults/cell2_ls_decade.patch
 (cell 2's L_s typed a decade low, kick_growth must fail),
 tests/faults/cell3_no_ls.patch (cell 3's L_s left out of koulane.spice,
 which moves S21 at 140 GHz by 6.0 to 7.5 dB while the model's block runs
-do not see it, so model_s21 must fail, design notes 7.5) and tests/faults/c_p_via.patch (a
-C_p plate left without its via, the core's LVS must fail).
+do not see it, so model_s21 must fail, design notes 7.5) and
+tests/faults/c_p_via.patch (a C_p plate left without its via, the core's
+LVS must fail).
 
 The datasheet is doc/datasheet.md, with its plots under doc/datasheet made
 by `make datasheet-plots`. The records too long for CI are under
 doc/records: the model over inductor Q from 10 to 20 at every corner
 (`make record-inductor-q`), over 100 draws of the kit's statistical
-process libraries at tt (`make record-process`), and every block's shortest
-testbench at ten crossed corners (`make record-crossed`), the gain
-budget at each corner's band minimum from the model's block runs (`make
-record-budget`), and the network search's attempts over every corner
-(`make record-networks`).
+process libraries at tt (`make record-process`), every block's shortest
+testbench at ten crossed corners (`make record-crossed`), the gain budget
+at each corner's band minimum from the model's block runs (`make
+record-budget`), the network search's attempts over every corner (`make
+record-networks`), the three out-of-reach records of s21_band split from
+it under doc/records/s21_band (`make record-s21-band`), and the trim table
+(`make record-trim`).

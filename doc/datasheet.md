@@ -66,19 +66,16 @@ Ten crossed corners were also run once, outside sign-off: slow and fast
 transistors at the other end of the supply and at both temperatures,
 resistors and capacitors at the opposite end from the transistors, and the
 MOS devices at the opposite end from the HBTs. Their figures are in the
-crossed-corner record (`make record-crossed` at commit 227687b, extracted
-core, before the drawn HBTs were simulated one by one and the replicas
-were built of two instances), and the rows they miss are listed in
-section 13, with figures from a rerun of the sparam, bias, cell, ce and
-core_cell testbenches at those corners on commit 18ae8c4.
+crossed-corner record (`make record-crossed` at commit 5b461ad, extracted
+core), and the rows they miss are listed in section 13.
 
 ## 5 Electrical characteristics
 
 The table gives every row of the specification at every corner. The figures
-come from the `signoff run signoff/koulane.toml` of the `.ci/run` of
-2026-12-20 in a fresh clone of commit 828a646, which ended in SIGNOFF OPEN
-with s21_band at slow_hot and the CE current over mismatch failing, both on
-the pending list. In the view column,
+come from `make release` of 2026-12-20 in a fresh clone of commit 5b461ad
+(`signoff run --release signoff/koulane.toml`), which ended in SIGNOFF OPEN
+with s21_band at slow_hot, out of reach with its three recorded attempts,
+as the only failing item. In the view column,
 "extracted" means the whole amplifier in ngspice with the drawn core's
 extracted netlist (Magic, capacitance only, every drawn HBT one device) and
 the other blocks as schematics, and "model" the cascade of same-corner block
@@ -88,20 +85,20 @@ Rows judged at one corner only are empty at the others.
 
 | parameter | limit | tt | slow_hot | slow_cold | fast_cold | view |
 |---|---|---|---|---|---|---|
-| lowest S21, 130 to 150 GHz (dB) | at least 11 | 11.80 | 5.48 (unmet) | 11.18 | 13.19 | extracted |
-| S21 at 140 GHz, 30 mismatch samples (dB) | at least 14 | 14.77 to 17.76 | | | | extracted |
-| highest S11, 130 to 150 GHz (dB) | at most -6 | -8.69 | -7.52 | -7.91 | -6.40 | extracted |
+| lowest S21, 130 to 150 GHz (dB) | at least 11 | 11.80 | 5.48 (out of reach) | 11.17 | 13.19 | extracted |
+| S21 at 140 GHz, 30 mismatch samples (dB) | at least 14 | 14.86 to 17.80 | | | | extracted |
+| highest S11, 130 to 150 GHz (dB) | at most -6 | -8.69 | -7.53 | -7.91 | -6.40 | extracted |
 | highest S22, 130 to 150 GHz (dB) | at most -6 | -13.14 | -11.79 | -12.23 | -13.54 | extracted |
-| lowest K, 1 to 300 GHz | above 1 | 46.6 | 78.4 | 64.3 | 27.8 | extracted |
+| lowest K, 1 to 300 GHz | above 1 | 46.6 | 78.4 | 64.5 | 27.8 | extracted |
 | highest magnitude of det S, 1 to 300 GHz | below 1 | 0.961 | 0.948 | 0.952 | 0.972 | extracted |
-| start-up ripple, 15 to 20 ns after a 10 ns ramp (mV) | at most 1 | 0.09 | 0.25 | 0.30 | 0.11 | extracted |
-| supply current at 20 ns over its operating point | 0.9 to 1.1 | 0.979 | 0.945 | 0.925 | 1.007 | extracted |
+| start-up ripple, 15 to 20 ns after a 10 ns ramp (mV) | at most 1 | 0.09 | 0.22 | 0.26 | 0.10 | extracted |
+| supply current at 20 ns over its operating point | 0.9 to 1.1 | 0.979 | 0.947 | 0.927 | 1.007 | extracted |
 | DC power at 1.2 V, 27 C (mW) | at most 50 | 39.7 | | | | extracted |
-| peak collector voltage at 1.26 V, 0 dBm in at 140 GHz (V) | below 1.5 | 1.392 | 1.355 | 1.363 | 1.424 | extracted |
-| peak collector voltage at 1.26 V, 0 dBm in at 130, 140 and 150 GHz (V) | below 1.5 | 1.438 | 1.355 | 1.386 | 1.480 | extracted |
-| model S21 at 140 GHz against the transistors (dB) | at most 1 | 0.09 | 0.11 | 0.08 | 0.11 | model |
-| 3-dB bandwidth of S21 (GHz), stretch | at least 30 | 19.53 (missed) |  |  |  | model |
-| output 1-dB compression at 140 GHz (dBm), stretch | at least -2 | 0.91 | -1.67 | -0.04 | 2.63 | model |
+| peak collector voltage at 1.26 V, 0 dBm in at 140 GHz (V) | below 1.5 | 1.392 | 1.355 | 1.363 | 1.423 | extracted |
+| peak collector voltage at 1.26 V, 0 dBm in at 130, 140 and 150 GHz (V) | below 1.5 | 1.438 | 1.355 | 1.386 | 1.483 | extracted |
+| model S21 at 140 GHz against the transistors (dB) | at most 1 | 0.09 | 0.10 | 0.08 | 0.11 | model |
+| 3-dB bandwidth of S21 (GHz), stretch | at least 30 | 19.54 (missed) |  |  |  | model |
+| output 1-dB compression at 140 GHz (dBm), stretch | at least -2 | 0.91 | -1.66 | -0.04 | 2.63 | model |
 | noise figure at 140 GHz by the cascade formula (dB) | reported | 8.13 | 10.80 | 8.66 | 6.37 | model |
 | noise figure at 140 GHz by .noise (dB, an estimate) | reported | 8.16 | 10.87 | 8.69 | 6.39 | extracted |
 
@@ -114,7 +111,7 @@ from `make datasheet-plots` (run of 2026-12-20).
 ![S-parameters at the four corners](datasheet/sparameters.png)
 
 S21 at 140 GHz of the whole amplifier without mismatch, as the model
-testbench printed it in the sign-off run, is 16.21, 9.26, 14.45 and 19.14 dB
+testbench printed it in the release run, is 16.20, 9.25, 14.44 and 19.14 dB
 at tt, slow_hot, slow_cold and fast_cold. The model's 3-dB band at tt runs
 from 134.7 to 154.2 GHz, and its 3-dB bandwidth is 23.8, 19.6 and 17.0 GHz
 at slow_hot, slow_cold and fast_cold, where the stretch row does not apply.
@@ -126,18 +123,19 @@ where it lies at 150 GHz.
 Each RFBA cell with its embedding is stable on its own from 100 to 150 GHz,
 the CE stage from 100 to 300 GHz, and the whole amplifier from 1 to 300 GHz
 at every corner. The stage rows and the kick response are given below, from
-the same sign-off run, except the row on RFBA cell 1 of the core, which
-comes from `signoff run signoff/core.toml` of the same day (SIGNOFF PASS).
+the same release run, except the row on RFBA cell 1 of the core, which
+comes from `signoff run --release signoff/core.toml` in the same `make
+release` (SIGNOFF PASS).
 
 | parameter | limit | tt | slow_hot | slow_cold | fast_cold | view |
 |---|---|---|---|---|---|---|
-| K of one RFBA cell with its embedding, 100 to 150 GHz | at least 1.05 | 1.176 | 1.282 | 1.208 | 1.186 | schematic |
+| K of one RFBA cell with its embedding, 100 to 150 GHz | at least 1.05 | 1.177 | 1.282 | 1.210 | 1.186 | schematic |
 | K of the CE stage alone, 100 to 300 GHz | at least 1.05 | 1.493 | 1.790 | 1.546 | 1.289 | extracted |
 | K of RFBA cell 1 of the core alone, 100 to 150 GHz | at least 1.05 | 1.134 | 1.196 | 1.067 | 1.198 | extracted |
-| kick growth above 20 GHz, 0.9 ns apart, worst node | at most 0.1 | 0 | 0 | 0 | 0.074 | extracted |
-| kick, slowest component from 1 to 20 GHz, growth per 0.9 ns | at most 1 | 0.069 | 0.083 | 0.074 | 0.056 | extracted |
-| lowest K over 30 mismatch samples at tt | above 1 | 32.6 to 64.2 | | | | extracted |
-| kick growth and low-band growth over 30 mismatch samples at tt | at most 0.1, at most 1 | 0 to 0, 0.067 to 0.103 | | | | extracted |
+| kick growth above 20 GHz, 0.9 ns apart, worst node | at most 0.1 | 0 | 0 | 0 | 0 | extracted |
+| kick, slowest component from 1 to 20 GHz, growth per 0.9 ns | at most 1 | 0.334 | 0.083 | 0.074 | 0.061 | extracted |
+| lowest K over 30 mismatch samples at tt | above 1 | 30.4 to 53.1 | | | | extracted |
+| kick growth and low-band growth over 30 mismatch samples at tt | at most 0.1, at most 1 | 0 to 0, 0.067 to 0.169 | | | | extracted |
 
 The kick testbench runs the amplifier twice from its operating point in one
 ngspice run, first unkicked and then with a 5 mV, 1 ps pulse into rf_in
@@ -145,11 +143,14 @@ through 50 ohm, and integrates 2.2 ns by the trapezoidal rule at 0.1 ps.
 It judges the difference at rf_out, rf_in, every RFBA base and collector
 and the CE collector. Above 20 GHz it reads the envelope growth from 0.8 to
 1.1 ns to 1.7 to 2.0 ns, and from 1 to 20 GHz the growth of each component
-of a matrix-pencil fit. A growth of 0 means that every node's envelope lies
-under the 10 pV floor in both windows while its peak lies more than 150 dB
-over it. The low band holds the bench supply's ring at 1.08 to 1.13 GHz. K
-from 1 to 300 GHz and the kick response at every corner are shown below
-(`make datasheet-plots`, extracted core).
+of a matrix-pencil fit, whose components are taken out before the 20 GHz
+filter wherever the fit holds. A growth of 0 means that every node's
+envelope lies under the 10 pV floor in both windows while its peak lies
+more than 150 dB over it. The low band holds the bench supply's ring at
+1.09 to 1.10 GHz. At tt its slowest component is an 84 pV pole pair at
+1.057 GHz at cell 1's base, beside that ring's 32 nV, which decays to
+0.33 every 0.9 ns. K from 1 to 300 GHz and the kick response at every
+corner are shown below (`make datasheet-plots`, extracted core).
 
 ![K and kick response](datasheet/stability.png)
 
@@ -161,18 +162,48 @@ trapezoidal at 0.2 ps, and judge the window from 15 to 20 ns.
 
 | parameter | limit | tt | slow_hot | slow_cold | fast_cold | view |
 |---|---|---|---|---|---|---|
-| start-up ripple, 2 ns ramp and held core (mV) | at most 1 | 0.05, 0.06 | 0.06, 0.10 | 0.10, 0.11 | 0.04, 0.04 | extracted |
-| supply current ratio, 2 ns ramp and held core | 0.9 to 1.1 | 0.996, 1.022 | 0.969, 1.040 | 0.968, 1.041 | 1.015, 1.015 | extracted |
-| RFBA cell 1 to 3 currents (mA) | 5.1 to 6.9 | 6.01 | 5.35 | 5.28 | 6.81 | extracted |
-| CE current (mA) | 8.5 to 11.5 | 10.03 | 8.90 | 8.86 | 11.37 | extracted |
-| lowest RFBA cell Vce (V) | at least 0.85 | 0.905 | 0.855 | 0.860 | 0.952 | extracted |
-| CE collector DC at 1.26 V (V) | at most 0.88 | 0.850 | 0.859 | 0.863 | 0.842 | extracted |
-| stage currents over 30 mismatch samples at tt (mA) | 4.4 to 7.6 (cells), 7.3 to 12.7 (CE) | cells 4.52 to 7.32, CE 7.76 to 12.82 (unmet) | | | | extracted |
+| start-up ripple, 2 ns ramp and held core (mV) | at most 1 | 0.04, 0.06 | 0.06, 0.09 | 0.10, 0.10 | 0.03, 0.04 | extracted |
+| supply current ratio, 2 ns ramp and held core | 0.9 to 1.1 | 0.996, 1.021 | 0.970, 1.038 | 0.969, 1.039 | 1.015, 1.014 | extracted |
+| RFBA cell 1 to 3 currents (mA) | 5.1 to 6.9 | 6.00 | 5.34 | 5.27 | 6.81 | extracted |
+| CE current (mA) | 8.5 to 11.5 | 10.02 | 8.88 | 8.84 | 11.37 | extracted |
+| lowest RFBA cell Vce (V) | at least 0.85 | 0.905 | 0.856 | 0.860 | 0.952 | extracted |
+| CE collector DC at 1.26 V (V) | at most 0.88 | 0.850 | 0.858 | 0.862 | 0.842 | extracted |
+| RFBA cell 1, 2 and 3 currents over 30 mismatch samples at tt (mA) | 4.4 to 7.6 | 4.95 to 7.59, 5.61 to 6.71, 5.40 to 6.76 | | | | extracted |
+| CE current over 30 mismatch samples at tt (mA) | 7.3 to 12.7 | 8.46 to 11.93 | | | | extracted |
 
 Each stage's replica in the bias generator is built of two separate
 npn13G2 instances, half a cell for the RFBA cells and a quarter of the
 stage for the CE stage, so that the kit's area mismatch of one device does
-not move every cell together.
+not move every cell together. The pair that shapes the reference's
+temperature law, QV and QS, is four separate instances a side with emitter
+degeneration for the same reason. Over the 30 samples the stage currents
+spread with a sigma of 0.66, 0.30, 0.39 and 1.00 mA (cells 1 to 3 and the
+CE stage), and the highest, cell 1 at 7.59 mA in one sample, comes from
+that cell's own two HBTs.
+
+### 8.1 Trim
+
+The trim pins short rppd segments of the PTAT resistor. Only part of the
+reference follows the PTAT current, so the four codes move the stage
+currents by a few percent and cannot recentre a slow corner. The table
+below gives the codes at tt and the spread over the sign-off corners (trim
+record, `make record-trim`, extracted core). Every other figure of this
+datasheet is taken at code 00.
+
+| code (trim1 trim0) | reference (uA) | RFBA cells (mA) | CE (mA) | power (mW) | lowest S21, 130 to 150 GHz (dB) | S21 at 140 GHz (dB) | highest collector peak at 1.26 V (V) |
+|---|---|---|---|---|---|---|---|
+| 00 | 49.6 | 6.00 | 10.02 | 41.5 | 11.80 | 16.20 | 1.438 |
+| 01 | 51.3 | 6.07 | 10.14 | 42.0 | 11.85 | 16.26 | 1.437 |
+| 10 | 53.5 | 6.16 | 10.29 | 42.6 | 11.92 | 16.33 | 1.434 |
+| 11 | 55.5 | 6.24 | 10.42 | 43.2 | 11.98 | 16.40 | 1.432 |
+
+Over the sign-off corners code 11 raises the reference by 10.6 to 12.5
+percent and the stage currents by 3.4 to 4.5 percent. At slow_hot it
+lowers the band minimum from 5.48 to 5.39 dB. At fast_cold codes 10 and 11
+take the cells to 6.96 and 7.04 mA and the CE stage to 11.63 and 11.76 mA,
+over the windows of their corner rows, so the trim is meant for the slow
+and typical corners. Every collector peak stays under 1.5 V at every code
+and corner.
 
 ## 9 Noise
 
@@ -227,15 +258,13 @@ schematic (`signoff run signoff/core.toml`, SIGNOFF PASS).
 
 ## 13 Unmet items
 
-The items below are not met, and each stands on the pending list with its
-best figure, or is a stretch row that signoff prints as missed.
+The items below are not met. Each stands on the pending list with its best
+figure, except the stretch row, which signoff prints as missed.
 
 | item | best figure | reason |
 |---|---|---|
-| lowest S21, 130 to 150 GHz | 5.48 dB at slow_hot | It binds at 150 GHz, where the four stages' MAG sums to 14.22 dB, 7.24 dB is lost to mismatch between the stages and 1.36 dB in the sections and lines (gain budget record). The networks are sized over every corner with tt, slow_cold and fast_cold at their rows, and four recorded attempts moved slow_hot from 4.25 to at most 5.78 dB (model). |
-| CE current over 30 mismatch samples | 12.82 mA in one sample | The common reference draws high in that sample and every stage runs high. |
-| lowest S21, 130 to 150 GHz, crossed corners | 8.74 dB at slow_cold_fast_rc, 5.52 dB at slow_hot_fast_rc | cap_cmim at its low end lifts every stage's gain peak away from 130 GHz. The crossed corners with slow HBTs at 85 C are bound as slow_hot is. |
-| K of an RFBA cell alone, crossed corners | 0.938 (cell) and 0.991 (cell 1 of the core) at fast_cold_slow_rc | Fast HBTs with cap_cmim and rppd at their high end. The whole amplifier stays stable there (lowest K 28.96, kick growth 0, crossed-corner record of commit 81dd4b9). The embedding that restores the cell takes its collectors at fast_cold over the 1.5 V peak row. |
-| lowest RFBA cell Vce, crossed corners | 0.836 V at fast_hot_low | A shorter R_C lifts it but takes the cell currents over 6.9 mA at fast_hot_high. |
-| kick growth, crossed corners | 0.135 at fast_hot_high | One 20.6 GHz component at cell 3's collector just over the 10 pV floor, which decays. |
-| 3-dB bandwidth (stretch) | 19.53 GHz at tt | The cascade is sized for the band gain at every corner; a flat 30 GHz span would take gain from the band edges at slow_hot. |
+| lowest S21, 130 to 150 GHz | 5.48 dB at slow_hot | Out of reach. It binds at 150 GHz, where the four stages' MAG sums to 14.22 dB, 7.24 dB is lost to mismatch between the stages and 1.36 dB in the sections and lines (gain budget record). The three out-of-reach records of the network search moved slow_hot from 4.25 to at most 5.78 dB (model) with tt, slow_cold and fast_cold at their rows. |
+| lowest S21, 130 to 150 GHz, crossed corners | 8.73 dB at slow_cold_fast_rc, 5.54 dB at slow_hot_fast_rc | cap_cmim at its low end lifts every stage's gain peak away from 130 GHz. The crossed corners with slow HBTs at 85 C are bound as slow_hot is. |
+| K of an RFBA cell alone, crossed corners | 0.937 (cell) and 0.991 (cell 1 of the core) at fast_cold_slow_rc | Fast HBTs with cap_cmim and rppd at their high end. The whole amplifier stays stable there (lowest K 28.9, kick growth 0, crossed-corner record of commit 5b461ad). The embedding that restores the cell takes its collectors at fast_cold over the 1.5 V peak row. |
+| lowest RFBA cell Vce, crossed corners | 0.837 V at fast_hot_low | A shorter R_C lifts it but takes the cell currents over 6.9 mA at fast_hot_high. |
+| 3-dB bandwidth (stretch) | 19.54 GHz at tt | The cascade is sized for the band gain at every corner; a flat 30 GHz span would take gain from the band edges at slow_hot. |

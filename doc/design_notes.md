@@ -393,6 +393,16 @@ sixteen would take the PTAT core's part from 1.6 to about 1.1 percent, but
 each instance would then carry 25 uA, the floor of the start-up testbench's
 reference check.
 
+### 3.18 Power read on a start that had not settled
+
+The power row read the average supply power from 15 to 20 ns of the start-up
+testbench, where the supply current at tt was still 0.979 of its operating
+point, so it gave 39.67 mW against 41.46 mW at the operating point
+(`signoff sim` of the startup testbench at tt, extracted core, on the bias
+law of section 3.17). The testbench now gives the power at its reference
+operating point, which its PTAT check and icc_ratio tie to the running
+state, and still prints the transient's average as power_end_mw.
+
 ## 4 Whole amplifier
 
 ### 4.1 Cascade sized at tt only
@@ -990,8 +1000,8 @@ The sign-off corners move passives with transistors and pair slow with low
 supply. Ten crossed corners, within the specification's supply and
 temperature ranges, were run outside CI (`make record-crossed`, each
 block's shortest testbench and the whole amplifier's, extracted core), first
-at commit 227687b and last at commit 81dd4b9 on the networks of section
-4.11. They
+at commit 227687b and last at commit 5b461ad, on the networks of section
+4.11, the bias law of section 3.17 and the kick measure of section 8.5. They
 are defined in benches/crossed_corners.toml. Slow and fast are crossed with
 the other end of the supply (slow_hot_high, slow_cold_high, fast_hot_low,
 fast_hot_high, fast_cold_low), the resistors and capacitors are crossed
@@ -1002,10 +1012,11 @@ passives (slow_mos_fast_hbt at 1.14 V and -20 C, fast_mos_slow_hbt at
 doc/records. Every row not met there stands on the pending list under the
 crossed configurations' names. On the present design S11, S22, K and the S
 determinant, start-up, the collector peaks, the bias currents, the model's
-agreement, the CE stage's K and the kick's low band hold at every crossed
-corner. s21_band, the cell's K at fast_cold_slow_rc, the cell Vce at low
-supply with fast HBTs or fast rppd, and the kick growth at fast_hot_low and
-fast_hot_high do not (sections 8.1 to 8.3 and 8.5).
+agreement, the CE stage's K and both kick rows hold at every crossed
+corner. s21_band, the cell's K at fast_cold_slow_rc and the cell Vce at low
+supply with fast HBTs or fast rppd do not (sections 8.1 to 8.3). The kick
+growth at fast_hot_low and fast_hot_high, which failed before, was the
+measure's own (section 8.5).
 
 ### 8.1 Stages under K of 1.05 with fast HBTs and slow passives
 
@@ -1054,6 +1065,11 @@ lies between about 41.3 and 43.0 ohm, with under 10 mV and 0.01 mA to
 spare, so R_C went back to 46 ohm and the row stands on the pending list. A
 replica whose collector follows the cell's Vce, or a bias law with less
 process spread, would open that window.
+
+On the bias law of section 3.17 the lowest cell Vce is 0.837 V at
+fast_hot_low, 0.843 V at fast_cold_low, 0.847 V at slow_hot_fast_rc and
+0.850 V at slow_cold_fast_rc, where the row is now met, and cell 1 draws
+6.890 mA at fast_hot_high (crossed-corner record of commit 5b461ad).
 
 ### 8.3 Band gain with passives at their low end
 
