@@ -82,7 +82,10 @@ rld_ce  load_ce 0 {rl_ce} noisy=0
 * Every transient starts from its own operating point. Its direct Newton
 * solution at slow_hot left the bias generator's HBTs where the first
 * trapezoidal step failed, so the operating point always takes gmin stepping.
-.option method=trap noopiter
+* Even so, the first step at slow_hot needs more than the default ten
+* iterations in some orderings of the extracted core's elements, which
+* Magic's extraction does not keep from one build to the next.
+.option method=trap noopiter itl4=200
 
 .control
 set num_threads=1

@@ -940,6 +940,17 @@ transient, so the model now also fails on "timestep too small" and
 "simulation(s) aborted" in the log, where it had failed only later, on a
 waveform shorter than its Fourier window.
 
+On the bias law of section 3.17 the same stop came back at slow_hot for
+drive levels 7 and 8 of cell 3, at 0.5 fs with the trouble again in QA, in
+one build of the extracted core and not in another (`signoff sim` of the
+model testbench at slow_hot, extracted core). The two netlists hold the
+same elements in another order, because Magic's extraction does not keep
+its order from one build to the next. The first step needed more than
+ngspice's default ten iterations per time point. With itl4 at 200 all 26
+runs complete in both builds, the drive waveforms agree with the other
+build's within 1.6e-4 of their peak, and the compression point at slow_hot
+is the same to seven digits (-1.664498 dBm).
+
 ### 7.3 Drive curve above the chain's lowest drive
 
 The drive levels are fixed source amplitudes, so a stage fed from a low
