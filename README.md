@@ -91,7 +91,16 @@ clone of commit 5b461ad with an empty HOME, which runs `signoff run
 --release` on both configurations. signoff/koulane.toml ends in SIGNOFF
 OPEN with one failing item, s21_band at slow_hot, which stands out of
 reach with its three records and may stand at a release. signoff/core.toml
-ends in SIGNOFF PASS. Later commits change documents only. The drawn core's
+ends in SIGNOFF PASS. The `.ci/run` of the same day in a fresh clone of
+commit 1c702dd with an empty HOME passed in 11 min 22 s (210 tests,
+SIGNOFF PASS on the core, SIGNOFF OPEN on the amplifier with only s21_band
+at slow_hot open) and gave the same figures, except three. The power is
+read at the operating point there (design notes 3.18), 41.5 mW where the
+release run read 39.7 mW from a start-up that had not settled. The
+collector peaks lie within 0.9 mV of the release run's and the kick's low
+band reads 0.330 at tt, 0.058 at fast_cold and 0.067 to 0.088 over the 30
+samples, because the two builds' extractions list the core's capacitors in
+another order (design notes 7.2). Later commits change documents only. The drawn core's
 extracted netlist (Magic, capacitance only, every drawn HBT one device,
 made by `make layout`) takes the place of spice/core.spice. The model rows
 come from the model testbench in the same run, which cascades block runs on
@@ -112,7 +121,7 @@ range.
 | kick growth above 20 GHz, 0.9 ns apart | at most 0.1 | 0 | 0 | 0 | 0 |
 | start-up ripple, 10 ns ramp (mV) | at most 1 | 0.09 | 0.22 | 0.26 | 0.10 |
 | supply current at 20 ns over the operating point, 10 ns ramp | 0.9 to 1.1 | 0.979 | 0.947 | 0.927 | 1.007 |
-| DC power at 1.2 V (mW) | at most 50 | 39.7 | | | |
+| DC power at 1.2 V (mW) | at most 50 | 41.5 (CI run) | | | |
 | peak collector voltage at 1.26 V, 0 dBm in at 140 GHz (V) | at most 1.5 | 1.392 | 1.355 | 1.363 | 1.423 |
 | noise figure at 140 GHz by .noise (dB, an estimate) | reported | 8.16 | 10.87 | 8.69 | 6.39 |
 | model S21 at 140 GHz against the transistors (dB) | at most 1 | 0.09 | 0.10 | 0.08 | 0.11 |

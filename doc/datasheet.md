@@ -75,7 +75,11 @@ The table gives every row of the specification at every corner. The figures
 come from `make release` of 2026-12-20 in a fresh clone of commit 5b461ad
 (`signoff run --release signoff/koulane.toml`), which ended in SIGNOFF OPEN
 with s21_band at slow_hot, out of reach with its three recorded attempts,
-as the only failing item. In the view column,
+as the only failing item. The power is from the `.ci/run` of the same day
+on commit 1c702dd, whose testbench reads it at the operating point (41.5 mW
+there, 39.7 mW in the release run from a start that had not settled). That
+run gave every other row within 0.9 mV on the collector peaks and the
+same figures elsewhere. In the view column,
 "extracted" means the whole amplifier in ngspice with the drawn core's
 extracted netlist (Magic, capacitance only, every drawn HBT one device) and
 the other blocks as schematics, and "model" the cascade of same-corner block
@@ -93,7 +97,7 @@ Rows judged at one corner only are empty at the others.
 | highest magnitude of det S, 1 to 300 GHz | below 1 | 0.961 | 0.948 | 0.952 | 0.972 | extracted |
 | start-up ripple, 15 to 20 ns after a 10 ns ramp (mV) | at most 1 | 0.09 | 0.22 | 0.26 | 0.10 | extracted |
 | supply current at 20 ns over its operating point | 0.9 to 1.1 | 0.979 | 0.947 | 0.927 | 1.007 | extracted |
-| DC power at 1.2 V, 27 C (mW) | at most 50 | 39.7 | | | | extracted |
+| DC power at 1.2 V, 27 C (mW) | at most 50 | 41.5 | | | | extracted |
 | peak collector voltage at 1.26 V, 0 dBm in at 140 GHz (V) | below 1.5 | 1.392 | 1.355 | 1.363 | 1.423 | extracted |
 | peak collector voltage at 1.26 V, 0 dBm in at 130, 140 and 150 GHz (V) | below 1.5 | 1.438 | 1.355 | 1.386 | 1.483 | extracted |
 | model S21 at 140 GHz against the transistors (dB) | at most 1 | 0.09 | 0.10 | 0.08 | 0.11 | model |
