@@ -78,8 +78,10 @@ with s21_band at slow_hot, out of reach with its three recorded attempts,
 as the only failing item. The power is from the `.ci/run` of the same day
 on commit 1c702dd, whose testbench reads it at the operating point (41.5 mW
 there, 39.7 mW in the release run from a start that had not settled). That
-run gave every other row within 0.9 mV on the collector peaks and the
-same figures elsewhere. In the view column,
+run gave the collector peaks within 0.9 mV, the kick's low band at 0.330
+at tt, 0.058 at fast_cold and 0.067 to 0.088 over the 30 samples, and
+every other figure the same, because only the order of the extracted
+core's elements differed between the two builds. In the view column,
 "extracted" means the whole amplifier in ngspice with the drawn core's
 extracted netlist (Magic, capacitance only, every drawn HBT one device) and
 the other blocks as schematics, and "model" the cascade of same-corner block
