@@ -204,8 +204,13 @@ CELL3_LOW_BAND = (mode(0.063, 40e-9, 1.12 * GHZ)
 CELL3_NOISE = 0.5e-12 * np.random.default_rng(2).standard_normal(len(TIME))
 
 
+def cell3_figures(tmp_path, extra=0.0, noise=CELL3_NOISE):
+    """Figures of the kick with cell 3's collector low band, noise and an extra mode."""
+    return figures(write_runs(tmp_path, {"v(xamp.c3)": IN_BAND + CELL3_LOW_BAND + noise + extra}))
+
+
 def test_skirt_of_a_decaying_low_band_ring_is_no_mode(tmp_path):
-    values = figures(write_runs(tmp_path, {"v(xamp.c3)": IN_BAND + CELL3_LOW_BAND + CELL3_NOISE}))
+    values = cell3_figures(tmp_path)
 
     assert values["early_pv_c3"] < 10 and values["late_pv_c3"] < 10
     assert values["growth"] == 0
@@ -215,8 +220,7 @@ def test_skirt_of_a_decaying_low_band_ring_is_no_mode(tmp_path):
 
 def test_growing_mode_at_21_ghz_60_db_under_the_in_band_response(tmp_path):
     growing = mode(1.42, 1e-6, 21 * GHZ)
-    out = IN_BAND + CELL3_LOW_BAND + CELL3_NOISE + growing
-    values = figures(write_runs(tmp_path, {"v(xamp.c3)": out}))
+    values = cell3_figures(tmp_path, growing)
 
     assert values["growth"] == pytest.approx(envelope_growth(growing), rel=0.02)
     assert values["growth"] == pytest.approx(1.42, rel=0.03)
@@ -224,9 +228,7 @@ def test_growing_mode_at_21_ghz_60_db_under_the_in_band_response(tmp_path):
 
 
 def test_21_ghz_mode_rising_from_under_the_floor_is_growth(tmp_path):
-    rising = mode(100, 1e-14, 21 * GHZ)
-    out = IN_BAND + CELL3_LOW_BAND + CELL3_NOISE + rising
-    values = figures(write_runs(tmp_path, {"v(xamp.c3)": out}))
+    values = cell3_figures(tmp_path, mode(100, 1e-14, 21 * GHZ))
 
     assert values["early_pv_c3"] < 10
     assert values["late_pv_c3"] > 10
@@ -236,8 +238,7 @@ def test_21_ghz_mode_rising_from_under_the_floor_is_growth(tmp_path):
 
 @pytest.mark.parametrize("growth, amplitude", [(0.05, 20e-9), (1e-3, 1e-6)])
 def test_decaying_mode_at_21_ghz_reads_its_growth(tmp_path, growth, amplitude):
-    decaying = mode(growth, amplitude, 21 * GHZ)
-    values = figures(write_runs(tmp_path, {"v(xamp.c3)": IN_BAND + CELL3_LOW_BAND + decaying}))
+    values = cell3_figures(tmp_path, mode(growth, amplitude, 21 * GHZ), noise=0.0)
 
     assert values["early_pv_c3"] > 100
     assert values["growth"] == pytest.approx(growth, rel=0.1)
@@ -245,8 +246,7 @@ def test_decaying_mode_at_21_ghz_reads_its_growth(tmp_path, growth, amplitude):
 
 
 def test_growing_mode_at_19_ghz_reads_in_the_low_band(tmp_path):
-    growing = mode(1.42, 1e-6, 19 * GHZ)
-    values = figures(write_runs(tmp_path, {"v(xamp.c3)": IN_BAND + CELL3_LOW_BAND + growing}))
+    values = cell3_figures(tmp_path, mode(1.42, 1e-6, 19 * GHZ), noise=0.0)
 
     assert values["lf_growth"] == pytest.approx(1.42, rel=0.01)
     assert values["lf_ghz"] == pytest.approx(19, abs=0.01)

@@ -199,7 +199,8 @@ slow_hot is the only item left open in the gain block's configurations.
 The rows of the crossed corners stay open outside the release
 configurations (section 6). The transmitter chain's blocks and the drawn
 bias generator and decap are not built yet, and stand on the pending list
-under keys with no colon.
+under keys with no colon, and the chain's rows under the name of its
+configuration, koulane_tx.
 
 ### 3.2 Touchstone files and trim table
 
@@ -288,8 +289,9 @@ CI prints. They are listed in the table below.
 | crossed:spec:s21_band | 8.73 dB at slow_cold_fast_rc, because cap_cmim at its low end lifts every stage's gain peak away from 130 GHz, and 5.54 to 6.84 dB at the three crossed corners with slow HBTs at 85 C |
 | crossed:spec:cell_stability, crossed_core:spec:core_cell_stability | 0.937 and 0.991 at fast_cold_slow_rc; the embedding that restores them takes the cell collectors at fast_cold over the 1.5 V peak row |
 | crossed:spec:cell_vce | 0.837 V at fast_hot_low, 0.843 V at fast_cold_low and 0.847 V at slow_hot_fast_rc; a shorter R_C lifts it but takes the cell currents over 6.9 mA at fast_hot_high |
-| power_stage, pa_bias, balun, match_pa_in, match_pa_out, koulane_tx, cn_textbook | the transmitter chain and its planted fault, not built yet |
-| bias_gen_layout, decap_layout | bias_gen and decap, not drawn yet |
+| power_stage, pa_bias, balun_in, balun_out, match_pa_in, match_pa_out, rail, ipa_leg, koulane_tx, cn_textbook | the transmitter chain's blocks, its top level and configuration, and its planted fault, not built yet |
+| koulane_tx:spec:tx_gain_140 and the thirteen other rows of the chain | the chain's rows, whose configuration and testbenches are not written yet |
+| bias_gen_layout, decap_layout, bias_gen_layout_fault | bias_gen and decap, not drawn yet, and the bias generator's planted layout fault |
 
 The crossed rows come from the crossed-corner record (`make record-crossed`
 at commit 5b461ad, extracted core), which runs each block's shortest
