@@ -82,10 +82,11 @@ rld_ce  load_ce 0 {rl_ce} noisy=0
 * Every transient starts from its own operating point. Its direct Newton
 * solution at slow_hot left the bias generator's HBTs where the first
 * trapezoidal step failed, so the operating point always takes gmin stepping.
-* Even so, the first step at slow_hot needs more than the default ten
-* iterations in some orderings of the extracted core's elements, which
-* Magic's extraction does not keep from one build to the next.
-.option method=trap noopiter itl4=200
+* Even so, the first step at slow_hot failed in some orderings of the
+* extracted core's elements, which Magic's extraction does not keep from
+* one build to the next. A gmin of 1e-15 in place of the default 1e-12
+* started it in every ordering tried.
+.option method=trap noopiter itl4=200 gmin=1e-15
 
 .control
 set num_threads=1

@@ -940,16 +940,24 @@ transient, so the model now also fails on "timestep too small" and
 "simulation(s) aborted" in the log, where it had failed only later, on a
 waveform shorter than its Fourier window.
 
-On the bias law of section 3.17 the same stop came back at slow_hot for
-drive levels 7 and 8 of cell 3, at 0.5 fs with the trouble again in QA, in
-one build of the extracted core and not in another (`signoff sim` of the
-model testbench at slow_hot, extracted core). The two netlists hold the
-same elements in another order, because Magic's extraction does not keep
-its order from one build to the next. The first step needed more than
-ngspice's default ten iterations per time point. With itl4 at 200 all 26
-runs complete in both builds, the drive waveforms agree with the other
-build's within 1.6e-4 of their peak, and the compression point at slow_hot
-is the same to seven digits (-1.664498 dBm).
+On the bias law of section 3.17 the same stop came back at slow_hot, at
+0.5 to 4 fs with the trouble again in QA, for one or two of the 26 drive
+levels in some builds of the extracted core and not in others (`signoff
+sim` and `signoff run` of the model testbench at slow_hot, extracted
+core). The netlists of the builds hold the same elements in another order,
+because Magic's extraction does not keep its order from one build to the
+next. Which level stopped also moved with the levels run before it, so the
+start was barely converging rather than wrong. Raising ngspice's iteration
+limit per time point (itl4) to 200 mended one build and not the next. To
+test a mend on many orderings, the slow_hot deck was rerun with the core's
+capacitors shuffled by 24 fixed seeds (scratch copies of the run folder of
+one build). With the committed options 2 of the first 8 orderings stopped,
+with itl4 at 1000 2 of 9, and with a tighter reltol of 1e-5 4 of 9. With gmin at 1e-15
+in place of ngspice's 1e-12 all 25 orderings complete, and so do tt,
+slow_cold and fast_cold in three orderings each. The model's figures at the
+four corners agree with the CI run's to four digits (op1db 0.913, -1.665,
+-0.039 and 2.629 dBm, nf_db and model S21 unchanged), so the drive
+transients now run with gmin at 1e-15.
 
 ### 7.3 Drive curve above the chain's lowest drive
 
