@@ -947,15 +947,17 @@ sim` and `signoff run` of the model testbench at slow_hot, extracted
 core). The netlists of the builds hold the same elements in another order,
 because Magic's extraction does not keep its order from one build to the
 next. Which level stopped also moved with the levels run before it, so the
-start was barely converging rather than wrong. Raising ngspice's iteration
+first step sat at the edge of convergence. Raising ngspice's iteration
 limit per time point (itl4) to 200 mended one build and not the next. To
 test a mend on many orderings, the slow_hot deck was rerun with the core's
 capacitors shuffled by 24 fixed seeds (scratch copies of the run folder of
-one build). With the committed options 2 of the first 8 orderings stopped,
-with itl4 at 1000 2 of 9, and with a tighter reltol of 1e-5 4 of 9. With gmin at 1e-15
-in place of ngspice's 1e-12 all 25 orderings complete, and so do tt,
+one build). With itl4 at 200 alone 3 of 9 orderings stopped (the build's
+own and 2 of 8 shuffles), with itl4 at 1000 2 of 9, and with a tighter
+reltol of 1e-5 4 of 9. With gmin at 1e-15 in place of ngspice's 1e-12 the
+build's own ordering and all 24 shuffles complete, and so do tt,
 slow_cold and fast_cold in three orderings each. The model's figures at the
-four corners agree with the CI run's to four digits (op1db 0.913, -1.665,
+four corners (`signoff sim` of the model testbench) agree with those of
+the CI run on commit 1c702dd to four digits (op1db 0.913, -1.665,
 -0.039 and 2.629 dBm, nf_db and model S21 unchanged), so the drive
 transients now run with gmin at 1e-15.
 
