@@ -86,29 +86,29 @@ measured beside other runs.
 
 ## 3 Results
 
-Every figure below comes from `make release` of 2026-12-20 in a fresh
-clone of commit 5b461ad with an empty HOME, which runs `signoff run
---release` on both configurations. signoff/koulane.toml ends in SIGNOFF
-OPEN with one failing item, s21_band at slow_hot, which stands out of
-reach with its three records and may stand at a release. signoff/core.toml
-ends in SIGNOFF PASS. The `.ci/run` of the same day in a fresh clone of
-commit 1c702dd with an empty HOME passed in 11 min 22 s (210 tests,
-SIGNOFF PASS on the core, SIGNOFF OPEN on the amplifier with only s21_band
-at slow_hot open) and gave the same figures, except three. The power is
-read at the operating point there (design notes 3.18), 41.5 mW where the
-release run read 39.7 mW from a start-up that had not settled. The
-collector peaks lie within 0.9 mV of the release run's and the kick's low
-band reads 0.330 at tt, 0.058 at fast_cold and 0.067 to 0.088 over the 30
-samples, because the two builds' extractions list the core's capacitors in
-another order (design notes 7.2). Later commits change documents only. The drawn core's
-extracted netlist (Magic, capacitance only, every drawn HBT one device,
-made by `make layout`) takes the place of spice/core.spice. The model rows
-come from the model testbench in the same run, which cascades block runs on
-the same extracted core. bias_gen, decap and the networks are not drawn, so
-they run as schematics, and signoff labels such mixed runs "on the
-schematic". The cell testbench runs the schematic cell, because it compares
-it with its bare HBT pair. Figures of the 30-sample rows are given as their
-range.
+Every figure below comes from the `.ci/run` of 2026-12-20 in a fresh clone
+of commit feae0e9 with an empty HOME, which passed in 11 min 10 s (210
+tests). `signoff run signoff/koulane.toml` ended in SIGNOFF OPEN with one
+failing item, s21_band at slow_hot, which stands out of reach with its
+three records, and `signoff run signoff/core.toml` in SIGNOFF PASS. Later
+commits change documents only. The drawn core's extracted netlist (Magic,
+capacitance only, every drawn HBT one device, made by `make layout`) takes
+the place of spice/core.spice, and the netlist that signoff simulates holds
+its 8 npn13G2 (six of Nx = 2, two of Nx = 4). The model rows come from the
+model testbench in the same run, which cascades block runs on the same
+extracted core. bias_gen, decap and the networks are not drawn, so they run
+as schematics, and signoff labels such mixed runs "on the schematic". The
+cell testbench runs the schematic cell, because it compares it with its
+bare HBT pair. Figures of the 30-sample rows are given as their range.
+
+Magic's extraction does not keep the order of the core's elements from
+one build to the next, so the transient figures of two builds differ in
+their last digits. The release run of section 3.1, in another build, gave
+the same figures as this run except the collector peaks (within 0.6 mV),
+the kick's low band (0.334 at tt from an 84 pV pole pair at 1.057 GHz
+beside the supply ring, and 0.067 to 0.169 over the 30 samples) and the
+power, which its testbench then read from a start that had not settled
+(39.7 mW, design notes 3.18).
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
@@ -121,8 +121,8 @@ range.
 | kick growth above 20 GHz, 0.9 ns apart | at most 0.1 | 0 | 0 | 0 | 0 |
 | start-up ripple, 10 ns ramp (mV) | at most 1 | 0.09 | 0.22 | 0.26 | 0.10 |
 | supply current at 20 ns over the operating point, 10 ns ramp | 0.9 to 1.1 | 0.979 | 0.947 | 0.927 | 1.007 |
-| DC power at 1.2 V (mW) | at most 50 | 41.5 (CI run) | | | |
-| peak collector voltage at 1.26 V, 0 dBm in at 140 GHz (V) | at most 1.5 | 1.392 | 1.355 | 1.363 | 1.423 |
+| DC power at 1.2 V (mW) | at most 50 | 41.5 | | | |
+| peak collector voltage at 1.26 V, 0 dBm in at 140 GHz (V) | at most 1.5 | 1.392 | 1.355 | 1.363 | 1.424 |
 | noise figure at 140 GHz by .noise (dB, an estimate) | reported | 8.16 | 10.87 | 8.69 | 6.39 |
 | model S21 at 140 GHz against the transistors (dB) | at most 1 | 0.09 | 0.10 | 0.08 | 0.11 |
 | 3-dB bandwidth of S21, model (GHz), stretch | at least 30 | 19.54 (missed) | | | |
@@ -137,7 +137,7 @@ The project's own rows, in the same run, follow.
 | K of one RFBA cell, 100 to 150 GHz (schematic cell) | at least 1.05 | 1.177 | 1.282 | 1.210 | 1.186 |
 | K of the CE stage of the core, 100 to 300 GHz | at least 1.05 | 1.493 | 1.790 | 1.546 | 1.289 |
 | RFBA cell against the nodal embedding (dB) | at most 0.25 | 0.0008 | 0.0007 | 0.0008 | 0.0008 |
-| kick, slowest component from 1 to 20 GHz, growth per 0.9 ns | at most 1 | 0.334 | 0.083 | 0.074 | 0.061 |
+| kick, slowest component from 1 to 20 GHz, growth per 0.9 ns | at most 1 | 0.069 | 0.083 | 0.074 | 0.060 |
 | start-up ripple, 2 ns ramp and held core (mV) | at most 1 | 0.04, 0.06 | 0.06, 0.09 | 0.10, 0.10 | 0.03, 0.04 |
 | supply current ratio, 2 ns ramp and held core | 0.9 to 1.1 | 0.996, 1.021 | 0.970, 1.038 | 0.969, 1.039 | 1.015, 1.014 |
 | RFBA cell currents (mA), within 5 percent of 6 mA at tt | 5.1 to 6.9 | 6.00 | 5.34 | 5.27 | 6.81 |
@@ -145,26 +145,27 @@ The project's own rows, in the same run, follow.
 | lowest RFBA cell Vce (V) | at least 0.85 | 0.905 | 0.856 | 0.860 | 0.952 |
 | CE collector DC at 1.26 V (V) | at most 0.88 | 0.850 | 0.858 | 0.862 | 0.842 |
 | cell 3 over cell 1 current | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 |
-| highest collector peak at 1.26 V, 0 dBm in at 130 GHz (V) | at most 1.5 | 1.379 | 1.287 | 1.324 | 1.458 |
+| highest collector peak at 1.26 V, 0 dBm in at 130 GHz (V) | at most 1.5 | 1.379 | 1.287 | 1.324 | 1.457 |
 | highest collector peak at 1.26 V, 0 dBm in at 150 GHz (V) | at most 1.5 | 1.438 | 1.349 | 1.386 | 1.483 |
 | K over 30 mismatch samples | above 1 | 30.4 to 53.1 | | | |
-| kick growth and low-band growth over 30 samples | at most 0.1, at most 1 | 0 to 0, 0.067 to 0.169 | | | |
+| kick growth and low-band growth over 30 samples | at most 0.1, at most 1 | 0 to 0, 0.067 to 0.099 | | | |
 | RFBA cell 1, 2 and 3 currents over 30 samples (mA) | 4.4 to 7.6 | 4.95 to 7.59, 5.61 to 6.71, 5.40 to 6.76 | | | |
 | CE current over 30 samples (mA) | 7.3 to 12.7 | 8.46 to 11.93 | | | |
 | Q of ind_q15 and of a matched line at 140 GHz | 14 to 16 | 15.02, 15.07 | | | |
 
 A kick growth of 0 means that every judged node's envelope above 20 GHz,
 once the fitted low band is taken out, lies under the 10 pV floor in both
-windows while its peak lies more than 150 dB over it. The kick response
-rings at 147.0, 141.6, 143.6 and 152.6 GHz in its first 0.1 ns at tt,
-slow_hot, slow_cold and fast_cold and has died by 0.8 ns. The low band
-holds the bench supply's ring at 1.09 to 1.10 GHz, decaying to about 0.07
-every 0.9 ns. At tt the slowest low-band component is an 84 pV pole pair at
-1.057 GHz at cell 1's base beside that ring's 32 nV, which decays to 0.33.
-At fast_cold and 1.26 V the collectors peak at 1.456, 1.483, 1.451 and
-1.411 V (cells 1 to 3 and the CE stage) at 150 GHz, on a DC of 0.949,
-0.883, 0.864 and 0.802 V under drive, and the CE collector peaks at
-1.458 V at 130 GHz. S21 at 140 GHz without mismatch is 16.20, 9.25, 14.44
+windows while its peak lies more than 150 dB over it (154.3 to 159.0 dB at
+the four corners, 156.7 to 157.1 dB over the 30 samples), so a growing
+mode 60 dB under the kick's response would rise over the floor. The kick
+response rings at 147.0, 141.6, 143.6 and 152.6 GHz in its first 0.1 ns at
+tt, slow_hot, slow_cold and fast_cold, and at 144.3 to 148.5 GHz over the
+30 samples, and has died by 0.8 ns. The slowest low-band component is the
+bench supply's ring at 1.07 to 1.10 GHz, decaying to 0.060 to 0.083 every
+0.9 ns. At fast_cold and 1.26 V the collectors peak at 1.456, 1.483, 1.451
+and 1.411 V (cells 1 to 3 and the CE stage) at 150 GHz, on a DC of 0.949,
+0.884, 0.863 and 0.802 V under drive, and the CE collector peaks at
+1.457 V at 130 GHz. S21 at 140 GHz without mismatch is 16.20, 9.25, 14.44
 and 19.14 dB at the four corners, and the model's is 16.29, 9.36, 14.52
 and 19.24 dB. The three planted faults, no_startup, cell2_ls_decade and
 cell3_no_ls, are all caught in the same run.
@@ -177,7 +178,7 @@ the reference or the replicas reaches, and three recorded attempts did
 not bring it under 7.44 mA (design notes 3.17). The row is met.
 
 The drawn core has its own configuration, signoff/core.toml, of kind
-analog, which simulates the same extracted netlist. `signoff run --release
+analog, which simulates the same extracted netlist. `signoff run
 signoff/core.toml` in the same run ends in SIGNOFF PASS: the kit's KLayout
 DRC deck finds no error, Magic and Netgen match the layout to its
 schematic, the layout fault c_p_via fails LVS, and RFBA cell 1 of the
@@ -187,7 +188,11 @@ and 1.198 from 100 to 150 GHz at tt, slow_hot, slow_cold and fast_cold
 
 ### 3.1 Release
 
-`make release` gives the verdicts below. The release bars let a row that
+`make release` of 2026-12-20 in a fresh clone of commit 5b461ad with an
+empty HOME gave the verdicts below. The circuits have not changed since,
+and the later testbench changes (the power at the operating point and the
+model's drive transients, design notes 3.18 and 7.2) move no row out of
+its limit in the CI run above. The release bars let a row that
 three recorded attempts show out of reach stand unmet, so s21_band at
 slow_hot is the only item left open in the gain block's configurations.
 

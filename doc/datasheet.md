@@ -72,16 +72,14 @@ core), and the rows they miss are listed in section 13.
 ## 5 Electrical characteristics
 
 The table gives every row of the specification at every corner. The figures
-come from `make release` of 2026-12-20 in a fresh clone of commit 5b461ad
-(`signoff run --release signoff/koulane.toml`), which ended in SIGNOFF OPEN
-with s21_band at slow_hot, out of reach with its three recorded attempts,
-as the only failing item. The power is from the `.ci/run` of the same day
-on commit 1c702dd, whose testbench reads it at the operating point (41.5 mW
-there, 39.7 mW in the release run from a start that had not settled). That
-run gave the collector peaks within 0.9 mV, the kick's low band at 0.330
-at tt, 0.058 at fast_cold and 0.067 to 0.088 over the 30 samples, and
-every other figure the same, because only the order of the extracted
-core's elements differed between the two builds. In the view column,
+come from `signoff run signoff/koulane.toml` in the `.ci/run` of 2026-12-20
+in a fresh clone of commit feae0e9, which ended in SIGNOFF OPEN with
+s21_band at slow_hot, out of reach with its three recorded attempts, as the
+only failing item. The release run of commit 5b461ad (section 13) gave the
+same figures except the collector peaks (within 0.6 mV), the kick's low
+band and the power, because the order of the extracted core's elements
+differs between builds and the power was then read before the start had
+settled (39.7 mW). In the view column,
 "extracted" means the whole amplifier in ngspice with the drawn core's
 extracted netlist (Magic, capacitance only, every drawn HBT one device) and
 the other blocks as schematics, and "model" the cascade of same-corner block
@@ -100,7 +98,7 @@ Rows judged at one corner only are empty at the others.
 | start-up ripple, 15 to 20 ns after a 10 ns ramp (mV) | at most 1 | 0.09 | 0.22 | 0.26 | 0.10 | extracted |
 | supply current at 20 ns over its operating point | 0.9 to 1.1 | 0.979 | 0.947 | 0.927 | 1.007 | extracted |
 | DC power at 1.2 V, 27 C (mW) | at most 50 | 41.5 | | | | extracted |
-| peak collector voltage at 1.26 V, 0 dBm in at 140 GHz (V) | below 1.5 | 1.392 | 1.355 | 1.363 | 1.423 | extracted |
+| peak collector voltage at 1.26 V, 0 dBm in at 140 GHz (V) | below 1.5 | 1.392 | 1.355 | 1.363 | 1.424 | extracted |
 | peak collector voltage at 1.26 V, 0 dBm in at 130, 140 and 150 GHz (V) | below 1.5 | 1.438 | 1.355 | 1.386 | 1.483 | extracted |
 | model S21 at 140 GHz against the transistors (dB) | at most 1 | 0.09 | 0.10 | 0.08 | 0.11 | model |
 | 3-dB bandwidth of S21 (GHz), stretch | at least 30 | 19.54 (missed) |  |  |  | model |
@@ -117,7 +115,7 @@ from `make datasheet-plots` (run of 2026-12-20).
 ![S-parameters at the four corners](datasheet/sparameters.png)
 
 S21 at 140 GHz of the whole amplifier without mismatch, as the model
-testbench printed it in the release run, is 16.20, 9.25, 14.44 and 19.14 dB
+testbench printed it in the same run, is 16.20, 9.25, 14.44 and 19.14 dB
 at tt, slow_hot, slow_cold and fast_cold. The model's 3-dB band at tt runs
 from 134.7 to 154.2 GHz, and its 3-dB bandwidth is 23.8, 19.6 and 17.0 GHz
 at slow_hot, slow_cold and fast_cold, where the stretch row does not apply.
@@ -129,9 +127,8 @@ where it lies at 150 GHz.
 Each RFBA cell with its embedding is stable on its own from 100 to 150 GHz,
 the CE stage from 100 to 300 GHz, and the whole amplifier from 1 to 300 GHz
 at every corner. The stage rows and the kick response are given below, from
-the same release run, except the row on RFBA cell 1 of the core, which
-comes from `signoff run --release signoff/core.toml` in the same `make
-release` (SIGNOFF PASS).
+the same CI run, except the row on RFBA cell 1 of the core, which comes
+from `signoff run signoff/core.toml` in the same CI run (SIGNOFF PASS).
 
 | parameter | limit | tt | slow_hot | slow_cold | fast_cold | view |
 |---|---|---|---|---|---|---|
@@ -139,9 +136,9 @@ release` (SIGNOFF PASS).
 | K of the CE stage alone, 100 to 300 GHz | at least 1.05 | 1.493 | 1.790 | 1.546 | 1.289 | extracted |
 | K of RFBA cell 1 of the core alone, 100 to 150 GHz | at least 1.05 | 1.134 | 1.196 | 1.067 | 1.198 | extracted |
 | kick growth above 20 GHz, 0.9 ns apart, worst node | at most 0.1 | 0 | 0 | 0 | 0 | extracted |
-| kick, slowest component from 1 to 20 GHz, growth per 0.9 ns | at most 1 | 0.334 | 0.083 | 0.074 | 0.061 | extracted |
+| kick, slowest component from 1 to 20 GHz, growth per 0.9 ns | at most 1 | 0.069 | 0.083 | 0.074 | 0.060 | extracted |
 | lowest K over 30 mismatch samples at tt | above 1 | 30.4 to 53.1 | | | | extracted |
-| kick growth and low-band growth over 30 mismatch samples at tt | at most 0.1, at most 1 | 0 to 0, 0.067 to 0.169 | | | | extracted |
+| kick growth and low-band growth over 30 mismatch samples at tt | at most 0.1, at most 1 | 0 to 0, 0.067 to 0.099 | | | | extracted |
 
 The kick testbench runs the amplifier twice from its operating point in one
 ngspice run, first unkicked and then with a 5 mV, 1 ps pulse into rf_in
@@ -152,10 +149,9 @@ and the CE collector. Above 20 GHz it reads the envelope growth from 0.8 to
 of a matrix-pencil fit, whose components are taken out before the 20 GHz
 filter wherever the fit holds. A growth of 0 means that every node's
 envelope lies under the 10 pV floor in both windows while its peak lies
-more than 150 dB over it. The low band holds the bench supply's ring at
-1.09 to 1.10 GHz. At tt its slowest component is an 84 pV pole pair at
-1.057 GHz at cell 1's base, beside that ring's 32 nV, which decays to
-0.33 every 0.9 ns. K from 1 to 300 GHz and the kick response at every
+more than 150 dB over it (at least 154.3 dB in this run), so a growing mode
+60 dB under the kick's response would rise over the floor. The slowest
+low-band component is the bench supply's ring at 1.07 to 1.10 GHz. K from 1 to 300 GHz and the kick response at every
 corner are shown below (`make datasheet-plots`, extracted core).
 
 ![K and kick response](datasheet/stability.png)
@@ -266,6 +262,10 @@ schematic (`signoff run signoff/core.toml`, SIGNOFF PASS).
 
 The items below are not met. Each stands on the pending list with its best
 figure, except the stretch row, which signoff prints as missed.
+`make release` of 2026-12-20 in a fresh clone of commit 5b461ad ended in
+SIGNOFF PASS on the core and in SIGNOFF OPEN on the amplifier, where
+s21_band at slow_hot, out of reach with its three records, is the only
+open item.
 
 | item | best figure | reason |
 |---|---|---|
