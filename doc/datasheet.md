@@ -179,7 +179,7 @@ stage for the CE stage, so that the kit's area mismatch of one device does
 not move every cell together. The pair that shapes the reference's
 temperature law, QV and QS, is four separate instances a side with emitter
 degeneration for the same reason. Over the 30 samples the stage currents
-spread with a sigma of 0.66, 0.30, 0.39 and 1.00 mA (cells 1 to 3 and the
+spread with a sigma of 0.66, 0.30, 0.39 and 1.00 mA in the CI run of section 5 (cells 1 to 3 and the
 CE stage), and the highest, cell 1 at 7.59 mA in one sample, comes from
 that cell's own two HBTs.
 
