@@ -12,7 +12,7 @@ from koulane.inputs import InputError
 
 ROW_MIN_DB = 11.0
 ATTEMPTS = (1, 2, 3)
-SIGNOFF_CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
+SIGNOFF_CORNERS = ("tt", "tt_hot", "slow_hot", "slow_cold", "fast_cold")
 COLUMNS = ("corner", "s21_band (dB)", "at (GHz)")
 
 

@@ -107,26 +107,28 @@ FEED = 400e-12
 BASE3_FEED = 1000.0
 BASE3_DECOUPLING_UM = 15.0
 
-# design variables: name, landed value, lower and upper bound
-# widths are of square cap_cmim in um, inductances in pH
+# design variables: name, value the search starts from, lower and upper bound
+# widths are of square cap_cmim in um, inductances in pH. The starting values
+# are attempt 4's candidate, and the DC blocks' upper bounds are those of the
+# networks before attempt 1.
 VARIABLES = [
-    ("in_c1",  14.09, 4.0, 14.09), ("in_l1",  48.5, 3.0, 150.0), ("in_c2",  2.84, 1.5, 20.0),
-    ("m12_c1", 6.86,  2.0, 6.86),  ("m12_l1", 10.0, 3.0, 150.0), ("m12_c2", 3.24, 1.5, 20.0),
-    ("m23_c1", 6.33,  2.0, 6.33),  ("m23_l1", 10.3, 3.0, 150.0), ("m23_c2", 2.59, 1.5, 20.0),
-    ("m3o_l1", 400.0, 30.0, 1000.0), ("m3o_c1", 4.30, 2.0, 4.30),
-    ("out_l1", 56.0,  20.0, 300.0), ("out_c1", 25.77, 4.0, 25.77),
+    ("in_c1",  13.86, 4.0, 14.09), ("in_l1",  51.73, 3.0, 150.0), ("in_c2",  2.41, 1.5, 20.0),
+    ("m12_c1", 6.80,  2.0, 6.86),  ("m12_l1", 3.73,  3.0, 150.0), ("m12_c2", 2.58, 1.5, 20.0),
+    ("m23_c1", 6.29,  2.0, 6.33),  ("m23_l1", 3.48,  3.0, 150.0), ("m23_c2", 2.06, 1.5, 20.0),
+    ("m3o_l1", 340.71, 30.0, 1000.0), ("m3o_c1", 4.15, 2.0, 4.30),
+    ("out_l1", 57.0,  20.0, 300.0), ("out_c1", 24.88, 4.0, 25.77),
 ]
 FEED_VARIABLES = [
     ("in_l2", 400.0, 60.0, 400.0), ("m12_l2", 400.0, 60.0, 400.0), ("m23_l2", 400.0, 60.0, 400.0),
 ]
 DC_BLOCKS = ("in_c1", "m12_c1", "m23_c1", "m3o_c1", "out_c1")
 CELL_VARIABLES = [
-    ("lp1", 36.0, 20.0, 60.0), ("ls1", 33.0, 15.0, 60.0),
-    ("lp2", 36.0, 20.0, 60.0), ("ls2", 33.0, 15.0, 60.0),
-    ("lp3", 36.0, 20.0, 60.0), ("ls3", 33.0, 15.0, 60.0),
+    ("lp1", 37.5, 20.0, 60.0), ("ls1", 36.5, 15.0, 60.0),
+    ("lp2", 37.5, 20.0, 60.0), ("ls2", 36.5, 15.0, 60.0),
+    ("lp3", 37.5, 20.0, 60.0), ("ls3", 36.5, 15.0, 60.0),
 ]
-COMMON_CELL_VARIABLES = [("lp", 36.0, 20.0, 60.0), ("ls", 33.0, 15.0, 60.0)]
-LANDED_EMBEDDING = {"lp": 36.0, "ls": 33.0}
+COMMON_CELL_VARIABLES = [("lp", 37.5, 20.0, 60.0), ("ls", 36.5, 15.0, 60.0)]
+LANDED_EMBEDDING = {"lp": 37.5, "ls": 36.5}
 LEAD_RFBA = 3e-12
 
 
@@ -172,7 +174,8 @@ def networks(values, omega, scale):
 def corner_table():
     """Every corner of the sign-off and crossed configurations, with its cap and HBT keys."""
     corners = {}
-    for path in ("signoff/koulane.limits.toml", "benches/crossed_corners.toml"):
+    for path in ("signoff/koulane.limits.toml", "signoff/koulane.toml",
+                 "benches/crossed_corners.toml"):
         with open(ROOT / path, "rb") as handle:
             for corner in tomllib.load(handle).get("corner", []):
                 corners[corner["name"]] = corner
@@ -284,9 +287,9 @@ COLLECTORS = {"cell1": CHAIN.index("cell1"), "cell2": CHAIN.index("cell2"),
 # Search
 # ----------------------------------------------------------------------------
 
-# s21_band targets at the sign-off corners; elsewhere s21_band is pulled
-# toward the specification's 11 dB, except where slow HBTs run at 85 C
-TARGETS = {"tt": 11.5, "slow_cold": 11.0, "fast_cold": 12.5, "slow_hot": 5.5}
+# s21_band targets at the sign-off corners and tt_hot; elsewhere s21_band is
+# pulled toward the specification's 11 dB, except where slow HBTs run at 85 C
+TARGETS = {"tt": 11.5, "tt_hot": 11.0, "slow_cold": 11.0, "fast_cold": 12.5, "slow_hot": 5.5}
 CROSSED_TARGET = 11.0
 MATCH_LIMIT_DB = {"signoff": -6.3, "crossed": -6.0}
 K_LIMIT = 1.05
@@ -304,7 +307,8 @@ class Search:
 
     def __init__(self, corners, embed_cells=False, crossed_weight=0.2, stride=3,
                  match_limit=MATCH_LIMIT_DB["signoff"], s21_140=S21_140_TT_MIN, rows_first=False,
-                 feeds=False, dc_block_area=1.0, common_cells=False, fixed=None):
+                 feeds=False, dc_block_area=1.0, common_cells=False, fixed=None,
+                 optimism=MODEL_OPTIMISM, cell_bounds=None, crossed_cell_k=None):
         self.corners = corners
         self.names = [corner.name for corner in corners]
         self.embed_cells = embed_cells
@@ -333,7 +337,9 @@ class Search:
         limits = dict(MATCH_LIMIT_DB, signoff=match_limit)
         self.match_limit = np.array([limits[kind] for kind in self.kind])
         self.s21_140_min = s21_140
-        self.cell_k_limit = np.array([CELL_K_LIMIT[kind] for kind in self.kind])
+        cell_k_limit = dict(CELL_K_LIMIT, crossed=crossed_cell_k or CELL_K_LIMIT["crossed"])
+        self.cell_k_limit = np.array([cell_k_limit[kind] for kind in self.kind])
+        self.optimism = optimism
         self.tt = self.names.index("tt")
         # a larger DC block is allowed as an area factor on the landed one
         widen = np.sqrt(dc_block_area)
@@ -341,7 +347,10 @@ class Search:
                           for name, value, low, high in VARIABLES]
         self.variables += FEED_VARIABLES if feeds else []
         if embed_cells:
-            self.variables += COMMON_CELL_VARIABLES if common_cells else CELL_VARIABLES
+            cells = COMMON_CELL_VARIABLES if common_cells else CELL_VARIABLES
+            bounds = cell_bounds or {}
+            self.variables += [(name, value, *bounds.get(name, (low, high)))
+                               for name, value, low, high in cells]
         # cells not searched keep the landed embedding, whatever embedding.spice holds
         self.four_port_y = {
             f"cell{index}": np.linalg.inv(s_to_z(np.stack(
@@ -406,7 +415,7 @@ class Search:
         and slow_hot's margin is what is left to maximise.
         """
         f = self.figures(vector)
-        margin = f["s21_band"] - self.targets - MODEL_OPTIMISM
+        margin = f["s21_band"] - self.targets - self.optimism
         if self.rows_first:
             rows = margin[self.signoff & ~self.hot].min()
             score = 5 * min(0.0, rows) + 0.1 * min(rows, 0.5) + margin[self.hot & self.signoff].min()
@@ -488,6 +497,12 @@ ATTEMPTS = [
      {"embed_cells": True, "common_cells": True,
       "fixed": {"lp": 37.5, "ls": 36.5, "out_l1": 57.0},
       "crossed": ("fast_cold_slow_rc", "slow_mos_fast_hbt")}),
+    ("as the third, with L_p from 30 to 45 pH, L_s from 30 to 37 pH, a model margin of 0.15 dB "
+     "over the targets, and the cells' K held at 1.0 at the two crossed corners",
+     {"embed_cells": True, "common_cells": True,
+      "cell_bounds": {"lp": (30.0, 45.0), "ls": (30.0, 37.0)},
+      "optimism": 0.15, "crossed_cell_k": 1.0,
+      "crossed": ("fast_cold_slow_rc", "slow_mos_fast_hbt")}),
 ]
 RECORD_SEEDS = (1, 2)
 RECORD_GENERATIONS = 200
@@ -543,15 +558,17 @@ def record(folders, output, workers):
              f"{describe_run()}, from the model's block runs in "
              f"{', '.join(str(folder) for folder in folders)}. The stages are the "
              "simulated ones (extracted core) and the networks are rebuilt from the kit's "
-             "cap_cmim equation and the ind_q15 card. Every attempt holds tt, slow_cold and "
-             "fast_cold at s21_band targets of 11.5, 11.0 and 12.5 dB plus 0.25 dB for the "
-             "model's optimism and a margin, S11 and S22 at -6.3 dB at the sign-off corners, K of the whole "
-             "amplifier at 1.05 from 1 to 300 GHz, S21 at 140 GHz at tt at 16.3 dB and, where the "
-             "cells' own embedding moves, each cell's K at 1.10 from 100 to 150 GHz, and then "
-             "lifts s21_band at slow_hot. Differential evolution with fixed seeds and "
-             f"{RECORD_GENERATIONS} generations runs on the four sign-off corners, with "
+             "cap_cmim equation and the ind_q15 card. Every attempt holds tt, tt_hot, slow_cold "
+             "and fast_cold at s21_band targets of 11.5, 11.0, 11.0 and 12.5 dB plus 0.25 dB "
+             "(0.15 dB where its title says so) for the model's optimism and a margin, S11 and "
+             "S22 at -6.3 dB at those corners and slow_hot, K of the whole amplifier at 1.05 from "
+             "1 to 300 GHz, S21 at 140 GHz at tt at 16.3 dB and, where the cells' own embedding "
+             "moves, each cell's K at 1.10 from 100 to 150 GHz, and then lifts s21_band at "
+             "slow_hot. Differential evolution with fixed seeds and "
+             f"{RECORD_GENERATIONS} generations runs on these five corners, with "
              "fast_cold_slow_rc and slow_mos_fast_hbt added where the cells' K is held there, and "
-             "the best candidate is then read at every corner. All figures are model figures.", "",
+             "the best candidate is then read at every corner. Every search starts from the "
+             "networks below, attempt 4's candidate. All figures are model figures.", "",
              "## Landed networks", ""]
     lines += figure_table(landed_search.names, landed_search.figures(landed))
     for index, (title, _) in enumerate(ATTEMPTS):

@@ -17,9 +17,9 @@ from koulane.twoport import db20, rollett_k
 GHZ = 1e9
 PS = 1e-12
 BAND = (130, 150)
-CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
-COLOURS = {"tt": "black", "slow_hot": "tab:red", "slow_cold": "tab:blue",
-           "fast_cold": "tab:green"}
+CORNERS = ("tt", "tt_hot", "slow_hot", "slow_cold", "fast_cold")
+COLOURS = {"tt": "black", "tt_hot": "tab:orange", "slow_hot": "tab:red",
+           "slow_cold": "tab:blue", "fast_cold": "tab:green"}
 
 
 def pyplot():

@@ -18,7 +18,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "signoff/koulane.toml"
-CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
+CORNERS = ("tt", "tt_hot", "slow_hot", "slow_cold", "fast_cold")
 FIGURES = ("model_s21_140_db", "amplifier_s21_140_db", "s21_error_db",
            "bw3db_ghz", "op1db_dbm", "nf_db")
 HEADINGS = ("model S21 (dB)", "amplifier S21 (dB)", "error (dB)",

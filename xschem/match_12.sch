@@ -16,24 +16,24 @@ C {iopin.sym} -380 -140 0 0 {name=p4 lab=gnd}
 
 T {series L, shunt C at b, sized with the other four sections and the cells'
 L_p and L_s for the lowest S21 from 130 to 150 GHz
-over the corners (network search record, attempt 4)} 0 -120 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=6.80e-6 l=6.80e-6 m=1 spiceprefix=X}
+over the corners (network search record, attempt 5)} 0 -120 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=6.84e-6 l=6.84e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=a}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=m}
-T {70 fF DC block, part of the series
+T {71 fF DC block, part of the series
 branch. Kept small, because through
 the cell's R_B and its Miller gain it
 sets a start-up time constant} 20 -10 0 0 0.2 0.2 {}
-C {ind_q15.sym} 240 0 0 0 {name=L1 l=3.7p spiceprefix=X}
+C {ind_q15.sym} 240 0 0 0 {name=L1 l=3.9p spiceprefix=X}
 C {lab_pin.sym} 240 -30 0 0 {name=l3 lab=m}
 C {lab_pin.sym} 240 30 0 0 {name=l4 lab=b}
-T {3.7 pH, a short strap: cell 1's
+T {3.9 pH, a short strap: cell 1's
 base already sits close to the
 source that cell 2 wants} 300 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 480 0 0 0 {name=C2 model=cap_cmim w=2.58e-6 l=2.58e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 0 0 0 {name=C2 model=cap_cmim w=2.66e-6 l=2.66e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 -30 0 0 {name=l5 lab=b}
 C {lab_pin.sym} 480 30 0 0 {name=l6 lab=gnd}
-T {10.4 fF, capacitive at 170 to
+T {11.0 fF, capacitive at 170 to
 250 GHz, where a cell regenerates
 into an inductive load} 500 -10 0 0 0.2 0.2 {}
 

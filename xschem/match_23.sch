@@ -16,23 +16,23 @@ C {iopin.sym} -380 -140 0 0 {name=p4 lab=gnd}
 
 T {series L, shunt C at b, sized with the other four sections and the cells'
 L_p and L_s for the lowest S21 from 130 to 150 GHz
-over the corners (network search record, attempt 4)} 0 -120 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=6.29e-6 l=6.29e-6 m=1 spiceprefix=X}
+over the corners (network search record, attempt 5)} 0 -120 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=6.30e-6 l=6.30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=a}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=m}
 T {60 fF DC block, part of the series
 branch. Kept small, because through
 the cell's R_B and its Miller gain it
 sets a start-up time constant} 20 -10 0 0 0.2 0.2 {}
-C {ind_q15.sym} 240 0 0 0 {name=L1 l=3.5p spiceprefix=X}
+C {ind_q15.sym} 240 0 0 0 {name=L1 l=3.0p spiceprefix=X}
 C {lab_pin.sym} 240 -30 0 0 {name=l3 lab=m}
 C {lab_pin.sym} 240 30 0 0 {name=l4 lab=b}
-T {3.5 pH, a short strap as in
+T {3.0 pH, a short strap as in
 match_12} 300 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 480 0 0 0 {name=C2 model=cap_cmim w=2.06e-6 l=2.06e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 0 0 0 {name=C2 model=cap_cmim w=2.38e-6 l=2.38e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 -30 0 0 {name=l5 lab=b}
 C {lab_pin.sym} 480 30 0 0 {name=l6 lab=gnd}
-T {6.7 fF, smaller than in match_12
+T {8.9 fF, smaller than in match_12
 to tilt the gain toward 130 GHz} 500 -10 0 0 0.2 0.2 {}
 
 T {collector feed} 0 160 0 0 0.25 0.25 {}

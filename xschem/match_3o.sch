@@ -16,15 +16,16 @@ C {iopin.sym} -380 -140 0 0 {name=p4 lab=gnd}
 
 T {shunt L at a, series C, sized with the other four sections and the cells'
 L_p and L_s for the lowest S21 from 130 to 150 GHz
-over the corners (network search record, attempt 4)} 0 -120 0 0 0.25 0.25 {}
-C {ind_q15.sym} 0 0 0 0 {name=L1 l=341p spiceprefix=X}
+over the corners (network search record, attempt 5)} 0 -120 0 0 0.25 0.25 {}
+C {ind_q15.sym} 0 0 0 0 {name=L1 l=658.2p spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=a}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=base3}
-T {341 pH} 60 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 240 0 0 0 {name=C1 model=cap_cmim w=4.15e-6 l=4.15e-6 m=1 spiceprefix=X}
+T {658 pH, near a choke in band. The band
+gain moved little from 550 to 990 pH} 60 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 240 0 0 0 {name=C1 model=cap_cmim w=4.27e-6 l=4.27e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 240 -30 0 0 {name=l3 lab=a}
 C {lab_pin.sym} 240 30 0 0 {name=l4 lab=b}
-T {26.5 fF, also the DC block between
+T {28.0 fF, also the DC block between
 the cell 3 and CE bases} 260 -10 0 0 0.2 0.2 {}
 
 T {cell 3 base feed} 0 160 0 0 0.25 0.25 {}

@@ -16,22 +16,22 @@ C {iopin.sym} -380 -140 0 0 {name=p4 lab=gnd}
 
 T {series L, shunt C at b, sized with the other four sections and the cells'
 L_p and L_s for the lowest S21 from 130 to 150 GHz
-over the corners (network search record, attempt 4)} 0 -120 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=13.86e-6 l=13.86e-6 m=1 spiceprefix=X}
+over the corners (network search record, attempt 5)} 0 -120 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=13.79e-6 l=13.79e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=a}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=m}
-T {290 fF DC block, part
+T {288 fF DC block, part
 of the series branch} 20 -10 0 0 0.2 0.2 {}
-C {ind_q15.sym} 240 0 0 0 {name=L1 l=51.7p spiceprefix=X}
+C {ind_q15.sym} 240 0 0 0 {name=L1 l=48.6p spiceprefix=X}
 C {lab_pin.sym} 240 -30 0 0 {name=l3 lab=m}
 C {lab_pin.sym} 240 30 0 0 {name=l4 lab=b}
-T {51.7 pH with the shunt C lifts
+T {48.6 pH with the shunt C lifts
 the 50 ohm source toward the
 cell's optimum} 300 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 480 0 0 0 {name=C2 model=cap_cmim w=2.41e-6 l=2.41e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 0 0 0 {name=C2 model=cap_cmim w=2.24e-6 l=2.24e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 -30 0 0 {name=l5 lab=b}
 C {lab_pin.sym} 480 30 0 0 {name=l6 lab=gnd}
-T {9.1 fF, also takes up part
+T {7.9 fF, also takes up part
 of the collector's wiring} 500 -10 0 0 0.2 0.2 {}
 
 T {collector feed} 0 160 0 0 0.25 0.25 {}

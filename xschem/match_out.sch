@@ -16,16 +16,16 @@ C {iopin.sym} -380 -140 0 0 {name=p4 lab=gnd}
 
 T {shunt L at a, series C, sized with the other four sections and the cells'
 L_p and L_s for the lowest S21 from 130 to 150 GHz
-over the corners (network search record, attempt 4)} 0 -120 0 0 0.25 0.25 {}
-C {ind_q15.sym} 0 0 0 0 {name=L1 l=57.0p spiceprefix=X}
+over the corners (network search record, attempt 5)} 0 -120 0 0 0.25 0.25 {}
+C {ind_q15.sym} 0 0 0 0 {name=L1 l=58.4p spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=a}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=feed}
-T {57 pH, also the collector
+T {58.4 pH, also the collector
 feed from the CE vcf} 60 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 240 0 0 0 {name=C1 model=cap_cmim w=24.88e-6 l=24.88e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 240 0 0 0 {name=C1 model=cap_cmim w=23.69e-6 l=23.69e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 240 -30 0 0 {name=l3 lab=a}
 C {lab_pin.sym} 240 30 0 0 {name=l4 lab=b}
-T {0.93 pF DC block, 1.2 ohm at 140 GHz.
+T {0.85 pF DC block, 1.3 ohm at 140 GHz.
 Kept small, so that the CE collector's
 slow settling after a start couples
 little into the load} 260 -10 0 0 0.2 0.2 {}
