@@ -373,3 +373,9 @@ that covers it. Severity is blocker (the design cannot meet its rows), serious
        crossed corners; test_kick.py (the skirt of a 15.3 GHz ring, a
        growing 21 GHz mode 60 dB under the in-band response, decaying
        21 GHz modes); the cell2_ls_decade fault with its kick cut 1000-fold
+   * - 42
+     - Typical transistors at 85 C and 1.14 V give 10.38 dB at 130 GHz,
+       under s21_band, and no testbench ran them.
+     - serious
+     - Corner tt_hot added; networks and L_s resized with it held.
+     - s21_band and s21_band_met at tt_hot

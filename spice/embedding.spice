@@ -13,8 +13,8 @@
 * Both inductors are ind_q15, so L_s carries w0 L / 150 of DC resistance
 * (0.22 ohm at 36.9 pH), which the half-cell bias replica copies at twice
 * the value. L_p and L_s are sized together with the five networks for the
-* lowest S21 from 130 to 150 GHz over the corners (network search record,
-* attempt 5). L_s is held under 37 pH, because a larger one gives more band
+* lowest S21 from 130 to 150 GHz over the corners (design notes, section
+* 4.14). L_s is held under 37 pH, because a larger one gives more band
 * gain but lifts the cell collectors at fast_cold and 150 GHz over the
 * 1.5 V peak row.
 .param lp_rfba   = 37.5p

@@ -16,7 +16,7 @@ C {iopin.sym} -380 -140 0 0 {name=p4 lab=gnd}
 
 T {series L, shunt C at b, sized with the other four sections and the cells'
 L_p and L_s for the lowest S21 from 130 to 150 GHz
-over the corners (network search record, attempt 5)} 0 -120 0 0 0.25 0.25 {}
+over the corners (design notes, section 4.14)} 0 -120 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=13.79e-6 l=13.79e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=a}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=m}

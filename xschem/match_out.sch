@@ -16,7 +16,7 @@ C {iopin.sym} -380 -140 0 0 {name=p4 lab=gnd}
 
 T {shunt L at a, series C, sized with the other four sections and the cells'
 L_p and L_s for the lowest S21 from 130 to 150 GHz
-over the corners (network search record, attempt 5)} 0 -120 0 0 0.25 0.25 {}
+over the corners (design notes, section 4.14)} 0 -120 0 0 0.25 0.25 {}
 C {ind_q15.sym} 0 0 0 0 {name=L1 l=58.4p spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=a}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=feed}

@@ -212,25 +212,26 @@ configuration, koulane_tx.
 `make touchstone` writes the whole amplifier's S-parameters from 1 to
 300 GHz in 1 GHz steps as build/touchstone/koulane_CORNER.s2p, from the
 sparam testbench on the extracted core without mismatch. They are not
-committed. The run of 2026-12-20 on commit 5b461ad gave the files below,
+committed. The run of 2026-12-21 on commit 15910cf gave the files below,
 each with figures read back from it.
 
 | file | lowest S21, 130 to 150 GHz (dB) | at (GHz) | lowest K, 1 to 300 GHz |
 |---|---|---|---|
-| koulane_tt.s2p | 11.80 | 130 | 46.6 |
-| koulane_slow_hot.s2p | 5.48 | 150 | 78.4 |
-| koulane_slow_cold.s2p | 11.17 | 130 | 64.5 |
-| koulane_fast_cold.s2p | 13.19 | 130 | 27.8 |
-| koulane_slow_hot_high.s2p | 6.58 | 150 | 74.2 |
-| koulane_slow_cold_high.s2p | 11.35 | 130 | 63.9 |
-| koulane_fast_hot_low.s2p | 11.53 | 130 | 38.0 |
-| koulane_fast_hot_high.s2p | 11.73 | 130 | 38.3 |
-| koulane_fast_cold_low.s2p | 13.05 | 130 | 27.8 |
-| koulane_slow_hot_fast_rc.s2p | 5.54 | 150 | 77.1 |
-| koulane_slow_cold_fast_rc.s2p | 8.73 | 130 | 58.5 |
-| koulane_fast_cold_slow_rc.s2p | 15.68 | 130 | 28.9 |
-| koulane_slow_mos_fast_hbt.s2p | 14.24 | 130 | 29.7 |
-| koulane_fast_mos_slow_hbt.s2p | 6.84 | 150 | 76.3 |
+| koulane_tt.s2p | 12.57 | 130 | 50.6 |
+| koulane_tt_hot.s2p | 11.05 | 130 | 58.4 |
+| koulane_slow_hot.s2p | 5.05 | 150 | 62.4 |
+| koulane_slow_cold.s2p | 11.16 | 150 | 59.9 |
+| koulane_fast_cold.s2p | 14.25 | 130 | 33.4 |
+| koulane_slow_hot_high.s2p | 6.16 | 150 | 59.2 |
+| koulane_slow_cold_high.s2p | 11.87 | 150 | 57.9 |
+| koulane_fast_hot_low.s2p | 12.47 | 130 | 41.8 |
+| koulane_fast_hot_high.s2p | 12.67 | 130 | 41.9 |
+| koulane_fast_cold_low.s2p | 14.12 | 130 | 33.5 |
+| koulane_slow_hot_fast_rc.s2p | 5.31 | 150 | 70.9 |
+| koulane_slow_cold_fast_rc.s2p | 9.50 | 130 | 59.8 |
+| koulane_fast_cold_slow_rc.s2p | 16.65 | 130 | 38.0 |
+| koulane_slow_mos_fast_hbt.s2p | 15.24 | 130 | 37.2 |
+| koulane_fast_mos_slow_hbt.s2p | 6.50 | 150 | 61.7 |
 
 The trim table, doc/records/trim.md (`make record-trim`), gives the stage
 currents, DC power, lowest S21 from 130 to 150 GHz, S21 at 140 GHz and the

@@ -57,10 +57,12 @@ both trim pins low.
 | source and load impedance | | 50 | | ohm |
 | available input power | | | 0 | dBm |
 
-The four corners are tt (typical, 1.20 V, 27 C), slow_hot (ss with
-worst-case resistors, capacitors and HBTs, 1.14 V, 85 C), slow_cold (the
-same at -20 C) and fast_cold (ff with best-case resistors, capacitors and
-HBTs, 1.26 V, -20 C).
+The five corners are tt (typical, 1.20 V, 27 C), tt_hot (typical, 1.14 V,
+85 C), slow_hot (ss with worst-case resistors, capacitors and HBTs, 1.14 V,
+85 C), slow_cold (the same at -20 C) and fast_cold (ff with best-case
+resistors, capacitors and HBTs, 1.26 V, -20 C). tt_hot is where typical
+transistors give their lowest band gain over the supply and temperature
+ranges.
 
 Ten crossed corners were also run once, outside sign-off: slow and fast
 transistors at the other end of the supply and at both temperatures,

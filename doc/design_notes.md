@@ -599,7 +599,7 @@ then lifts slow_hot. Each attempt ran with two seeds, which agree within
 0.05 dB at slow_hot. The record's block runs were made before the bias
 replica's emitter resistor RERF was shortened from 3.95 to 3.60 um for the
 final L_s, which moves the stages' bias by well under 1 percent. The table gives the lowest S21 from 130 to 150 GHz
-of the better seed (network search record, model).
+of the better seed (network search record of 2026-12-20 on commit 8291268, model).
 
 | attempt | freedom | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
@@ -618,7 +618,7 @@ attempt 3 from an earlier run of the search on the same stages (L_p of
 38.1 pH, L_s of 39.1 pH) gave 12.21, 5.53, 11.57 and 13.59 dB on the whole
 amplifier (sparam testbench, extracted core), but took the cell collectors
 over the 1.5 V peak row at fast_cold (section 4.12). Attempt 4
-is the design. On the whole amplifier it gives 11.80, 5.48, 11.18 and
+was the design until section 4.14. On the whole amplifier it gave 11.80, 5.48, 11.18 and
 13.19 dB, with S11 of at most -6.40 dB at fast_cold and a lowest K of 27.80
 (`signoff sim` of sparam at the four corners, extracted core), so the row
 is met at tt, slow_cold and fast_cold. slow_hot stays 0.02 dB under its
@@ -682,6 +682,78 @@ corners' targets, reached 5.28 and 5.38 dB at slow_hot only with slow_cold
 at 10.81 and 10.88 dB and tt at 11.33 and 11.46 dB (model). s21_band at
 slow_hot therefore stays on the pending list at 5.48 dB, 5.52 dB under the
 row, as the analysis of the design review (finding 31) expected.
+
+### 4.14 Band minimum of typical transistors at 85 C
+
+The sign-off corners took typical transistors at 27 C only, and the
+crossed corners paired 85 C with slow or fast HBTs only, so no testbench
+ran typical transistors hot. There the attempt 4 design of section 4.11
+gave a lowest S21 of 10.38, 10.50 and 10.61 dB at 1.14, 1.20 and 1.26 V
+and 85 C, all at 130 GHz, under the 11 dB row (sparam testbench, extracted
+core). At 130 GHz the cascade loses about 1.4 dB between tt and 85 C at
+1.14 V, while the design held 0.80 dB over the row at tt. The model's
+budget at tt_hot and 130 GHz was 14.96 dB of stage MAG (3.04 dB a cell and
+5.83 dB for the CE stage, against 3.44 and 6.84 dB at tt), 2.91 dB lost to
+mismatch and 1.58 dB dissipated (model block runs of the then landed
+design). The loss is the HBTs' own. The cells draw 5.96 mA at tt_hot
+against 6.00 mA at tt, and the CE stage gains only 0.30 dB at 130 GHz from
+the 1.14 V to the 1.26 V supply at 85 C (ce testbench). More current hot is
+not available, because trim code 11 buys 0.18 dB at tt with 4 percent more
+current, so the row would need about 14 percent, while cell 1 already
+draws 6.89 mA of its 6.9 mA row at fast_hot_high.
+
+The corner tt_hot (typical transistors and passives, 1.14 V, 85 C) was
+added to signoff/koulane.toml, where s21_band and s21_band_met are judged,
+and to the network search's targets at 11 dB. The search of section 4.11
+was run again from attempt 4's candidate with tt_hot held. Each line below
+is the better of two seeds (scratch runs of koulane/networks.py on the
+model's block runs at every corner, model, except where the whole
+amplifier is named).
+
+| try | freedom | tt_hot | slow_cold | slow_hot | why it was left |
+|---|---|---|---|---|---|
+| A | the five sections, L_p, L_s and the output shunt inductor held | 11.19 | 11.19 | 5.03 | tt_hot and slow_cold short of the 11.25 dB target, and slow_hot 0.60 dB lower, more than a tenth of its listed 5.48 dB |
+| B | as A, with L_p and L_s free from 20 to 60 pH | 11.27 | 11.45 | 5.54 | L_s of 40.0 pH, with which cell 2 peaked at 1.532 V at 150 GHz at fast_cold and 1.26 V (swing_150 testbench, extracted core) |
+| C | as B, with the CE stage's boosting inductor free and its K held at 1.10 from 100 to 300 GHz | 11.08 | 11.12 | 5.21 | no gain over B or D; the CE stage's tuning is no lever |
+| D | as B, with L_p from 30 to 45 pH, L_s from 30 to 37 pH and a model margin of 0.15 dB in place of 0.25 dB | 11.15 | 11.24 | 5.18 | the design |
+
+With D's values in a scratch copy the whole amplifier gave 12.57, 11.05,
+5.05, 11.16 and 14.26 dB at tt, tt_hot, slow_hot, slow_cold and fast_cold,
+S11 of -6.36 dB at fast_cold, and collector peaks at fast_cold and 1.26 V
+of 1.472 V at 150 GHz (cell 1), 1.425 V at 140 GHz and 1.456 V at 130 GHz
+(CE collector) (`signoff sim` of sparam and the three swing testbenches,
+extracted core). The same search with the 0.25 dB margin gave 11.13, 11.11
+and 4.93 dB at tt_hot, slow_cold and slow_hot on the whole amplifier, which
+took slow_hot more than a tenth under its listed figure, so it was left.
+D is attempt 5 of koulane/networks.py, and the design takes its seed 1
+candidate from the scratch run on the attempt 4 design's block runs. The
+network search record (`make record-networks`), run afterwards on the
+present design's block runs, differs from those in the last digits of the
+stages' bias coupling, so its differential evolution took another path.
+Its attempt 5 ends at 11.15, 11.26 and 5.14 dB at tt_hot, slow_cold and
+slow_hot, and the design's own values read 11.15, 11.24 and 5.18 dB on the
+same block runs (model). D moves the three interstage sections by a few percent, the input series
+inductor from 51.7 to 48.6 pH, the output shunt inductor from 57.0 to
+58.4 pH and L_s from 36.5 to 36.9 pH, and takes the cell 3 base feed
+inductor of match_3o from 341 to 658 pH, where the band gain moved little
+between 550 and 990 pH. The bias replica's RERF stays sized for 36.5 pH,
+5 mohm under twice L_s's DC resistance, which moves a stage current by
+well under 0.1 percent.
+
+At 85 C the band minimum is now 11.05, 11.18 and 11.30 dB at 1.14, 1.20 and
+1.26 V, and 12.49 and 12.65 dB at tt at 1.14 and 1.26 V (`signoff sim` of
+sparam with `--at`, extracted core). slow_hot's band minimum fell from
+5.48 to 5.05 dB, and the listed crossed figures moved from 6.58, 5.54 and
+6.84 dB to 6.16, 5.31 and 6.50 dB at slow_hot_high, slow_hot_fast_rc and
+fast_mos_slow_hbt, each by less than a tenth, and from 8.73 to 9.50 dB at
+slow_cold_fast_rc (Touchstone files of `make touchstone` on commit
+15910cf).
+
+The new corner also shows the lowest cell Vce at 0.846 V at tt_hot, under
+the 0.85 V row, because the cells draw their typical current through R_C
+at 1.14 V (bias testbench, extracted core). Section 8.2 gives the window
+of R_C, which this corner narrows further, and the row stands on the
+pending list.
 
 ## 5 Stability
 
