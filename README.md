@@ -86,125 +86,113 @@ measured beside other runs.
 
 ## 3 Results
 
-Every figure below comes from the `.ci/run` of 2026-12-20 in a fresh clone
-of commit feae0e9 with an empty HOME, which passed in 11 min 10 s (210
-tests). `signoff run signoff/koulane.toml` ended in SIGNOFF OPEN with one
-failing item, s21_band at slow_hot, which stands out of reach with its
-three records, and `signoff run signoff/core.toml` in SIGNOFF PASS. Later
-commits change documents only. The drawn core's extracted netlist (Magic,
-capacitance only, every drawn HBT one device, made by `make layout`) takes
-the place of spice/core.spice, and the netlist that signoff simulates holds
-its 8 npn13G2 (six of Nx = 2, two of Nx = 4). The model rows come from the
-model testbench in the same run, which cascades block runs on the same
-extracted core. bias_gen, decap and the networks are not drawn, so they run
-as schematics, and signoff labels such mixed runs "on the schematic". The
-cell testbench runs the schematic cell, because it compares it with its
-bare HBT pair. Figures of the 30-sample rows are given as their range.
+Every figure below comes from the `.ci/run` of 2026-12-21 in a fresh clone
+of commit 87389f0 with an empty HOME (211 tests). `signoff run
+signoff/core.toml` ended in SIGNOFF PASS. `signoff run
+signoff/koulane.toml` failed four items: s21_band at slow_hot, which stands
+out of reach with its three records, cell_vce at tt_hot, and the cell 1 and
+cell 2 currents in one of the 30 mismatch samples. The two current rows
+were added to the pending list after that run, and later commits change
+documents and the pending list only. The drawn core's extracted netlist
+(Magic, capacitance only, every drawn HBT one device, made by `make
+layout`) takes the place of spice/core.spice, and the netlist that signoff
+simulates holds its 8 npn13G2 (six of Nx = 2, two of Nx = 4). The model
+rows come from the model testbench in the same run, which cascades block
+runs on the same extracted core. bias_gen, decap and the networks are not
+drawn, so they run as schematics, and signoff labels such mixed runs "on
+the schematic". The cell testbench runs the schematic cell, because it
+compares it with its bare HBT pair. Figures of the 30-sample rows are given
+as their range. tt_hot is typical transistors and passives at 1.14 V and
+85 C, a corner of signoff/koulane.toml beside the locked ones.
 
-Magic's extraction does not keep the order of the core's elements from
-one build to the next, so the transient figures of two builds differ in
-their last digits. The release run of section 3.1, in another build, gave
-the same figures as this run except the collector peaks (within 0.6 mV),
-the kick's low band (0.334 at tt from an 84 pV pole pair at 1.057 GHz
-beside the supply ring, and 0.067 to 0.169 over the 30 samples) and the
-power, which its testbench then read from a start that had not settled
-(39.7 mW, design notes 3.18).
-
-| row | limit | tt | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|---|---|
-| lowest S21, 130 to 150 GHz (dB) | at least 11 | 11.80 | 5.48 (out of reach) | 11.17 | 13.19 |
-| S21 at 140 GHz, 30 mismatch samples (dB) | at least 14 | 14.86 to 17.80 | | | |
-| highest S11, 130 to 150 GHz (dB) | at most -6 | -8.69 | -7.53 | -7.91 | -6.40 |
-| highest S22, 130 to 150 GHz (dB) | at most -6 | -13.14 | -11.79 | -12.23 | -13.54 |
-| lowest K, 1 to 300 GHz | above 1 | 46.6 | 78.4 | 64.5 | 27.8 |
-| highest determinant of S, 1 to 300 GHz | below 1 | 0.961 | 0.948 | 0.952 | 0.972 |
-| kick growth above 20 GHz, 0.9 ns apart | at most 0.1 | 0 | 0 | 0 | 0 |
-| start-up ripple, 10 ns ramp (mV) | at most 1 | 0.09 | 0.22 | 0.26 | 0.10 |
-| supply current at 20 ns over the operating point, 10 ns ramp | 0.9 to 1.1 | 0.979 | 0.947 | 0.927 | 1.007 |
-| DC power at 1.2 V (mW) | at most 50 | 41.5 | | | |
-| peak collector voltage at 1.26 V, 0 dBm in at 140 GHz (V) | at most 1.5 | 1.392 | 1.355 | 1.363 | 1.424 |
-| noise figure at 140 GHz by .noise (dB, an estimate) | reported | 8.16 | 10.87 | 8.69 | 6.39 |
-| model S21 at 140 GHz against the transistors (dB) | at most 1 | 0.09 | 0.10 | 0.08 | 0.11 |
-| 3-dB bandwidth of S21, model (GHz), stretch | at least 30 | 19.54 (missed) | | | |
-| output 1-dB compression at 140 GHz, model (dBm), stretch | at least -2 | 0.91 | -1.66 | -0.04 | 2.63 |
-| noise figure at 140 GHz by the cascade formula, model (dB) | reported | 8.13 | 10.80 | 8.66 | 6.37 |
+| row | limit | tt | tt_hot | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|---|
+| lowest S21, 130 to 150 GHz (dB) | at least 11 | 12.55 | 11.03 | 5.04 (out of reach) | 11.15 | 14.24 |
+| S21 at 140 GHz, 30 mismatch samples (dB) | at least 14 | 14.69 to 18.51 |  |  |  |  |
+| highest S11, 130 to 150 GHz (dB) | at most -6 | -10.20 | -10.06 | -8.61 | -9.16 | -6.36 |
+| highest S22, 130 to 150 GHz (dB) | at most -6 | -13.36 | -12.71 | -11.83 | -12.46 | -14.63 |
+| lowest K, 1 to 300 GHz | above 1 | 50.8 | 58.6 | 62.6 | 60.1 | 33.5 |
+| highest determinant of S, 1 to 300 GHz | below 1 | 0.966 | 0.964 | 0.955 | 0.959 | 0.976 |
+| kick growth above 20 GHz, 0.9 ns apart | at most 0.1 | 0 | 0 | 0 | 0 | 0 |
+| start-up ripple, 10 ns ramp (mV) | at most 1 | 0.09 | 0.12 | 0.21 | 0.26 | 0.10 |
+| supply current at 20 ns over the operating point, 10 ns ramp | 0.9 to 1.1 | 0.979 | 0.969 | 0.947 | 0.927 | 1.007 |
+| DC power at 1.2 V (mW) | at most 50 | 41.5 |  |  |  |  |
+| peak collector voltage at 1.26 V, 0 dBm in at 140 GHz (V) | at most 1.5 | 1.401 | 1.398 | 1.366 | 1.372 | 1.425 |
+| noise figure at 140 GHz by .noise (dB, an estimate) | reported | 8.02 | 9.00 | 10.71 | 8.54 | 6.25 |
+| model S21 at 140 GHz against the transistors (dB) | at most 1 | 0.09 | 0.10 | 0.11 | 0.08 | 0.11 |
+| 3-dB bandwidth of S21, model (GHz), stretch | at least 30 | 20.90 (missed) |  |  |  |  |
+| output 1-dB compression at 140 GHz, model (dBm), stretch | at least -2 | 1.00 | -0.59 | -1.42 | 0.57 | 2.90 |
+| noise figure at 140 GHz by the cascade formula, model (dB) | reported | 8.00 | 8.96 | 10.64 | 8.51 | 6.24 |
 
 The project's own rows, in the same run, follow.
 
-| row | limit | tt | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|---|---|
-| lowest S21, 130 to 150 GHz, where s21_band is met (dB) | at least 11 | 11.80 | | 11.17 | 13.19 |
-| K of one RFBA cell, 100 to 150 GHz (schematic cell) | at least 1.05 | 1.177 | 1.282 | 1.210 | 1.186 |
-| K of the CE stage of the core, 100 to 300 GHz | at least 1.05 | 1.493 | 1.790 | 1.546 | 1.289 |
-| RFBA cell against the nodal embedding (dB) | at most 0.25 | 0.0008 | 0.0007 | 0.0008 | 0.0008 |
-| kick, slowest component from 1 to 20 GHz, growth per 0.9 ns | at most 1 | 0.069 | 0.083 | 0.074 | 0.060 |
-| start-up ripple, 2 ns ramp and held core (mV) | at most 1 | 0.04, 0.06 | 0.06, 0.09 | 0.10, 0.10 | 0.03, 0.04 |
-| supply current ratio, 2 ns ramp and held core | 0.9 to 1.1 | 0.996, 1.021 | 0.970, 1.038 | 0.969, 1.039 | 1.015, 1.014 |
-| RFBA cell currents (mA), within 5 percent of 6 mA at tt | 5.1 to 6.9 | 6.00 | 5.34 | 5.27 | 6.81 |
-| CE current (mA), within 5 percent of 10 mA at tt | 8.5 to 11.5 | 10.02 | 8.88 | 8.84 | 11.37 |
-| lowest RFBA cell Vce (V) | at least 0.85 | 0.905 | 0.856 | 0.860 | 0.952 |
-| CE collector DC at 1.26 V (V) | at most 0.88 | 0.850 | 0.858 | 0.862 | 0.842 |
-| cell 3 over cell 1 current | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 |
-| highest collector peak at 1.26 V, 0 dBm in at 130 GHz (V) | at most 1.5 | 1.379 | 1.287 | 1.324 | 1.457 |
-| highest collector peak at 1.26 V, 0 dBm in at 150 GHz (V) | at most 1.5 | 1.438 | 1.349 | 1.386 | 1.483 |
-| K over 30 mismatch samples | above 1 | 30.4 to 53.1 | | | |
-| kick growth and low-band growth over 30 samples | at most 0.1, at most 1 | 0 to 0, 0.067 to 0.099 | | | |
-| RFBA cell 1, 2 and 3 currents over 30 samples (mA) | 4.4 to 7.6 | 4.95 to 7.59, 5.61 to 6.71, 5.40 to 6.76 | | | |
-| CE current over 30 samples (mA) | 7.3 to 12.7 | 8.46 to 11.93 | | | |
-| Q of ind_q15 and of a matched line at 140 GHz | 14 to 16 | 15.02, 15.07 | | | |
+| row | limit | tt | tt_hot | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|---|
+| lowest S21, 130 to 150 GHz, where s21_band is met (dB) | at least 11 | 12.55 | 11.03 |  | 11.15 | 14.24 |
+| K of one RFBA cell, 100 to 150 GHz (schematic cell) | at least 1.05 | 1.192 | 1.220 | 1.277 | 1.225 | 1.208 |
+| K of the CE stage of the core, 100 to 300 GHz | at least 1.05 | 1.493 | 1.634 | 1.790 | 1.546 | 1.289 |
+| RFBA cell against the nodal embedding (dB) | at most 0.25 | 0.0008 | 0.0008 | 0.0007 | 0.0008 | 0.0008 |
+| kick, slowest component from 1 to 20 GHz, growth per 0.9 ns | at most 1 | 0.070 | 0.075 | 0.083 | 0.074 | 0.116 |
+| start-up ripple, 2 ns ramp and held core (mV) | at most 1 | 0.05, 0.06 | 0.05, 0.09 | 0.06, 0.09 | 0.10, 0.10 | 0.03, 0.04 |
+| supply current ratio, 2 ns ramp and held core | 0.9 to 1.1 | 0.996, 1.021 | 0.985, 1.034 | 0.970, 1.038 | 0.969, 1.039 | 1.015, 1.014 |
+| RFBA cell currents (mA), within 5 percent of 6 mA at tt | 5.1 to 6.9 | 6.00 | 5.96 | 5.34 | 5.27 | 6.81 |
+| CE current (mA), within 5 percent of 10 mA at tt | 8.5 to 11.5 | 10.02 | 9.94 | 8.88 | 8.84 | 11.37 |
+| lowest RFBA cell Vce (V) | at least 0.85 | 0.905 | 0.846 (missed) | 0.856 | 0.860 | 0.952 |
+| CE collector DC at 1.26 V (V) | at most 0.88 | 0.850 | 0.848 | 0.858 | 0.862 | 0.842 |
+| cell 3 over cell 1 current | 0.95 to 1.05 | 0.999 | 0.999 | 0.999 | 0.999 | 1.000 |
+| highest collector peak at 1.26 V, 0 dBm in at 130 GHz (V) | at most 1.5 | 1.376 | 1.356 | 1.292 | 1.321 | 1.456 |
+| highest collector peak at 1.26 V, 0 dBm in at 150 GHz (V) | at most 1.5 | 1.440 | 1.431 | 1.353 | 1.393 | 1.472 |
+| K over 30 mismatch samples | above 1 | 28.4 to 59.5 |  |  |  |  |
+| kick growth and low-band growth over 30 samples | at most 0.1, at most 1 | 0.000 to 0.000, 0.068 to 0.189 |  |  |  |  |
+| RFBA cell 1, 2 and 3 currents over 30 samples (mA) | 4.4 to 7.6 | 5.05 to 7.68, 5.01 to 7.69, 4.54 to 7.39 |  |  |  |  |
+| CE current over 30 samples (mA) | 7.3 to 12.7 | 8.64 to 11.71 |  |  |  |  |
+| Q of ind_q15 and of a matched line at 140 GHz | 14 to 16 | 15.02, 15.07 |  |  |  |  |
 
 A kick growth of 0 means that every judged node's envelope above 20 GHz,
 once the fitted low band is taken out, lies under the 10 pV floor in both
-windows while its peak lies more than 150 dB over it (154.3 to 159.0 dB at
-the four corners, 156.7 to 157.1 dB over the 30 samples), so a growing
+windows while its peak lies more than 150 dB over it (154.3 to 158.9 dB at
+the five corners, 156.4 to 157.2 dB over the 30 samples), so a growing
 mode 60 dB under the kick's response would rise over the floor. The kick
-response rings at 147.0, 141.6, 143.6 and 152.6 GHz in its first 0.1 ns at
-tt, slow_hot, slow_cold and fast_cold, and at 144.3 to 148.5 GHz over the
-30 samples, and has died by 0.8 ns. The slowest low-band component is the
-bench supply's ring at 1.07 to 1.10 GHz, decaying to 0.060 to 0.083 every
-0.9 ns. At fast_cold and 1.26 V the collectors peak at 1.456, 1.483, 1.451
-and 1.411 V (cells 1 to 3 and the CE stage) at 150 GHz, on a DC of 0.949,
-0.884, 0.863 and 0.802 V under drive, and the CE collector peaks at
-1.457 V at 130 GHz. S21 at 140 GHz without mismatch is 16.20, 9.25, 14.44
-and 19.14 dB at the four corners, and the model's is 16.29, 9.36, 14.52
-and 19.24 dB. The three planted faults, no_startup, cell2_ls_decade and
-cell3_no_ls, are all caught in the same run.
+response rings at 146.1, 144.8, 140.8, 142.7 and 151.7 GHz in its first
+0.1 ns at tt, tt_hot, slow_hot, slow_cold and fast_cold, and at 142.2 to
+147.9 GHz over the 30 samples, and has died by 0.8 ns. The slowest
+low-band component is the bench supply's ring at 1.07 to 1.26 GHz,
+decaying to 0.068 to 0.189 every 0.9 ns. At fast_cold and 1.26 V the
+collectors peak at 1.472, 1.471, 1.458 and 1.420 V (cells 1 to 3 and the
+CE stage) at 150 GHz, on a DC of 0.959, 0.871, 0.894 and 0.789 V under
+drive, and the CE collector peaks at 1.456 V at 130 GHz. S21 at 140 GHz
+without mismatch is 16.28, 13.79, 9.17, 14.32 and 19.70 dB at the five
+corners, and the model's is 16.36, 13.89, 9.28, 14.40 and 19.81 dB.
 
-Over the 30 samples every stage current keeps at least 5 percent of its
-window's width to spare, except RFBA cell 1 in sample 7, at 7.59 mA
-against the 7.44 mA that the margin asks for and the 7.6 mA row. That
-sample's own two HBTs drew 1.24 and 1.15 of their area, which no change to
-the reference or the replicas reaches, and three recorded attempts did
-not bring it under 7.44 mA (design notes 3.17). The row is met.
+Over the 30 samples the cells draw up to 7.68, 7.69 and 7.39 mA, all in
+sample 8, against a replica current of 3.06 mA, so cells 1 and 2 miss
+their 7.6 mA row there. The 10 ohm damping resistor of match_3o (design
+notes 4.14) lies ahead of bias_gen in the netlist and moved every later
+mismatch draw. On the draws before it the highest cell current was
+7.59 mA, and the spread of the cell currents (about 0.66 mA one sigma for
+cell 1, design notes 3.17) puts the row about 2.4 sigma over 6 mA.
 
 The drawn core has its own configuration, signoff/core.toml, of kind
 analog, which simulates the same extracted netlist. `signoff run
 signoff/core.toml` in the same run ends in SIGNOFF PASS: the kit's KLayout
 DRC deck finds no error, Magic and Netgen match the layout to its
 schematic, the layout fault c_p_via fails LVS, and RFBA cell 1 of the
-extracted core, with its outside embedding, keeps K of 1.134, 1.196, 1.067
-and 1.198 from 100 to 150 GHz at tt, slow_hot, slow_cold and fast_cold
-(row core_cell_stability, at least 1.05).
+extracted core, with its outside embedding, keeps K of 1.147, 1.201, 1.086
+and 1.193 from 100 to 150 GHz at tt, slow_hot, slow_cold and fast_cold
+(row core_cell_stability, at least 1.05). That configuration has no
+tt_hot corner.
 
 ### 3.1 Release
 
-`make release` of 2026-12-20 in a fresh clone of commit 5b461ad with an
-empty HOME gave the verdicts below. The circuits have not changed since,
-and the later testbench changes (the power at the operating point and the
-model's drive transients, design notes 3.18 and 7.2) move no row out of
-its limit in the CI run above. The release bars let a row that
-three recorded attempts show out of reach stand unmet, so s21_band at
-slow_hot is the only item left open in the gain block's configurations.
-
-| configuration | verdict | open items |
-|---|---|---|
-| signoff/core.toml | SIGNOFF PASS | none |
-| signoff/koulane.toml | SIGNOFF OPEN | s21_band at slow_hot, 5.48 dB against 11 dB, out of reach with its best attempt at 5.78 dB (model) |
-
-The rows of the crossed corners stay open outside the release
-configurations (section 6). The transmitter chain's blocks and the drawn
-bias generator and decap are not built yet, and stand on the pending list
-under keys with no colon, and the chain's rows under the name of its
+`make release` was last run on commit 5b461ad, before the present networks
+and the tt_hot corner, and has not been run on this design. The release
+bars let a row that three recorded attempts show out of reach stand unmet,
+so s21_band at slow_hot may stand, but cell_vce at tt_hot (0.846 V against
+0.85 V) is not out of reach, so a release of signoff/koulane.toml would
+stay open on it. The rows of the crossed corners stay open outside the
+release configurations (section 6). The transmitter chain's blocks and the
+drawn bias generator and decap are not built yet, and stand on the pending
+list under keys with no colon, and the chain's rows under the name of its
 configuration, koulane_tx.
 
 ### 3.2 Touchstone files and trim table
@@ -212,43 +200,41 @@ configuration, koulane_tx.
 `make touchstone` writes the whole amplifier's S-parameters from 1 to
 300 GHz in 1 GHz steps as build/touchstone/koulane_CORNER.s2p, from the
 sparam testbench on the extracted core without mismatch. They are not
-committed. The run of 2026-12-21 on commit 15910cf gave the files below,
+committed. The run of 2026-12-21 on commit 87389f0 gave the files below,
 each with figures read back from it.
 
 | file | lowest S21, 130 to 150 GHz (dB) | at (GHz) | lowest K, 1 to 300 GHz |
 |---|---|---|---|
-| koulane_tt.s2p | 12.57 | 130 | 50.6 |
-| koulane_tt_hot.s2p | 11.05 | 130 | 58.4 |
-| koulane_slow_hot.s2p | 5.05 | 150 | 62.4 |
-| koulane_slow_cold.s2p | 11.16 | 150 | 59.9 |
-| koulane_fast_cold.s2p | 14.25 | 130 | 33.4 |
-| koulane_slow_hot_high.s2p | 6.16 | 150 | 59.2 |
-| koulane_slow_cold_high.s2p | 11.87 | 150 | 57.9 |
-| koulane_fast_hot_low.s2p | 12.47 | 130 | 41.8 |
-| koulane_fast_hot_high.s2p | 12.67 | 130 | 41.9 |
-| koulane_fast_cold_low.s2p | 14.12 | 130 | 33.5 |
-| koulane_slow_hot_fast_rc.s2p | 5.31 | 150 | 70.9 |
-| koulane_slow_cold_fast_rc.s2p | 9.50 | 130 | 59.8 |
-| koulane_fast_cold_slow_rc.s2p | 16.65 | 130 | 38.0 |
-| koulane_slow_mos_fast_hbt.s2p | 15.24 | 130 | 37.2 |
-| koulane_fast_mos_slow_hbt.s2p | 6.50 | 150 | 61.7 |
+| koulane_tt.s2p | 12.55 | 130 | 50.8 |
+| koulane_tt_hot.s2p | 11.03 | 130 | 58.6 |
+| koulane_slow_hot.s2p | 5.04 | 150 | 62.6 |
+| koulane_slow_cold.s2p | 11.15 | 150 | 60.1 |
+| koulane_fast_cold.s2p | 14.24 | 130 | 33.5 |
+| koulane_slow_hot_high.s2p | 6.14 | 150 | 59.4 |
+| koulane_slow_cold_high.s2p | 11.85 | 150 | 58.0 |
+| koulane_fast_hot_low.s2p | 12.45 | 130 | 41.9 |
+| koulane_fast_hot_high.s2p | 12.66 | 130 | 42.0 |
+| koulane_fast_cold_low.s2p | 14.10 | 130 | 33.6 |
+| koulane_slow_hot_fast_rc.s2p | 5.30 | 150 | 71.1 |
+| koulane_slow_cold_fast_rc.s2p | 9.49 | 130 | 60.0 |
+| koulane_fast_cold_slow_rc.s2p | 16.63 | 130 | 38.1 |
+| koulane_slow_mos_fast_hbt.s2p | 15.22 | 130 | 37.4 |
+| koulane_fast_mos_slow_hbt.s2p | 6.49 | 150 | 61.8 |
 
 The trim table, doc/records/trim.md (`make record-trim`), gives the stage
 currents, DC power, lowest S21 from 130 to 150 GHz, S21 at 140 GHz and the
 highest collector peak for each of the four trim codes at every sign-off
-corner. At tt code 11 raises the RFBA cells from 6.00 to 6.24 mA, the CE
-stage from 10.02 to 10.42 mA, the power from 41.5 to 43.2 mW and the band
-minimum from 11.80 to 11.98 dB. Over the sign-off corners the codes raise
-the reference by 10.6 to 12.5 percent but the stage currents only by 3.4 to
-4.5 percent, because only part of the reference follows the PTAT current,
-so the trim cannot recentre a slow corner. At slow_hot code 11 lowers the
-band minimum from 5.48 to 5.39 dB. At fast_cold codes 10 and 11 take the
-cells to 6.96 and 7.04 mA and the CE stage to 11.63 and 11.76 mA, over the
-windows of their corner rows. Every collector peak stays under 1.5 V at
-every code (trim record of 2026-12-20 on commit 5b461ad, extracted core).
-The record's code 00 gives the release run's figures, with the collector
-peaks within 2 mV, because the two builds' extractions list the core's
-capacitors in another order.
+corner and tt_hot. At tt code 11 raises the RFBA cells from 6.00 to
+6.24 mA, the CE stage from 10.02 to 10.42 mA, the power from 41.5 to
+43.2 mW and the band minimum from 12.55 to 12.73 dB. Over the corners the
+codes raise the reference by 10.5 to 12.5 percent but the stage currents
+only by 3.4 to 4.5 percent, because only part of the reference follows the
+PTAT current, so the trim cannot recentre a slow corner. At slow_hot code
+11 lowers the band minimum from 5.04 to 4.94 dB, and at tt_hot it raises it
+from 11.03 to 11.23 dB. At fast_cold codes 10 and 11 take the cells to
+6.96 and 7.04 mA and the CE stage to 11.63 and 11.76 mA, over the windows
+of their corner rows. Every collector peak stays under 1.5 V at every code
+(trim record of 2026-12-21 on commit 87389f0, extracted core).
 
 The S-parameters at tt, from `make`, are shown below. The datasheet,
 doc/datasheet.md, gives the curves at every corner, the noise figure,
@@ -291,8 +277,10 @@ CI prints. They are listed in the table below.
 
 | key | reason |
 |---|---|
-| koulane:spec:s21_band | out of reach at slow_hot, 5.48 dB at 150 GHz, where the four stages' MAG sums to 14.22 dB and mismatch between the stages takes 7.24 dB (gain budget record); the three out-of-reach records moved slow_hot from 4.25 to at most 5.78 dB (model) with the other corners held; met at tt (11.80 dB), slow_cold (11.17 dB) and fast_cold (13.19 dB), where the own row s21_band_met holds it |
-| crossed:spec:s21_band | 8.73 dB at slow_cold_fast_rc, because cap_cmim at its low end lifts every stage's gain peak away from 130 GHz, and 5.54 to 6.84 dB at the three crossed corners with slow HBTs at 85 C |
+| koulane:spec:s21_band | out of reach at slow_hot, 5.04 dB at 150 GHz, where the four stages' MAG sums to 14.01 dB and mismatch between the stages takes 7.55 dB (gain budget record); the three out-of-reach records moved slow_hot from 5.63 to at most 5.50 dB (model) with the other corners held; met at tt (12.55 dB), tt_hot (11.03 dB), slow_cold (11.15 dB) and fast_cold (14.24 dB), where the own row s21_band_met holds it |
+| koulane:spec:cell1_current_mismatch, koulane:spec:cell2_current_mismatch | 7.68 and 7.69 mA in sample 8 of 30 at tt, where all three cells run high against a replica current of 3.06 mA; the damping resistor of match_3o moved every later mismatch draw, and on the draws before it the highest cell current was 7.59 mA |
+| koulane:spec:cell_vce | 0.846 V at tt_hot, where the cells draw their typical current through R_C at 1.14 V; the R_C that lifts it takes cell 1 over its 6.9 mA row at fast_hot_high |
+| crossed:spec:s21_band | 9.49 dB at slow_cold_fast_rc, because cap_cmim at its low end lifts every stage's gain peak away from 130 GHz, and 5.30 to 6.49 dB at the three crossed corners with slow HBTs at 85 C |
 | crossed:spec:cell_stability, crossed_core:spec:core_cell_stability | 0.937 and 0.991 at fast_cold_slow_rc; the embedding that restores them takes the cell collectors at fast_cold over the 1.5 V peak row |
 | crossed:spec:cell_vce | 0.837 V at fast_hot_low, 0.843 V at fast_cold_low and 0.847 V at slow_hot_fast_rc; a shorter R_C lifts it but takes the cell currents over 6.9 mA at fast_hot_high |
 | power_stage, pa_bias, balun_in, balun_out, match_pa_in, match_pa_out, rail, ipa_leg, koulane_tx, cn_textbook | the transmitter chain's blocks, its top level and configuration, and its planted fault, not built yet |
@@ -310,7 +298,7 @@ each one's cause and the mends that were tried. The kick growth at the
 crossed corners, listed before, now reads 0 at all ten (design notes 8.5),
 and cell Vce at slow_cold_fast_rc is now met (0.850 V).
 
-The stretch row bw3db is missed (19.54 GHz at tt against 30 GHz). A stretch
+The stretch row bw3db is missed (20.90 GHz at tt against 30 GHz). A stretch
 row gates nothing, so it is not on the pending list, and signoff prints it
 as missed. Design notes 7.7 give the reason.
 

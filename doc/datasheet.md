@@ -74,14 +74,11 @@ core), and the rows they miss are listed in section 13.
 ## 5 Electrical characteristics
 
 The table gives every row of the specification at every corner. The figures
-come from `signoff run signoff/koulane.toml` in the `.ci/run` of 2026-12-20
-in a fresh clone of commit feae0e9, which ended in SIGNOFF OPEN with
-s21_band at slow_hot, out of reach with its three recorded attempts, as the
-only failing item. The release run of commit 5b461ad (section 13) gave the
-same figures except the collector peaks (within 0.6 mV), the kick's low
-band and the power, because the order of the extracted core's elements
-differs between builds and the power was then read before the start had
-settled (39.7 mW). In the view column,
+come from `signoff run signoff/koulane.toml` in the `.ci/run` of 2026-12-21
+in a fresh clone of commit 87389f0. Its failing items were s21_band at
+slow_hot, out of reach with its three recorded attempts, cell_vce at tt_hot
+(section 8) and the cell 1 and cell 2 currents in one of the 30 mismatch
+samples (section 8), and all of them stand on the pending list. In the view column,
 "extracted" means the whole amplifier in ngspice with the drawn core's
 extracted netlist (Magic, capacitance only, every drawn HBT one device) and
 the other blocks as schematics, and "model" the cascade of same-corner block
@@ -89,40 +86,41 @@ runs on that extracted core. signoff labels these mixed runs "on the
 schematic", because the bias generator, decap and networks are not drawn.
 Rows judged at one corner only are empty at the others.
 
-| parameter | limit | tt | slow_hot | slow_cold | fast_cold | view |
-|---|---|---|---|---|---|---|
-| lowest S21, 130 to 150 GHz (dB) | at least 11 | 11.80 | 5.48 (out of reach) | 11.17 | 13.19 | extracted |
-| S21 at 140 GHz, 30 mismatch samples (dB) | at least 14 | 14.86 to 17.80 | | | | extracted |
-| highest S11, 130 to 150 GHz (dB) | at most -6 | -8.69 | -7.53 | -7.91 | -6.40 | extracted |
-| highest S22, 130 to 150 GHz (dB) | at most -6 | -13.14 | -11.79 | -12.23 | -13.54 | extracted |
-| lowest K, 1 to 300 GHz | above 1 | 46.6 | 78.4 | 64.5 | 27.8 | extracted |
-| highest magnitude of det S, 1 to 300 GHz | below 1 | 0.961 | 0.948 | 0.952 | 0.972 | extracted |
-| start-up ripple, 15 to 20 ns after a 10 ns ramp (mV) | at most 1 | 0.09 | 0.22 | 0.26 | 0.10 | extracted |
-| supply current at 20 ns over its operating point | 0.9 to 1.1 | 0.979 | 0.947 | 0.927 | 1.007 | extracted |
-| DC power at 1.2 V, 27 C (mW) | at most 50 | 41.5 | | | | extracted |
-| peak collector voltage at 1.26 V, 0 dBm in at 140 GHz (V) | below 1.5 | 1.392 | 1.355 | 1.363 | 1.424 | extracted |
-| peak collector voltage at 1.26 V, 0 dBm in at 130, 140 and 150 GHz (V) | below 1.5 | 1.438 | 1.355 | 1.386 | 1.483 | extracted |
-| model S21 at 140 GHz against the transistors (dB) | at most 1 | 0.09 | 0.10 | 0.08 | 0.11 | model |
-| 3-dB bandwidth of S21 (GHz), stretch | at least 30 | 19.54 (missed) |  |  |  | model |
-| output 1-dB compression at 140 GHz (dBm), stretch | at least -2 | 0.91 | -1.66 | -0.04 | 2.63 | model |
-| noise figure at 140 GHz by the cascade formula (dB) | reported | 8.13 | 10.80 | 8.66 | 6.37 | model |
-| noise figure at 140 GHz by .noise (dB, an estimate) | reported | 8.16 | 10.87 | 8.69 | 6.39 | extracted |
+| parameter | limit | tt | tt_hot | slow_hot | slow_cold | fast_cold | view |
+|---|---|---|---|---|---|---|---|
+| lowest S21, 130 to 150 GHz (dB) | at least 11 | 12.55 | 11.03 | 5.04 (out of reach) | 11.15 | 14.24 | extracted |
+| S21 at 140 GHz, 30 mismatch samples (dB) | at least 14 | 14.69 to 18.51 |  |  |  |  | extracted |
+| highest S11, 130 to 150 GHz (dB) | at most -6 | -10.20 | -10.06 | -8.61 | -9.16 | -6.36 | extracted |
+| highest S22, 130 to 150 GHz (dB) | at most -6 | -13.36 | -12.71 | -11.83 | -12.46 | -14.63 | extracted |
+| lowest K, 1 to 300 GHz | above 1 | 50.8 | 58.6 | 62.6 | 60.1 | 33.5 | extracted |
+| highest magnitude of det S, 1 to 300 GHz | below 1 | 0.966 | 0.964 | 0.955 | 0.959 | 0.976 | extracted |
+| start-up ripple, 15 to 20 ns after a 10 ns ramp (mV) | at most 1 | 0.09 | 0.12 | 0.21 | 0.26 | 0.10 | extracted |
+| supply current at 20 ns over its operating point | 0.9 to 1.1 | 0.979 | 0.969 | 0.947 | 0.927 | 1.007 | extracted |
+| DC power at 1.2 V, 27 C (mW) | at most 50 | 41.5 |  |  |  |  | extracted |
+| peak collector voltage at 1.26 V, 0 dBm in at 140 GHz (V) | below 1.5 | 1.401 | 1.398 | 1.366 | 1.372 | 1.425 | extracted |
+| peak collector voltage at 1.26 V, 0 dBm in at 130, 140 and 150 GHz (V) | below 1.5 | 1.440 | 1.431 | 1.366 | 1.393 | 1.472 | extracted |
+| model S21 at 140 GHz against the transistors (dB) | at most 1 | 0.09 | 0.10 | 0.11 | 0.08 | 0.11 | model |
+| 3-dB bandwidth of S21 (GHz), stretch | at least 30 | 20.90 (missed) |  |  |  |  | model |
+| output 1-dB compression at 140 GHz (dBm), stretch | at least -2 | 1.00 | -0.59 | -1.42 | 0.57 | 2.90 | model |
+| noise figure at 140 GHz by the cascade formula (dB) | reported | 8.00 | 8.96 | 10.64 | 8.51 | 6.24 | model |
+| noise figure at 140 GHz by .noise (dB, an estimate) | reported | 8.02 | 9.00 | 10.71 | 8.54 | 6.25 | extracted |
 
 ## 6 Typical curves
 
-S21, S11 and S22 at the four corners are shown below (sparam testbench,
+S21, S11 and S22 at the five corners are shown below (sparam testbench,
 extracted core), with the model's S21 dashed (model testbench). Both come
-from `make datasheet-plots` (run of 2026-12-20).
+from `make datasheet-plots` (run of 2026-12-21 on commit 87389f0).
 
-![S-parameters at the four corners](datasheet/sparameters.png)
+![S-parameters at the five corners](datasheet/sparameters.png)
 
 S21 at 140 GHz of the whole amplifier without mismatch, as the model
-testbench printed it in the same run, is 16.20, 9.25, 14.44 and 19.14 dB
-at tt, slow_hot, slow_cold and fast_cold. The model's 3-dB band at tt runs
-from 134.7 to 154.2 GHz, and its 3-dB bandwidth is 23.8, 19.6 and 17.0 GHz
-at slow_hot, slow_cold and fast_cold, where the stretch row does not apply.
-The lowest S21 of the band lies at 130 GHz at every corner but slow_hot,
-where it lies at 150 GHz.
+testbench printed it in the same run, is 16.28, 13.79, 9.17, 14.32 and
+19.70 dB at tt, tt_hot, slow_hot, slow_cold and fast_cold, and the model's
+is 16.36, 13.89, 9.28, 14.40 and 19.81 dB. The model's 3-dB band at tt
+runs from 132.6 to 153.5 GHz, and its 3-dB bandwidth is 22.7, 24.6, 20.8
+and 18.7 GHz at tt_hot, slow_hot, slow_cold and fast_cold, where the
+stretch row does not apply. The lowest S21 of the band lies at 130 GHz at
+tt, tt_hot and fast_cold, and at 150 GHz at slow_hot and slow_cold.
 
 ## 7 Stability
 
@@ -132,15 +130,15 @@ at every corner. The stage rows and the kick response are given below, from
 the same CI run, except the row on RFBA cell 1 of the core, which comes
 from `signoff run signoff/core.toml` in the same CI run (SIGNOFF PASS).
 
-| parameter | limit | tt | slow_hot | slow_cold | fast_cold | view |
-|---|---|---|---|---|---|---|
-| K of one RFBA cell with its embedding, 100 to 150 GHz | at least 1.05 | 1.177 | 1.282 | 1.210 | 1.186 | schematic |
-| K of the CE stage alone, 100 to 300 GHz | at least 1.05 | 1.493 | 1.790 | 1.546 | 1.289 | extracted |
-| K of RFBA cell 1 of the core alone, 100 to 150 GHz | at least 1.05 | 1.134 | 1.196 | 1.067 | 1.198 | extracted |
-| kick growth above 20 GHz, 0.9 ns apart, worst node | at most 0.1 | 0 | 0 | 0 | 0 | extracted |
-| kick, slowest component from 1 to 20 GHz, growth per 0.9 ns | at most 1 | 0.069 | 0.083 | 0.074 | 0.060 | extracted |
-| lowest K over 30 mismatch samples at tt | above 1 | 30.4 to 53.1 | | | | extracted |
-| kick growth and low-band growth over 30 mismatch samples at tt | at most 0.1, at most 1 | 0 to 0, 0.067 to 0.099 | | | | extracted |
+| parameter | limit | tt | tt_hot | slow_hot | slow_cold | fast_cold | view |
+|---|---|---|---|---|---|---|---|
+| K of one RFBA cell with its embedding, 100 to 150 GHz | at least 1.05 | 1.192 | 1.220 | 1.277 | 1.225 | 1.208 | schematic |
+| K of the CE stage alone, 100 to 300 GHz | at least 1.05 | 1.493 | 1.634 | 1.790 | 1.546 | 1.289 | extracted |
+| K of RFBA cell 1 of the core alone, 100 to 150 GHz | at least 1.05 | 1.147 |  | 1.201 | 1.086 | 1.193 | extracted |
+| kick growth above 20 GHz, 0.9 ns apart, worst node | at most 0.1 | 0 | 0 | 0 | 0 | 0 | extracted |
+| kick, slowest component from 1 to 20 GHz, growth per 0.9 ns | at most 1 | 0.070 | 0.075 | 0.083 | 0.074 | 0.116 | extracted |
+| lowest K over 30 mismatch samples at tt | above 1 | 28.4 to 59.5 |  |  |  |  | extracted |
+| kick growth and low-band growth over 30 mismatch samples at tt | at most 0.1, at most 1 | 0.000 to 0.000, 0.068 to 0.189 |  |  |  |  | extracted |
 
 The kick testbench runs the amplifier twice from its operating point in one
 ngspice run, first unkicked and then with a 5 mV, 1 ps pulse into rf_in
@@ -153,8 +151,11 @@ filter wherever the fit holds. A growth of 0 means that every node's
 envelope lies under the 10 pV floor in both windows while its peak lies
 more than 150 dB over it (at least 154.3 dB in this run), so a growing mode
 60 dB under the kick's response would rise over the floor. The slowest
-low-band component is the bench supply's ring at 1.07 to 1.10 GHz. K from 1 to 300 GHz and the kick response at every
-corner are shown below (`make datasheet-plots`, extracted core).
+low-band component is the bench supply's ring at 1.07 to 1.26 GHz. The
+row on RFBA cell 1 of the core is taken at the four locked corners only,
+because signoff/core.toml has no tt_hot corner. K from 1 to 300 GHz and
+the kick response at every corner are shown below (`make datasheet-plots`,
+run of 2026-12-21 on commit 87389f0, extracted core).
 
 ![K and kick response](datasheet/stability.png)
 
@@ -164,16 +165,16 @@ The bias generator starts on a 10 ns and a 2 ns supply ramp and with its
 core held at zero at full supply. The start-up testbenches run 20 ns,
 trapezoidal at 0.2 ps, and judge the window from 15 to 20 ns.
 
-| parameter | limit | tt | slow_hot | slow_cold | fast_cold | view |
-|---|---|---|---|---|---|---|
-| start-up ripple, 2 ns ramp and held core (mV) | at most 1 | 0.04, 0.06 | 0.06, 0.09 | 0.10, 0.10 | 0.03, 0.04 | extracted |
-| supply current ratio, 2 ns ramp and held core | 0.9 to 1.1 | 0.996, 1.021 | 0.970, 1.038 | 0.969, 1.039 | 1.015, 1.014 | extracted |
-| RFBA cell 1 to 3 currents (mA) | 5.1 to 6.9 | 6.00 | 5.34 | 5.27 | 6.81 | extracted |
-| CE current (mA) | 8.5 to 11.5 | 10.02 | 8.88 | 8.84 | 11.37 | extracted |
-| lowest RFBA cell Vce (V) | at least 0.85 | 0.905 | 0.856 | 0.860 | 0.952 | extracted |
-| CE collector DC at 1.26 V (V) | at most 0.88 | 0.850 | 0.858 | 0.862 | 0.842 | extracted |
-| RFBA cell 1, 2 and 3 currents over 30 mismatch samples at tt (mA) | 4.4 to 7.6 | 4.95 to 7.59, 5.61 to 6.71, 5.40 to 6.76 | | | | extracted |
-| CE current over 30 mismatch samples at tt (mA) | 7.3 to 12.7 | 8.46 to 11.93 | | | | extracted |
+| parameter | limit | tt | tt_hot | slow_hot | slow_cold | fast_cold | view |
+|---|---|---|---|---|---|---|---|
+| start-up ripple, 2 ns ramp and held core (mV) | at most 1 | 0.05, 0.06 | 0.05, 0.09 | 0.06, 0.09 | 0.10, 0.10 | 0.03, 0.04 | extracted |
+| supply current ratio, 2 ns ramp and held core | 0.9 to 1.1 | 0.996, 1.021 | 0.985, 1.034 | 0.970, 1.038 | 0.969, 1.039 | 1.015, 1.014 | extracted |
+| RFBA cell 1 to 3 currents (mA) | 5.1 to 6.9 | 6.00 | 5.96 | 5.34 | 5.27 | 6.81 | extracted |
+| CE current (mA) | 8.5 to 11.5 | 10.02 | 9.94 | 8.88 | 8.84 | 11.37 | extracted |
+| lowest RFBA cell Vce (V) | at least 0.85 | 0.905 | 0.846 (missed) | 0.856 | 0.860 | 0.952 | extracted |
+| CE collector DC at 1.26 V (V) | at most 0.88 | 0.850 | 0.848 | 0.858 | 0.862 | 0.842 | extracted |
+| RFBA cell 1, 2 and 3 currents over 30 mismatch samples at tt (mA) | 4.4 to 7.6 | 5.05 to 7.68, 5.01 to 7.69, 4.54 to 7.39 |  |  |  |  | extracted |
+| CE current over 30 mismatch samples at tt (mA) | 7.3 to 12.7 | 8.64 to 11.71 |  |  |  |  | extracted |
 
 Each stage's replica in the bias generator is built of two separate
 npn13G2 instances, half a cell for the RFBA cells and a quarter of the
@@ -181,29 +182,35 @@ stage for the CE stage, so that the kit's area mismatch of one device does
 not move every cell together. The pair that shapes the reference's
 temperature law, QV and QS, is four separate instances a side with emitter
 degeneration for the same reason. Over the 30 samples the stage currents
-spread with a sigma of 0.66, 0.30, 0.39 and 1.00 mA in the CI run of section 5 (cells 1 to 3 and the
-CE stage), and the highest, cell 1 at 7.59 mA in one sample, comes from
-that cell's own two HBTs.
+spread with a sigma of 0.61, 0.62, 0.57 and 0.75 mA in the CI run of
+section 5 (cells 1 to 3 and the CE stage). In sample 8 all three cells run
+high, at 7.68, 7.69 and 7.39 mA, against a replica current of 3.06 mA, so
+cells 1 and 2 miss the 7.6 mA row there. The sample set is the one of the
+present netlist, because the damping resistor of match_3o lies ahead of
+bias_gen in it and moved every later mismatch draw. On the draws before
+it the highest cell current was 7.59 mA.
 
 ### 8.1 Trim
 
 The trim pins short rppd segments of the PTAT resistor. Only part of the
 reference follows the PTAT current, so the four codes move the stage
 currents by a few percent and cannot recentre a slow corner. The table
-below gives the codes at tt and the spread over the sign-off corners (trim
-record, `make record-trim`, extracted core). Every other figure of this
+below gives the codes at tt and the spread over the sign-off corners and
+tt_hot (trim record of 2026-12-21 on commit 87389f0, `make record-trim`,
+extracted core). Every other figure of this
 datasheet is taken at code 00.
 
 | code (trim1 trim0) | reference (uA) | RFBA cells (mA) | CE (mA) | power (mW) | lowest S21, 130 to 150 GHz (dB) | S21 at 140 GHz (dB) | highest collector peak at 1.26 V (V) |
 |---|---|---|---|---|---|---|---|
-| 00 | 49.6 | 6.00 | 10.02 | 41.5 | 11.80 | 16.20 | 1.438 |
-| 01 | 51.3 | 6.07 | 10.14 | 42.0 | 11.85 | 16.26 | 1.437 |
-| 10 | 53.5 | 6.16 | 10.29 | 42.6 | 11.92 | 16.33 | 1.434 |
-| 11 | 55.5 | 6.24 | 10.42 | 43.2 | 11.98 | 16.40 | 1.432 |
+| 00 | 49.6 | 6.00 | 10.02 | 41.5 | 12.55 | 16.27 | 1.440 |
+| 01 | 51.3 | 6.07 | 10.14 | 42.0 | 12.60 | 16.33 | 1.438 |
+| 10 | 53.5 | 6.16 | 10.29 | 42.6 | 12.67 | 16.39 | 1.436 |
+| 11 | 55.5 | 6.24 | 10.42 | 43.2 | 12.73 | 16.45 | 1.436 |
 
-Over the sign-off corners code 11 raises the reference by 10.6 to 12.5
-percent and the stage currents by 3.4 to 4.5 percent. At slow_hot it
-lowers the band minimum from 5.48 to 5.39 dB. At fast_cold codes 10 and 11
+Over the sign-off corners and tt_hot code 11 raises the reference by 10.5
+to 12.5 percent and the stage currents by 3.4 to 4.5 percent. At slow_hot
+it lowers the band minimum from 5.04 to 4.94 dB, and at tt_hot it raises
+it from 11.03 to 11.23 dB. At fast_cold codes 10 and 11
 take the cells to 6.96 and 7.04 mA and the CE stage to 11.63 and 11.76 mA,
 over the windows of their corner rows, so the trim is meant for the slow
 and typical corners. Every collector peak stays under 1.5 V at every code
@@ -214,7 +221,8 @@ and corner.
 The noise figure at 140 GHz is given two ways below: by the cascade formula
 in the model, each block taken at the source impedance that the blocks ahead
 of it present, and by ngspice's .noise on the whole amplifier, which is an
-estimate (`make datasheet-plots`, extracted core).
+estimate (`make datasheet-plots`, run of 2026-12-21 on commit 87389f0,
+extracted core).
 
 ![Noise figure at 140 GHz](datasheet/noise.png)
 
@@ -236,13 +244,14 @@ curves their corners.
 The model cascades the scikit-rf two-ports of the four stages, each reduced
 from its four-port block run with its own L_p and series branch, with the
 five networks and eight lines. Its S21 at 140 GHz lies within 0.08 to 0.11
-dB of the whole amplifier at the four corners. The gain budget record
-(`make record-budget`) splits the model's S21 at each corner's band
+dB of the whole amplifier at the five corners. The gain budget record
+(`make record-budget`, run of 2026-12-21 on commit 87389f0) splits the model's S21 at each corner's band
 minimum into the stages' MAG, the loss to mismatch between them and the
 dissipation in the sections and lines.
 
 Two records too long for CI run the model and the whole amplifier over wider
-ranges, both on commit 8291268. With every inductor's Q at 140 GHz swept
+ranges, both on commit 8291268, before the present networks, and neither
+has been run on this design. With every inductor's Q at 140 GHz swept
 from 10 to 20 (`make record-inductor-q`), S21 at 140 GHz at tt moves from
 13.01 to 17.85 dB, and the model stays within 0.15 dB of it at every
 corner. Over 100 samples of the kit's statistical process libraries at tt
@@ -263,16 +272,19 @@ schematic (`signoff run signoff/core.toml`, SIGNOFF PASS).
 ## 13 Unmet items
 
 The items below are not met. Each stands on the pending list with its best
-figure, except the stretch row, which signoff prints as missed.
-`make release` of 2026-12-20 in a fresh clone of commit 5b461ad ended in
-SIGNOFF PASS on the core and in SIGNOFF OPEN on the amplifier, where
-s21_band at slow_hot, out of reach with its three records, is the only
-open item.
+figure, except the stretch row, which signoff prints as missed. In the CI
+run of section 5 the amplifier's configuration fails s21_band at slow_hot,
+out of reach with its three records, and cell_vce at tt_hot, which is not
+out of reach and so holds a release. `make release` was last run on commit
+5b461ad, before the present networks and the tt_hot corner, and has not
+been run on this design.
 
 | item | best figure | reason |
 |---|---|---|
-| lowest S21, 130 to 150 GHz | 5.48 dB at slow_hot | Out of reach. It binds at 150 GHz, where the four stages' MAG sums to 14.22 dB, 7.24 dB is lost to mismatch between the stages and 1.36 dB in the sections and lines (gain budget record). The three out-of-reach records of the network search moved slow_hot from 4.25 to at most 5.78 dB (model) with tt, slow_cold and fast_cold at their rows. |
-| lowest S21, 130 to 150 GHz, crossed corners | 8.73 dB at slow_cold_fast_rc, 5.54 dB at slow_hot_fast_rc | cap_cmim at its low end lifts every stage's gain peak away from 130 GHz. The crossed corners with slow HBTs at 85 C are bound as slow_hot is. |
+| lowest S21, 130 to 150 GHz | 5.04 dB at slow_hot | Out of reach. It binds at 150 GHz, where the four stages' MAG sums to 14.01 dB, 7.55 dB is lost to mismatch between the stages and 1.28 dB in the sections and lines (gain budget record). The three out-of-reach records of the network search moved slow_hot from 5.63 to at most 5.50 dB (model) with tt, tt_hot, slow_cold and fast_cold at their rows. |
+| lowest S21, 130 to 150 GHz, crossed corners | 9.49 dB at slow_cold_fast_rc, 5.30 dB at slow_hot_fast_rc | cap_cmim at its low end lifts every stage's gain peak away from 130 GHz. The crossed corners with slow HBTs at 85 C are bound as slow_hot is. |
+| RFBA cell 1 and 2 currents over 30 mismatch samples | 7.68 and 7.69 mA in sample 8 | All three cells run high against a replica current of 3.06 mA. The cell currents spread with a sigma of about 0.6 mA, which puts the 7.6 mA row only about 2.4 sigma over 6 mA. |
+| lowest RFBA cell Vce | 0.846 V at tt_hot | The cells draw their typical current through R_C at 1.14 V. The R_C that lifts it takes cell 1 over its 6.9 mA row at fast_hot_high. |
 | K of an RFBA cell alone, crossed corners | 0.937 (cell) and 0.991 (cell 1 of the core) at fast_cold_slow_rc | Fast HBTs with cap_cmim and rppd at their high end. The whole amplifier stays stable there (lowest K 28.9, kick growth 0, crossed-corner record of commit 5b461ad). The embedding that restores the cell takes its collectors at fast_cold over the 1.5 V peak row. |
 | lowest RFBA cell Vce, crossed corners | 0.837 V at fast_hot_low | A shorter R_C lifts it but takes the cell currents over 6.9 mA at fast_hot_high. |
-| 3-dB bandwidth (stretch) | 19.54 GHz at tt | The cascade is sized for the band gain at every corner; a flat 30 GHz span would take gain from the band edges at slow_hot. |
+| 3-dB bandwidth (stretch) | 20.90 GHz at tt | The cascade is sized for the band gain at every corner; a flat 30 GHz span would take gain from the band edges at slow_hot. |

@@ -732,22 +732,52 @@ present design's block runs, differs from those in the last digits of the
 stages' bias coupling, so its differential evolution took another path.
 Its attempt 5 ends at 11.15, 11.26 and 5.14 dB at tt_hot, slow_cold and
 slow_hot, and the design's own values read 11.15, 11.24 and 5.18 dB on the
-same block runs (model). D moves the three interstage sections by a few percent, the input series
-inductor from 51.7 to 48.6 pH, the output shunt inductor from 57.0 to
+same block runs (scratch evaluation, model). D moves the three interstage
+sections by a few percent, the input series inductor from 51.7 to 48.6 pH, the output shunt inductor from 57.0 to
 58.4 pH and L_s from 36.5 to 36.9 pH, and takes the cell 3 base feed
 inductor of match_3o from 341 to 658 pH, where the band gain moved little
 between 550 and 990 pH. The bias replica's RERF stays sized for 36.5 pH,
 5 mohm under twice L_s's DC resistance, which moves a stage current by
 well under 0.1 percent.
 
-At 85 C the band minimum is now 11.05, 11.18 and 11.30 dB at 1.14, 1.20 and
-1.26 V, and 12.49 and 12.65 dB at tt at 1.14 and 1.26 V (`signoff sim` of
-sparam with `--at`, extracted core). slow_hot's band minimum fell from
-5.48 to 5.05 dB, and the listed crossed figures moved from 6.58, 5.54 and
-6.84 dB to 6.16, 5.31 and 6.50 dB at slow_hot_high, slow_hot_fast_rc and
-fast_mos_slow_hbt, each by less than a tenth, and from 8.73 to 9.50 dB at
-slow_cold_fast_rc (Touchstone files of `make touchstone` on commit
-15910cf).
+In the CI run of commit d155d6b the kick testbench could not judge the
+low band of one of the 30 samples at tt (sample 26). A ring at 11.77 GHz,
+which decayed to 0.075 every 0.9 ns at every node, left 17 pV unfitted at
+the CE collector, over the 10 pV floor, so kick_low_band_mismatch had no
+figure there. The ring is match_3o's shunt inductor, now 658 pH, with the
+0.34 pF cell 3 base decoupling C2, damped only by the inductor's own
+resistance. At 341 pH it sat at 14 to 15 GHz and the stages damped it
+(finding 41 of the design review), but 341 pH costs 0.27 dB at tt_hot
+(scratch evaluation, model). A 10 ohm rppd in series with C2 damps it, and
+the slowest low-band component is the supply's 1.10 GHz ring again, at
+0.067 to 0.082 every 0.9 ns over the 30 samples (kick testbench on a
+scratch copy, extracted core). A 20 ohm one cost 0.03 dB at tt_hot, the
+10 ohm one costs 0.02 dB. The network search's base3 section in
+koulane/networks.py leaves the resistor out, so its figures read about
+0.02 dB high there.
+
+With the resistor the band minimum at 85 C is 11.03, 11.16 and 11.29 dB at
+1.14, 1.20 and 1.26 V, and 12.47 and 12.64 dB at tt at 1.14 and 1.26 V
+(`signoff sim` of sparam with `--at`, extracted core). slow_hot's band
+minimum fell from 5.48 to 5.04 dB, and the listed crossed figures moved
+from 6.58, 5.54 and 6.84 dB to 6.14, 5.30 and 6.49 dB at slow_hot_high,
+slow_hot_fast_rc and fast_mos_slow_hbt, each by less than a tenth, and from
+8.73 to 9.49 dB at slow_cold_fast_rc (Touchstone files of `make
+touchstone` on commit 87389f0). The gain budget record (`make
+record-budget` on commit 87389f0, model) gives 14.82 dB of stage MAG,
+2.24 dB lost to mismatch and 1.46 dB dissipated at tt_hot and 130 GHz, and
+14.01, 7.55 and 1.28 dB at slow_hot and 150 GHz.
+
+The kit draws each device's mismatch in netlist order, and the resistor
+lies ahead of bias_gen, so the CI run of commit 87389f0 drew every later
+sample anew. In its sample 8 cells 1, 2 and 3 drew 7.68, 7.69 and 7.39 mA
+against a replica current of 3.06 mA, over the 7.6 mA row of cells 1 and
+2, where the draws before gave at most 7.59 mA (bias testbench over 30
+samples, extracted core). The spread, a sigma of 0.61 mA for cell 1, is
+the bias generator's own, and section 3.17 records the attempts at it. The
+two rows stand on the pending list. No device was moved to put the old
+draws back, because that would choose the sample set instead of narrowing
+the spread.
 
 The new corner also shows the lowest cell Vce at 0.846 V at tt_hot, under
 the 0.85 V row, because the cells draw their typical current through R_C
