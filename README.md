@@ -281,22 +281,23 @@ CI prints. They are listed in the table below.
 | koulane:spec:cell1_current_mismatch, koulane:spec:cell2_current_mismatch | 7.68 and 7.69 mA in sample 8 of 30 at tt, where all three cells run high against a replica current of 3.06 mA; the damping resistor of match_3o moved every later mismatch draw, and on the draws before it the highest cell current was 7.59 mA |
 | koulane:spec:cell_vce | 0.846 V at tt_hot, where the cells draw their typical current through R_C at 1.14 V; the R_C that lifts it takes cell 1 over its 6.9 mA row at fast_hot_high |
 | crossed:spec:s21_band | 9.49 dB at slow_cold_fast_rc, because cap_cmim at its low end lifts every stage's gain peak away from 130 GHz, and 5.30 to 6.49 dB at the three crossed corners with slow HBTs at 85 C |
-| crossed:spec:cell_stability, crossed_core:spec:core_cell_stability | 0.937 and 0.991 at fast_cold_slow_rc; the embedding that restores them takes the cell collectors at fast_cold over the 1.5 V peak row |
+| crossed:spec:cell_stability, crossed_core:spec:core_cell_stability | 1.005 and 1.035 at fast_cold_slow_rc; the embedding that restores them takes the cell collectors at fast_cold over the 1.5 V peak row |
 | crossed:spec:cell_vce | 0.837 V at fast_hot_low, 0.843 V at fast_cold_low and 0.847 V at slow_hot_fast_rc; a shorter R_C lifts it but takes the cell currents over 6.9 mA at fast_hot_high |
+| crossed:spec:kick_low_band | no figure: at fast_cold_low the low-band fit leaves 16 nV unfitted at cell 1's base, so the 1 to 20 GHz figure is withheld; elsewhere the slowest component is the supply's ring at 0.060 to 0.084 every 0.9 ns; the cause is not found yet |
 | power_stage, pa_bias, balun_in, balun_out, match_pa_in, match_pa_out, rail, ipa_leg, koulane_tx, cn_textbook | the transmitter chain's blocks, its top level and configuration, and its planted fault, not built yet |
 | koulane_tx:spec:tx_gain_140 and the thirteen other rows of the chain | the chain's rows, whose configuration and testbenches are not written yet |
 | bias_gen_layout, decap_layout, bias_gen_layout_fault | bias_gen and decap, not drawn yet, and the bias generator's planted layout fault |
 
 The crossed rows come from the crossed-corner record (`make record-crossed`
-at commit 5b461ad, extracted core), which runs each block's shortest
+at commit c755c6e, extracted core), which runs each block's shortest
 testbench outside CI at ten corners that cross process, supply,
 temperature, passives, and the MOS against the HBTs
 (benches/crossed_corners.toml). Their keys name the configurations
 benches/crossed.toml and benches/crossed_core.toml, which add those corners
 to signoff/koulane.toml and signoff/core.toml. Design notes section 8 gives
-each one's cause and the mends that were tried. The kick growth at the
-crossed corners, listed before, now reads 0 at all ten (design notes 8.5),
-and cell Vce at slow_cold_fast_rc is now met (0.850 V).
+each one's cause and the mends that were tried. The kick growth above
+20 GHz reads 0 at all ten, and cell Vce at slow_cold_fast_rc is met
+(0.850 V).
 
 The stretch row bw3db is missed (20.90 GHz at tt against 30 GHz). A stretch
 row gates nothing, so it is not on the pending list, and signoff prints it

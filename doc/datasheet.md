@@ -68,7 +68,7 @@ Ten crossed corners were also run once, outside sign-off: slow and fast
 transistors at the other end of the supply and at both temperatures,
 resistors and capacitors at the opposite end from the transistors, and the
 MOS devices at the opposite end from the HBTs. Their figures are in the
-crossed-corner record (`make record-crossed` at commit 5b461ad, extracted
+crossed-corner record (`make record-crossed` at commit c755c6e, extracted
 core), and the rows they miss are listed in section 13.
 
 ## 5 Electrical characteristics
@@ -285,6 +285,7 @@ been run on this design.
 | lowest S21, 130 to 150 GHz, crossed corners | 9.49 dB at slow_cold_fast_rc, 5.30 dB at slow_hot_fast_rc | cap_cmim at its low end lifts every stage's gain peak away from 130 GHz. The crossed corners with slow HBTs at 85 C are bound as slow_hot is. |
 | RFBA cell 1 and 2 currents over 30 mismatch samples | 7.68 and 7.69 mA in sample 8 | All three cells run high against a replica current of 3.06 mA. The cell currents spread with a sigma of about 0.6 mA, which puts the 7.6 mA row only about 2.4 sigma over 6 mA. |
 | lowest RFBA cell Vce | 0.846 V at tt_hot | The cells draw their typical current through R_C at 1.14 V. The R_C that lifts it takes cell 1 over its 6.9 mA row at fast_hot_high. |
-| K of an RFBA cell alone, crossed corners | 0.937 (cell) and 0.991 (cell 1 of the core) at fast_cold_slow_rc | Fast HBTs with cap_cmim and rppd at their high end. The whole amplifier stays stable there (lowest K 28.9, kick growth 0, crossed-corner record of commit 5b461ad). The embedding that restores the cell takes its collectors at fast_cold over the 1.5 V peak row. |
+| K of an RFBA cell alone, crossed corners | 1.005 (cell) and 1.035 (cell 1 of the core) at fast_cold_slow_rc | Fast HBTs with cap_cmim and rppd at their high end. The whole amplifier stays stable there (lowest K 38.1, kick growth 0, crossed-corner record of commit c755c6e). The embedding that restores the cell takes its collectors at fast_cold over the 1.5 V peak row. |
+| kick low band, crossed corners | no figure at fast_cold_low | The low-band fit leaves 16 nV unfitted at cell 1's base there, so the 1 to 20 GHz figure is withheld. The growth above 20 GHz is 0 at all ten crossed corners. The cause is not found yet. |
 | lowest RFBA cell Vce, crossed corners | 0.837 V at fast_hot_low | A shorter R_C lifts it but takes the cell currents over 6.9 mA at fast_hot_high. |
 | 3-dB bandwidth (stretch) | 20.90 GHz at tt | The cascade is sized for the band gain at every corner; a flat 30 GHz span would take gain from the band edges at slow_hot. |

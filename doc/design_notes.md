@@ -1261,3 +1261,17 @@ the testbench read 0.003 at tt and 0.008 at fast_cold and passed the fault.
 The low band is now taken out only at a node whose fit leaves no more than
 the floor unfitted, the same test that decides whether its low band can be
 judged, and the fault reads 1.466 and 1.743 (section 5.2).
+
+### 8.6 Kick low band not judged at fast_cold_low
+
+On the networks of section 4.14 the crossed-corner record (`make
+record-crossed` on commit c755c6e, extracted core) has no kick_low_band
+figure. At fast_cold_low the low-band fit leaves 16 nV unfitted at cell
+1's base and 174 pV at cell 2's, over the 10 pV floor, so the kick
+testbench withholds its 1 to 20 GHz figure, and signoff prints none for
+the bench at the other nine corners. There the slowest component is the
+supply's ring at 1.07 to 1.13 GHz, decaying to 0.060 to 0.084 every
+0.9 ns, and at fast_cold_low the other nodes show the same ring at 0.054.
+The growth above 20 GHz is 0 at all ten corners. The content at cell 1's
+base has not been read yet, so its cause is open and the row stands on the
+pending list.
