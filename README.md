@@ -91,9 +91,16 @@ of commit 87389f0 with an empty HOME (211 tests). `signoff run
 signoff/core.toml` ended in SIGNOFF PASS. `signoff run
 signoff/koulane.toml` failed four items: s21_band at slow_hot, which stands
 out of reach with its three records, cell_vce at tt_hot, and the cell 1 and
-cell 2 currents in one of the 30 mismatch samples. The two current rows
-were added to the pending list after that run, and later commits change
-documents and the pending list only. The drawn core's extracted netlist
+cell 2 currents in one of the 30 mismatch samples. With the two current
+rows on the pending list, the `.ci/run` of commit c755c6e, which differs
+only in documents, passed in 32 min 39 s, and `signoff run
+signoff/koulane.toml` ended in SIGNOFF OPEN with all three planted faults
+caught. Its build extracted the core's elements in another order, so its
+transient figures differ from those below in their last digits (collector
+peaks within 0.3 mV), except the kick's low band at fast_cold (0.210
+against 0.116) and over the 30 samples (0.068 to 0.154). It took 157.0 CPU minutes of user time and 1.8 of
+system time. Later commits change documents and the pending list's
+crossed rows only. The drawn core's extracted netlist
 (Magic, capacitance only, every drawn HBT one device, made by `make
 layout`) takes the place of spice/core.spice, and the netlist that signoff
 simulates holds its 8 npn13G2 (six of Nx = 2, two of Nx = 4). The model
