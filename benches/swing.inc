@@ -2,21 +2,7 @@
 * swing.inc
 * Collector peaks and DC under 0 dBm drive
 * ----------------------------------------------------------------------------
-.include spice/core.spice
-.include spice/koulane.spice
-.include benches/testbed.inc
-
-* supply feed and trim pins
-vsupply vsupply 0 {vdd}
-xfeed   vsupply vcc supply_feed
-xtrim   trim0 trim1 trim_default
-
-* 0 dBm available from 50 ohm is 0.632 V open-circuit amplitude
-vsource source 0 dc 0 sin(0 0.632 {drive_frequency} 0 0 0)
-rsource source rf_in 50
-xload   rf_out term50
-
-xamp rf_in rf_out vcc 0 trim0 trim1 koulane
+.include benches/drive.inc
 
 * The bias nodes settle electrically within about 2 ns under drive. The
 * 5 to 11 ns thermal tail of the HBTs is left out, so the peaks are taken

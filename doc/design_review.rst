@@ -379,3 +379,10 @@ that covers it. Severity is blocker (the design cannot meet its rows), serious
      - serious
      - Corner tt_hot added; networks and L_s resized with it held.
      - s21_band and s21_band_met at tt_hot
+   * - 43
+     - The swing testbench's 0.2 ps step read the CE collector peak at
+       130 GHz, fast_cold and 1.26 V at 1.456 V, and finer steps at up to
+       1.517 V.
+     - minor
+     - CE R_C 40.3 ohm, output shunt inductor 62 pH.
+     - vc_peak_resolved_130 at fast_cold

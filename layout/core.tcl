@@ -26,7 +26,7 @@ set table {
     ce_cp      cap_cmim   2.51    2.51    -
     ce_rd      rppd       2       1.2     -
     ce_cd      cap_cmim   6.03    6.03    -
-    ce_rc      rppd       24      3.33    -
+    ce_rc      rppd       24      3.45    -
     ce_cvf     cap_cmim   36.5    36.5    -
     ce_cvb     cap_cmim   20      20      -
 }

@@ -117,7 +117,7 @@ about 1.6 ns at 10 mA). The stage alone drops under K = 1 below
 shunt inductors short its ports.} 1510 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 -200 0 0 {name=RC
 w=24e-6
-l=3.33e-6
+l=3.45e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -125,11 +125,12 @@ b=0
 m=1}
 C {devices/lab_pin.sym} 200 -230 0 0 {name=l21 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 200 -170 0 0 {name=l22 sig_type=std_logic lab=vcf}
-T {R_C of 39 ohm drops about 0.4 V at 10 mA. The bias current goes as
-1 / R of rppd, so the drop tracks the process, and the collector stays
-under 0.88 V at 1.26 V at every corner (0.86 V at slow_cold, bias bench),
-since the stage clips and swings to about 2 Vc - 0.31 V. That leaves 0.74 V
-at slow_hot. The 24 um width carries 11.5 mA at 0.5 mA per um.} 160 -140 0 0 0.2 0.2 {}
+T {R_C of 40.3 ohm drops about 0.4 V at 10 mA. The bias current goes as
+1 / R of rppd, so the drop tracks the process. Under full drive the stage
+clips, and its collector peaks about 0.64 V over its DC, so R_C holds the
+DC at 0.83 V at fast_cold and 1.26 V. Each 0.04 um of length lowers the
+130 GHz peak there by about 5 mV and the band gain at tt_hot by 0.012 dB.
+That leaves 0.73 V at slow_hot. The 24 um width carries 11.5 mA at 0.5 mA per um.} 160 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 650 -200 0 0 {name=CVF
 model=cap_cmim
 w=36.5e-6

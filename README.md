@@ -76,7 +76,8 @@ measured beside other runs.
 | startup_ramp2 | 2 ns supply ramp, as startup | as startup | about 135 s |
 | startup_held | full supply with the bias core held at zero, as startup | as startup | about 135 s |
 | bias | .op pinned by .nodeset, also over 30 samples | stage currents, Vce, CE collector DC, cell 3 ratio | 4 s |
-| swing, swing_130, swing_150 | 0 dBm at 140, 130 and 150 GHz, one body in benches/swing.inc, 3 ns, trapezoidal (the thermal tail is left out) | vc_peak_v, and each collector's peak and its DC over the last 0.5 ns | 55 to 74 s |
+| swing, swing_130, swing_150 | 0 dBm at 140, 130 and 150 GHz on the driven amplifier of benches/drive.inc, 3 ns, trapezoidal at 0.2 ps and reltol 1e-4 (the thermal tail is left out) | vc_peak_v, and each collector's peak and its DC over the last 0.5 ns | 55 to 74 s |
+| swing_resolved | 0 dBm at 130 GHz at fast_cold and 1.26 V, 2 ns at 0.025 ps, then at 0.0125 ps, trapezoidal at reltol 1e-6 | vc_peak_bound_v, the higher peak plus the spread between the steps, and the CE collector's peak and DC at each step | about 850 s |
 | noise | .noise at 140 GHz | nf_db (an estimate) | 3 s |
 | cell | one RFBA cell from 1 to 300 GHz and its bare HBT pair | k_min, MAG at 130, 140 and 150 GHz, Gma peak, eq_error_db, area_s21_db | 6 s |
 | ce | the CE stage of the core from 1 to 300 GHz | k_min, MAG at 130, 140 and 150 GHz, Gma peak | 4 s |

@@ -785,6 +785,77 @@ at 1.14 V (bias testbench, extracted core). Section 8.2 gives the window
 of R_C, which this corner narrows further, and the row stands on the
 pending list.
 
+### 4.15 CE collector peak read at a coarse step
+
+With 0 dBm available at 130 GHz at fast_cold and 1.26 V, the CE stage
+clips, and its collector peaks about 0.64 V over its DC under drive. That
+DC sits over the 0.842 V operating point, because the clipped stage draws
+less collector current on average and its base takes rectified current
+through R_B and R_S. The swing testbenches (0.2 ps, reltol 1e-4) read the
+peak at 1.456 V on DC 0.818 V. Scratch copies of the swing_130 deck on the
+extracted core of commit d53da69, with the peak over the last 0.5 ns of
+2 or 2.5 ns, read it as follows.
+
+| step (ps) | trapezoidal, reltol 1e-5 (V) | trapezoidal, reltol 1e-6 (V) | gear, reltol 1e-6 (V) |
+|---|---|---|---|
+| 0.1 |  | 1.502 |  |
+| 0.05 | 1.486 | 1.502 | 1.498 |
+| 0.025 | 1.497 | 1.502 | 1.498 |
+| 0.02 |  | 1.502 |  |
+| 0.015 |  | 1.506 |  |
+| 0.0125 | 1.507 | 1.508 | 1.504 |
+| 0.00625 |  | 1.517 |  |
+
+The rows at reltol 1e-5 and 1e-6 use an abstol of 1e-14 and 1e-15 A and a
+vntol of 1e-8 and 1e-9 V. Down to 0.02 ps at reltol 1e-6 the step is set by
+the truncation error and not by the maximum step, so the figure stays put,
+and below that it rises by 6 to 8 mV at each halving with either method.
+The rise is not thermal, because it is the same with self-heating off
+(1.492, 1.500 and 1.508 V at 0.05, 0.025 and 0.0125 ps, reltol 1e-5), and
+a 4 ns run moves the peak by under 2 mV after 2 ns. It is not the
+quasi-saturation charge either, because qco 1000 times larger gives the
+same figures to 0.01 mV. Its cause is not found, and no step-converged
+figure has been shown. The swing_resolved testbench therefore reads the
+peak at 0.025 and 0.0125 ps at reltol 1e-6 and adds the spread between the
+two, and row vc_peak_resolved_130 holds that sum under 1.5 V.
+
+Three attempts lowered the peak. Each was read on scratch copies, with
+the peak at reltol 1e-6 and a step of 0.025 to 0.1 ps, where it does not
+depend on the step, and the band minimum from the sparam testbench
+(extracted core).
+
+| attempt | change | CE peak (V) | band minimum at tt_hot (dB) | at slow_hot (dB) |
+|---|---|---|---|---|
+| before | | 1.502 | 11.03 | 5.04 |
+| 1 | R_C from 39.0 to 42.0 ohm (3.61 um) | 1.469 | 10.94 | 4.93 |
+| 2 | R_B from 1.14 to 0.58 kohm, with the CE replica's base resistors scaled to match | 1.489 | 10.95 | 4.93 |
+| 3 | R_C of 40.3 ohm (3.45 um) and the output shunt inductor from 58.4 to 62 pH | 1.471 | 11.02 | 4.96 |
+
+Attempts 1 and 2 take tt_hot under its 11 dB row, which holds there
+now, so they were left out. In attempt 3 each 0.04 um of R_C
+lowers the peak by about 5 mV and the band minimum at tt_hot by 0.012 dB,
+and each pH of the shunt inductor gains 0.006 dB at tt_hot and costs
+0.008 dB at slow_hot, while it also lowers the peak. R_C alone at 3.45 um
+gave 1.488 V and 10.997 dB at tt_hot. Attempt 3 is the design. At 0.025
+and 0.0125 ps the CE collector peaks at 1.471 and 1.478 V, a spread of
+7.7 mV, and at 0.00625 ps at 1.487 V. With 0 dBm at 150 GHz the cells
+peak at 1.479, 1.485 and 1.483 V (cells 1 to 3, 0.025 ps, 3 ns, reltol 1e-6) and at
+1.473, 1.492 and 1.486 V at 0.0125 ps, and at 140 GHz the highest peak is 1.431 V
+(CE, 0.0125 ps). Cell 2's 1.492 V at 150 GHz lies 7.7 mV under 1.5 V,
+no more than the 130 GHz spread, and its own spread between the two steps
+is 7.6 mV, so at 150 GHz the peak is not shown under 1.5 V by more than
+the spread. Over the 3 ns run that peak still falls by about 3 mV every
+0.5 ns. The 150 GHz drive at the two steps takes about 25 minutes, more
+than CI's time allows beside the 130 GHz row, so it is not a row yet and
+stands on the pending list. The swing testbenches read 1.426, 1.425 and 1.472 V at
+130, 140 and 150 GHz (`signoff sim` at fast_cold and 1.26 V, extracted
+core). The CE collector DC at 1.26 V falls to 0.830 V at fast_cold and is
+at most 0.850 V (slow_cold), and the CE stage's Vce at slow_hot falls from
+0.74 to 0.73 V (bias testbench, extracted core).
+
+The network search record was not rerun. Its attempt 5 holds the output
+shunt inductor at 58.4 pH and the CE stage at R_C of 39 ohm.
+
 ## 5 Stability
 
 ### 5.1 The first cut oscillates at 172 GHz
