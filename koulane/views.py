@@ -319,7 +319,14 @@ def trim_record(output, jobs):
         lines += [f"The highest peak reaches {PEAK_LIMIT:g} V or more with code "
                   f"{', '.join(over)}.", ""]
     else:
-        lines += [f"Every peak stays under {PEAK_LIMIT:g} V.", ""]
+        lines += [f"Every peak stays under {PEAK_LIMIT:g} V in these runs.", ""]
+    lines += ["These testbenches step at 0.2 ps with reltol 1e-4, which reads the clipping CE "
+              "collector low at 130 GHz. At fast_cold, 1.26 V and code 00 the swing_resolved "
+              "testbench reads that peak at 0.025 and 0.0125 ps with reltol 1e-6 and adds the "
+              "spread between them, and at 150 GHz cell 2's peak is not shown under "
+              f"{PEAK_LIMIT:g} V by more than that spread (Koulane design notes, section 4.15). "
+              "The other codes raise every stage current, which lowers each collector's DC, and "
+              "were not run at the finer steps.", ""]
     lines += ["## Failures", ""]
     lines += [f"- {failure}" for failure in failures] or ["None of the runs failed."]
     output.parent.mkdir(parents=True, exist_ok=True)
