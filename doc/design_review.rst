@@ -200,7 +200,7 @@ that covers it. Severity is blocker (the design cannot meet its rows), serious
        1.26 V and swing past 1.5 V when it clips.
      - blocker
      - The CE collector DC is held at 0.88 V or less at 1.26 V (R_C of
-       39 ohm), and the 0.85 V rule applies to the RFBA cells only.
+       40.3 ohm), and the 0.85 V rule applies to the RFBA cells only.
      - row ce_collector_dc (bias testbench at 1.26 V, every corner); vc_peak
    * - 18
      - Gear damps a 170 GHz mode by about a factor of 2 per ns at 0.2 ps,

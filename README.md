@@ -88,20 +88,19 @@ measured beside other runs.
 ## 3 Results
 
 Every figure below comes from the `.ci/run` of 2026-12-21 in a fresh clone
-of commit 87389f0 with an empty HOME (211 tests). `signoff run
-signoff/core.toml` ended in SIGNOFF PASS. `signoff run
-signoff/koulane.toml` failed four items: s21_band at slow_hot, which stands
-out of reach with its three records, cell_vce at tt_hot, and the cell 1 and
-cell 2 currents in one of the 30 mismatch samples. With the two current
-rows on the pending list, the `.ci/run` of commit c755c6e, which differs
-only in documents, passed in 32 min 39 s, and `signoff run
-signoff/koulane.toml` ended in SIGNOFF OPEN with all three planted faults
-caught. Its build extracted the core's elements in another order, so its
-transient figures differ from those below in their last digits (collector
-peaks within 0.3 mV), except the kick's low band at fast_cold (0.210
-against 0.116) and over the 30 samples (0.068 to 0.154). It took 157.0 CPU minutes of user time and 1.8 of
-system time. Later commits change documents and the pending list's
-crossed rows only. The drawn core's extracted netlist
+of commit c0d088b with an empty HOME (211 tests). It passed in 41 min
+23 s and took 168.6 CPU minutes of user time and 1.9 of system time, with
+the trim, Touchstone and gain budget records running beside it for its
+last 20 minutes. `signoff run signoff/core.toml` ended in SIGNOFF PASS,
+and `signoff run signoff/koulane.toml` ended in SIGNOFF OPEN with all
+three planted faults caught. It failed four items, all on the pending list:
+s21_band at slow_hot, which stands out of reach with its three records,
+cell_vce at tt_hot, and the cell 1 and cell 2 currents in one of the 30
+mismatch samples. Later commits change documents, records, the pending
+list and the trim record's wording in koulane/views.py, on which
+`make test` passed its 211 tests. Two builds of one commit extract the core's parasitic
+capacitors in another order, which moves transient figures in their last
+digits. The drawn core's extracted netlist
 (Magic, capacitance only, every drawn HBT one device, made by `make
 layout`) takes the place of spice/core.spice, and the netlist that signoff
 simulates holds its 8 npn13G2 (six of Nx = 2, two of Nx = 4). The model
@@ -115,45 +114,46 @@ as their range. tt_hot is typical transistors and passives at 1.14 V and
 
 | row | limit | tt | tt_hot | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|---|
-| lowest S21, 130 to 150 GHz (dB) | at least 11 | 12.55 | 11.03 | 5.04 (out of reach) | 11.15 | 14.24 |
-| S21 at 140 GHz, 30 mismatch samples (dB) | at least 14 | 14.69 to 18.51 |  |  |  |  |
+| lowest S21, 130 to 150 GHz (dB) | at least 11 | 12.56 | 11.02 | 4.96 (out of reach) | 11.10 | 14.29 |
+| S21 at 140 GHz, 30 mismatch samples (dB) | at least 14 | 14.65 to 18.47 |  |  |  |  |
 | highest S11, 130 to 150 GHz (dB) | at most -6 | -10.20 | -10.06 | -8.61 | -9.16 | -6.36 |
-| highest S22, 130 to 150 GHz (dB) | at most -6 | -13.36 | -12.71 | -11.83 | -12.46 | -14.63 |
-| lowest K, 1 to 300 GHz | above 1 | 50.8 | 58.6 | 62.6 | 60.1 | 33.5 |
+| highest S22, 130 to 150 GHz (dB) | at most -6 | -12.67 | -12.03 | -11.25 | -11.94 | -14.65 |
+| lowest K, 1 to 300 GHz | above 1 | 50.6 | 58.3 | 62.6 | 59.9 | 33.3 |
 | highest determinant of S, 1 to 300 GHz | below 1 | 0.966 | 0.964 | 0.955 | 0.959 | 0.976 |
 | kick growth above 20 GHz, 0.9 ns apart | at most 0.1 | 0 | 0 | 0 | 0 | 0 |
 | start-up ripple, 10 ns ramp (mV) | at most 1 | 0.09 | 0.12 | 0.21 | 0.26 | 0.10 |
 | supply current at 20 ns over the operating point, 10 ns ramp | 0.9 to 1.1 | 0.979 | 0.969 | 0.947 | 0.927 | 1.007 |
-| DC power at 1.2 V (mW) | at most 50 | 41.5 |  |  |  |  |
-| peak collector voltage at 1.26 V, 0 dBm in at 140 GHz (V) | at most 1.5 | 1.401 | 1.398 | 1.366 | 1.372 | 1.425 |
+| DC power at 1.2 V (mW) | at most 50 | 41.4 |  |  |  |  |
+| peak collector voltage at 1.26 V, 0 dBm in at 140 GHz (V) | at most 1.5 | 1.401 | 1.398 | 1.365 | 1.371 | 1.425 |
 | noise figure at 140 GHz by .noise (dB, an estimate) | reported | 8.02 | 9.00 | 10.71 | 8.54 | 6.25 |
 | model S21 at 140 GHz against the transistors (dB) | at most 1 | 0.09 | 0.10 | 0.11 | 0.08 | 0.11 |
-| 3-dB bandwidth of S21, model (GHz), stretch | at least 30 | 20.90 (missed) |  |  |  |  |
-| output 1-dB compression at 140 GHz, model (dBm), stretch | at least -2 | 1.00 | -0.59 | -1.42 | 0.57 | 2.90 |
+| 3-dB bandwidth of S21, model (GHz), stretch | at least 30 | 20.98 (missed) |  |  |  |  |
+| output 1-dB compression at 140 GHz, model (dBm), stretch | at least -2 | 0.78 | -0.80 | -1.58 | 0.41 | 2.79 |
 | noise figure at 140 GHz by the cascade formula, model (dB) | reported | 8.00 | 8.96 | 10.64 | 8.51 | 6.24 |
 
 The project's own rows, in the same run, follow.
 
 | row | limit | tt | tt_hot | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|---|
-| lowest S21, 130 to 150 GHz, where s21_band is met (dB) | at least 11 | 12.55 | 11.03 |  | 11.15 | 14.24 |
+| lowest S21, 130 to 150 GHz, where s21_band is met (dB) | at least 11 | 12.56 | 11.02 |  | 11.10 | 14.29 |
 | K of one RFBA cell, 100 to 150 GHz (schematic cell) | at least 1.05 | 1.192 | 1.220 | 1.277 | 1.225 | 1.208 |
-| K of the CE stage of the core, 100 to 300 GHz | at least 1.05 | 1.493 | 1.634 | 1.790 | 1.546 | 1.289 |
+| K of the CE stage of the core, 100 to 300 GHz | at least 1.05 | 1.498 | 1.642 | 1.799 | 1.551 | 1.292 |
 | RFBA cell against the nodal embedding (dB) | at most 0.25 | 0.0008 | 0.0008 | 0.0007 | 0.0008 | 0.0008 |
-| kick, slowest component from 1 to 20 GHz, growth per 0.9 ns | at most 1 | 0.070 | 0.075 | 0.083 | 0.074 | 0.116 |
-| start-up ripple, 2 ns ramp and held core (mV) | at most 1 | 0.05, 0.06 | 0.05, 0.09 | 0.06, 0.09 | 0.10, 0.10 | 0.03, 0.04 |
+| kick, slowest component from 1 to 20 GHz, growth per 0.9 ns | at most 1 | 0.069 | 0.075 | 0.084 | 0.074 | 0.055 |
+| start-up ripple, 2 ns ramp and held core (mV) | at most 1 | 0.04, 0.06 | 0.05, 0.10 | 0.06, 0.09 | 0.10, 0.10 | 0.03, 0.04 |
 | supply current ratio, 2 ns ramp and held core | 0.9 to 1.1 | 0.996, 1.021 | 0.985, 1.034 | 0.970, 1.038 | 0.969, 1.039 | 1.015, 1.014 |
 | RFBA cell currents (mA), within 5 percent of 6 mA at tt | 5.1 to 6.9 | 6.00 | 5.96 | 5.34 | 5.27 | 6.81 |
-| CE current (mA), within 5 percent of 10 mA at tt | 8.5 to 11.5 | 10.02 | 9.94 | 8.88 | 8.84 | 11.37 |
+| CE current (mA), within 5 percent of 10 mA at tt | 8.5 to 11.5 | 10.01 | 9.93 | 8.87 | 8.83 | 11.34 |
 | lowest RFBA cell Vce (V) | at least 0.85 | 0.905 | 0.846 (missed) | 0.856 | 0.860 | 0.952 |
-| CE collector DC at 1.26 V (V) | at most 0.88 | 0.850 | 0.848 | 0.858 | 0.862 | 0.842 |
+| CE collector DC at 1.26 V (V) | at most 0.88 | 0.837 | 0.835 | 0.845 | 0.850 | 0.830 |
 | cell 3 over cell 1 current | 0.95 to 1.05 | 0.999 | 0.999 | 0.999 | 0.999 | 1.000 |
-| highest collector peak at 1.26 V, 0 dBm in at 130 GHz (V) | at most 1.5 | 1.376 | 1.356 | 1.292 | 1.321 | 1.456 |
-| highest collector peak at 1.26 V, 0 dBm in at 150 GHz (V) | at most 1.5 | 1.440 | 1.431 | 1.353 | 1.393 | 1.472 |
-| K over 30 mismatch samples | above 1 | 28.4 to 59.5 |  |  |  |  |
-| kick growth and low-band growth over 30 samples | at most 0.1, at most 1 | 0.000 to 0.000, 0.068 to 0.189 |  |  |  |  |
+| highest collector peak at 1.26 V, 0 dBm in at 130 GHz (V) | at most 1.5 | 1.349 | 1.328 | 1.290 | 1.294 | 1.426 |
+| highest collector peak at 1.26 V, 0 dBm in at 150 GHz (V) | at most 1.5 | 1.439 | 1.430 | 1.353 | 1.393 | 1.472 |
+| CE collector peak at 1.26 V, 0 dBm in at 130 GHz, higher of 0.025 and 0.0125 ps plus their spread (V) | at most 1.5 |  |  |  |  | 1.486 |
+| K over 30 mismatch samples | above 1 | 28.3 to 59.3 |  |  |  |  |
+| kick growth and low-band growth over 30 samples | at most 0.1, at most 1 | 0.000 to 0.000, 0.068 to 0.135 |  |  |  |  |
 | RFBA cell 1, 2 and 3 currents over 30 samples (mA) | 4.4 to 7.6 | 5.05 to 7.68, 5.01 to 7.69, 4.54 to 7.39 |  |  |  |  |
-| CE current over 30 samples (mA) | 7.3 to 12.7 | 8.64 to 11.71 |  |  |  |  |
+| CE current over 30 samples (mA) | 7.3 to 12.7 | 8.63 to 11.69 |  |  |  |  |
 | Q of ind_q15 and of a matched line at 140 GHz | 14 to 16 | 15.02, 15.07 |  |  |  |  |
 
 A kick growth of 0 means that every judged node's envelope above 20 GHz,
@@ -161,16 +161,23 @@ once the fitted low band is taken out, lies under the 10 pV floor in both
 windows while its peak lies more than 150 dB over it (154.3 to 158.9 dB at
 the five corners, 156.4 to 157.2 dB over the 30 samples), so a growing
 mode 60 dB under the kick's response would rise over the floor. The kick
-response rings at 146.1, 144.8, 140.8, 142.7 and 151.7 GHz in its first
+response rings at 146.2, 144.8, 140.8, 142.8 and 151.7 GHz in its first
 0.1 ns at tt, tt_hot, slow_hot, slow_cold and fast_cold, and at 142.2 to
 147.9 GHz over the 30 samples, and has died by 0.8 ns. The slowest
-low-band component is the bench supply's ring at 1.07 to 1.26 GHz,
-decaying to 0.068 to 0.189 every 0.9 ns. At fast_cold and 1.26 V the
-collectors peak at 1.472, 1.471, 1.458 and 1.420 V (cells 1 to 3 and the
-CE stage) at 150 GHz, on a DC of 0.959, 0.871, 0.894 and 0.789 V under
-drive, and the CE collector peaks at 1.456 V at 130 GHz. S21 at 140 GHz
-without mismatch is 16.28, 13.79, 9.17, 14.32 and 19.70 dB at the five
-corners, and the model's is 16.36, 13.89, 9.28, 14.40 and 19.81 dB.
+low-band component lies at 1.07 to 1.42 GHz, the bench supply's ring at
+the corners, and decays to 0.055 to 0.135 every 0.9 ns. At fast_cold and
+1.26 V the collectors peak at 1.472, 1.471, 1.457 and 1.394 V (cells 1 to
+3 and the CE stage) at 150 GHz, on a DC of 0.960, 0.871, 0.893 and
+0.774 V under drive, and the CE collector peaks at 1.426 V at 130 GHz.
+These swing testbenches step at 0.2 ps with reltol 1e-4, which reads the
+clipping CE collector low. At 0.025 and 0.0125 ps with reltol 1e-6 the
+swing_resolved testbench reads it at 1.471 and 1.478 V on a DC of 0.844
+and 0.855 V, a spread of 7.7 mV, and row vc_peak_resolved_130 holds their
+sum, 1.486 V, under 1.5 V. At 150 GHz cell 2's peak at the finer step,
+1.492 V in a scratch run, is not shown under 1.5 V by more than that
+spread, and stands on the pending list (design notes 4.15). S21 at
+140 GHz without mismatch is 16.24, 13.73, 9.11, 14.28 and 19.69 dB at the
+five corners, and the model's is 16.33, 13.83, 9.22, 14.36 and 19.80 dB.
 
 Over the 30 samples the cells draw up to 7.68, 7.69 and 7.39 mA, all in
 sample 8, against a replica current of 3.06 mA, so cells 1 and 2 miss
@@ -208,41 +215,43 @@ configuration, koulane_tx.
 `make touchstone` writes the whole amplifier's S-parameters from 1 to
 300 GHz in 1 GHz steps as build/touchstone/koulane_CORNER.s2p, from the
 sparam testbench on the extracted core without mismatch. They are not
-committed. The run of 2026-12-21 on commit 87389f0 gave the files below,
+committed. The run of 2026-12-21 on commit 3e8a0b2 gave the files below,
 each with figures read back from it.
 
 | file | lowest S21, 130 to 150 GHz (dB) | at (GHz) | lowest K, 1 to 300 GHz |
 |---|---|---|---|
-| koulane_tt.s2p | 12.55 | 130 | 50.8 |
-| koulane_tt_hot.s2p | 11.03 | 130 | 58.6 |
-| koulane_slow_hot.s2p | 5.04 | 150 | 62.6 |
-| koulane_slow_cold.s2p | 11.15 | 150 | 60.1 |
-| koulane_fast_cold.s2p | 14.24 | 130 | 33.5 |
-| koulane_slow_hot_high.s2p | 6.14 | 150 | 59.4 |
-| koulane_slow_cold_high.s2p | 11.85 | 150 | 58.0 |
-| koulane_fast_hot_low.s2p | 12.45 | 130 | 41.9 |
-| koulane_fast_hot_high.s2p | 12.66 | 130 | 42.0 |
-| koulane_fast_cold_low.s2p | 14.10 | 130 | 33.6 |
-| koulane_slow_hot_fast_rc.s2p | 5.30 | 150 | 71.1 |
-| koulane_slow_cold_fast_rc.s2p | 9.49 | 130 | 60.0 |
-| koulane_fast_cold_slow_rc.s2p | 16.63 | 130 | 38.1 |
-| koulane_slow_mos_fast_hbt.s2p | 15.22 | 130 | 37.4 |
-| koulane_fast_mos_slow_hbt.s2p | 6.49 | 150 | 61.8 |
+| koulane_tt.s2p | 12.56 | 130 | 50.6 |
+| koulane_tt_hot.s2p | 11.02 | 130 | 58.3 |
+| koulane_slow_hot.s2p | 4.96 | 150 | 62.6 |
+| koulane_slow_cold.s2p | 11.10 | 150 | 59.9 |
+| koulane_fast_cold.s2p | 14.29 | 130 | 33.3 |
+| koulane_slow_hot_high.s2p | 6.08 | 150 | 59.3 |
+| koulane_slow_cold_high.s2p | 11.81 | 150 | 57.8 |
+| koulane_fast_hot_low.s2p | 12.46 | 130 | 41.7 |
+| koulane_fast_hot_high.s2p | 12.68 | 130 | 41.8 |
+| koulane_fast_cold_low.s2p | 14.14 | 130 | 33.5 |
+| koulane_slow_hot_fast_rc.s2p | 5.21 | 150 | 71.3 |
+| koulane_slow_cold_fast_rc.s2p | 9.49 | 130 | 59.8 |
+| koulane_fast_cold_slow_rc.s2p | 16.67 | 130 | 38.0 |
+| koulane_slow_mos_fast_hbt.s2p | 15.25 | 130 | 37.2 |
+| koulane_fast_mos_slow_hbt.s2p | 6.42 | 150 | 61.8 |
 
 The trim table, doc/records/trim.md (`make record-trim`), gives the stage
 currents, DC power, lowest S21 from 130 to 150 GHz, S21 at 140 GHz and the
 highest collector peak for each of the four trim codes at every sign-off
 corner and tt_hot. At tt code 11 raises the RFBA cells from 6.00 to
-6.24 mA, the CE stage from 10.02 to 10.42 mA, the power from 41.5 to
-43.2 mW and the band minimum from 12.55 to 12.73 dB. Over the corners the
+6.24 mA, the CE stage from 10.01 to 10.41 mA, the power from 41.4 to
+43.2 mW and the band minimum from 12.56 to 12.74 dB. Over the corners the
 codes raise the reference by 10.5 to 12.5 percent but the stage currents
 only by 3.4 to 4.5 percent, because only part of the reference follows the
 PTAT current, so the trim cannot recentre a slow corner. At slow_hot code
-11 lowers the band minimum from 5.04 to 4.94 dB, and at tt_hot it raises it
-from 11.03 to 11.23 dB. At fast_cold codes 10 and 11 take the cells to
-6.96 and 7.04 mA and the CE stage to 11.63 and 11.76 mA, over the windows
-of their corner rows. Every collector peak stays under 1.5 V at every code
-(trim record of 2026-12-21 on commit 87389f0, extracted core).
+11 lowers the band minimum from 4.96 to 4.86 dB, and at tt_hot it raises it
+from 11.02 to 11.21 dB. At fast_cold codes 10 and 11 take the cells to
+6.96 and 7.04 mA and the CE stage to 11.60 and 11.73 mA, over the windows
+of their corner rows. In the swing testbenches (0.2 ps, reltol 1e-4) every
+collector peak stays under 1.5 V at every code. The finer steps of
+swing_resolved were run at code 00 only (trim record of 2026-12-21 on
+commit 3e8a0b2, extracted core).
 
 The S-parameters at tt, from `make`, are shown below. The datasheet,
 doc/datasheet.md, gives the curves at every corner, the noise figure,
@@ -285,29 +294,29 @@ CI prints. They are listed in the table below.
 
 | key | reason |
 |---|---|
-| koulane:spec:s21_band | out of reach at slow_hot, 5.04 dB at 150 GHz, where the four stages' MAG sums to 14.01 dB and mismatch between the stages takes 7.55 dB (gain budget record); the three out-of-reach records moved slow_hot from 5.63 to at most 5.50 dB (model) with the other corners held; met at tt (12.55 dB), tt_hot (11.03 dB), slow_cold (11.15 dB) and fast_cold (14.24 dB), where the own row s21_band_met holds it |
+| koulane:spec:s21_band | out of reach at slow_hot, 4.96 dB at 150 GHz, where the four stages' MAG sums to 13.97 dB and mismatch between the stages takes 7.60 dB (gain budget record); the three out-of-reach records moved slow_hot from 5.63 to at most 5.50 dB (model) with the other corners held; met at tt (12.56 dB), tt_hot (11.02 dB), slow_cold (11.10 dB) and fast_cold (14.29 dB), where the own row s21_band_met holds it |
 | koulane:spec:cell1_current_mismatch, koulane:spec:cell2_current_mismatch | 7.68 and 7.69 mA in sample 8 of 30 at tt, where all three cells run high against a replica current of 3.06 mA; the damping resistor of match_3o moved every later mismatch draw, and on the draws before it the highest cell current was 7.59 mA |
 | koulane:spec:cell_vce | 0.846 V at tt_hot, where the cells draw their typical current through R_C at 1.14 V; the R_C that lifts it takes cell 1 over its 6.9 mA row at fast_hot_high |
-| crossed:spec:s21_band | 9.49 dB at slow_cold_fast_rc, because cap_cmim at its low end lifts every stage's gain peak away from 130 GHz, and 5.30 to 6.49 dB at the three crossed corners with slow HBTs at 85 C |
+| crossed:spec:s21_band | 9.49 dB at slow_cold_fast_rc, because cap_cmim at its low end lifts every stage's gain peak away from 130 GHz, and 5.21 to 6.42 dB at the three crossed corners with slow HBTs at 85 C |
 | crossed:spec:cell_stability, crossed_core:spec:core_cell_stability | 1.005 and 1.035 at fast_cold_slow_rc; the embedding that restores them takes the cell collectors at fast_cold over the 1.5 V peak row |
 | crossed:spec:cell_vce | 0.837 V at fast_hot_low, 0.843 V at fast_cold_low and 0.847 V at slow_hot_fast_rc; a shorter R_C lifts it but takes the cell currents over 6.9 mA at fast_hot_high |
-| crossed:spec:kick_low_band | no figure: at fast_cold_low the low-band fit leaves 16 nV unfitted at cell 1's base, so the 1 to 20 GHz figure is withheld; elsewhere the slowest component is the supply's ring at 0.060 to 0.084 every 0.9 ns; the cause is not found yet |
+| vc_peak_resolved_150 | the 150 GHz drive at fast_cold and 1.26 V at 0.025 and 0.0125 ps, about 25 minutes a run, is not a row; in scratch runs cell 2 peaks at 1.485 and 1.492 V there, and cell 3 at 1.492 and 1.495 V at the crossed corners fast_hot_low and fast_hot_high, not shown under 1.5 V by more than the 7.7 mV spread of the 130 GHz row |
 | power_stage, pa_bias, balun_in, balun_out, match_pa_in, match_pa_out, rail, ipa_leg, koulane_tx, cn_textbook | the transmitter chain's blocks, its top level and configuration, and its planted fault, not built yet |
 | koulane_tx:spec:tx_gain_140 and the thirteen other rows of the chain | the chain's rows, whose configuration and testbenches are not written yet |
 | bias_gen_layout, decap_layout, bias_gen_layout_fault | bias_gen and decap, not drawn yet, and the bias generator's planted layout fault |
 
 The crossed rows come from the crossed-corner record (`make record-crossed`
-at commit c755c6e, extracted core), which runs each block's shortest
+at commit 3e8a0b2, extracted core), which runs each block's shortest
 testbench outside CI at ten corners that cross process, supply,
 temperature, passives, and the MOS against the HBTs
 (benches/crossed_corners.toml). Their keys name the configurations
 benches/crossed.toml and benches/crossed_core.toml, which add those corners
 to signoff/koulane.toml and signoff/core.toml. Design notes section 8 gives
 each one's cause and the mends that were tried. The kick growth above
-20 GHz reads 0 at all ten, and cell Vce at slow_cold_fast_rc is met
-(0.850 V).
+20 GHz reads 0 at all ten, the kick's low band decays to 0.055 to 0.106
+every 0.9 ns, and cell Vce at slow_cold_fast_rc is met (0.850 V).
 
-The stretch row bw3db is missed (20.90 GHz at tt against 30 GHz). A stretch
+The stretch row bw3db is missed (20.98 GHz at tt against 30 GHz). A stretch
 row gates nothing, so it is not on the pending list, and signoff prints it
 as missed. Design notes 7.7 give the reason.
 

@@ -68,14 +68,14 @@ Ten crossed corners were also run once, outside sign-off: slow and fast
 transistors at the other end of the supply and at both temperatures,
 resistors and capacitors at the opposite end from the transistors, and the
 MOS devices at the opposite end from the HBTs. Their figures are in the
-crossed-corner record (`make record-crossed` at commit c755c6e, extracted
+crossed-corner record (`make record-crossed` at commit 3e8a0b2, extracted
 core), and the rows they miss are listed in section 13.
 
 ## 5 Electrical characteristics
 
 The table gives every row of the specification at every corner. The figures
 come from `signoff run signoff/koulane.toml` in the `.ci/run` of 2026-12-21
-in a fresh clone of commit 87389f0. Its failing items were s21_band at
+in a fresh clone of commit c0d088b. Its failing items were s21_band at
 slow_hot, out of reach with its three recorded attempts, cell_vce at tt_hot
 (section 8) and the cell 1 and cell 2 currents in one of the 30 mismatch
 samples (section 8), and all of them stand on the pending list. In the view column,
@@ -88,37 +88,49 @@ Rows judged at one corner only are empty at the others.
 
 | parameter | limit | tt | tt_hot | slow_hot | slow_cold | fast_cold | view |
 |---|---|---|---|---|---|---|---|
-| lowest S21, 130 to 150 GHz (dB) | at least 11 | 12.55 | 11.03 | 5.04 (out of reach) | 11.15 | 14.24 | extracted |
-| S21 at 140 GHz, 30 mismatch samples (dB) | at least 14 | 14.69 to 18.51 |  |  |  |  | extracted |
+| lowest S21, 130 to 150 GHz (dB) | at least 11 | 12.56 | 11.02 | 4.96 (out of reach) | 11.10 | 14.29 | extracted |
+| S21 at 140 GHz, 30 mismatch samples (dB) | at least 14 | 14.65 to 18.47 |  |  |  |  | extracted |
 | highest S11, 130 to 150 GHz (dB) | at most -6 | -10.20 | -10.06 | -8.61 | -9.16 | -6.36 | extracted |
-| highest S22, 130 to 150 GHz (dB) | at most -6 | -13.36 | -12.71 | -11.83 | -12.46 | -14.63 | extracted |
-| lowest K, 1 to 300 GHz | above 1 | 50.8 | 58.6 | 62.6 | 60.1 | 33.5 | extracted |
+| highest S22, 130 to 150 GHz (dB) | at most -6 | -12.67 | -12.03 | -11.25 | -11.94 | -14.65 | extracted |
+| lowest K, 1 to 300 GHz | above 1 | 50.6 | 58.3 | 62.6 | 59.9 | 33.3 | extracted |
 | highest magnitude of det S, 1 to 300 GHz | below 1 | 0.966 | 0.964 | 0.955 | 0.959 | 0.976 | extracted |
 | start-up ripple, 15 to 20 ns after a 10 ns ramp (mV) | at most 1 | 0.09 | 0.12 | 0.21 | 0.26 | 0.10 | extracted |
 | supply current at 20 ns over its operating point | 0.9 to 1.1 | 0.979 | 0.969 | 0.947 | 0.927 | 1.007 | extracted |
-| DC power at 1.2 V, 27 C (mW) | at most 50 | 41.5 |  |  |  |  | extracted |
-| peak collector voltage at 1.26 V, 0 dBm in at 140 GHz (V) | below 1.5 | 1.401 | 1.398 | 1.366 | 1.372 | 1.425 | extracted |
-| peak collector voltage at 1.26 V, 0 dBm in at 130, 140 and 150 GHz (V) | below 1.5 | 1.440 | 1.431 | 1.366 | 1.393 | 1.472 | extracted |
+| DC power at 1.2 V, 27 C (mW) | at most 50 | 41.4 |  |  |  |  | extracted |
+| peak collector voltage at 1.26 V, 0 dBm in at 140 GHz (V) | below 1.5 | 1.401 | 1.398 | 1.365 | 1.371 | 1.425 | extracted |
+| peak collector voltage at 1.26 V, 0 dBm in at 130, 140 and 150 GHz (V) | below 1.5 | 1.439 | 1.430 | 1.365 | 1.393 | 1.472 | extracted |
+| CE collector peak at 1.26 V, 0 dBm in at 130 GHz, higher of 0.025 and 0.0125 ps plus their spread (V) | below 1.5 |  |  |  |  | 1.486 | extracted |
 | model S21 at 140 GHz against the transistors (dB) | at most 1 | 0.09 | 0.10 | 0.11 | 0.08 | 0.11 | model |
-| 3-dB bandwidth of S21 (GHz), stretch | at least 30 | 20.90 (missed) |  |  |  |  | model |
-| output 1-dB compression at 140 GHz (dBm), stretch | at least -2 | 1.00 | -0.59 | -1.42 | 0.57 | 2.90 | model |
+| 3-dB bandwidth of S21 (GHz), stretch | at least 30 | 20.98 (missed) |  |  |  |  | model |
+| output 1-dB compression at 140 GHz (dBm), stretch | at least -2 | 0.78 | -0.80 | -1.58 | 0.41 | 2.79 | model |
 | noise figure at 140 GHz by the cascade formula (dB) | reported | 8.00 | 8.96 | 10.64 | 8.51 | 6.24 | model |
 | noise figure at 140 GHz by .noise (dB, an estimate) | reported | 8.02 | 9.00 | 10.71 | 8.54 | 6.25 | extracted |
+
+The swing testbenches step at 0.2 ps with reltol 1e-4, which reads the
+clipping CE collector low at 130 GHz (design notes 4.15). The
+swing_resolved testbench reads it at fast_cold at 0.025 and 0.0125 ps with
+reltol 1e-6, at 1.471 and 1.478 V, and adds their 7.7 mV spread. At
+150 GHz and fast_cold cell 2 peaks at 1.485 and 1.492 V at those two steps
+(scratch run on the extracted core of commit d53da69 with the new R_C
+and output inductor edited into its netlist), so there the
+peak is not shown under 1.5 V by more than that spread, nor at the
+crossed corners fast_hot_low and fast_hot_high, where cell 3 peaks at
+1.492 and 1.495 V (scratch copy of the crossed-corner record's run).
 
 ## 6 Typical curves
 
 S21, S11 and S22 at the five corners are shown below (sparam testbench,
 extracted core), with the model's S21 dashed (model testbench). Both come
-from `make datasheet-plots` (run of 2026-12-21 on commit 87389f0).
+from `make datasheet-plots` (run of 2026-12-21 on commit 3e8a0b2).
 
 ![S-parameters at the five corners](datasheet/sparameters.png)
 
 S21 at 140 GHz of the whole amplifier without mismatch, as the model
-testbench printed it in the same run, is 16.28, 13.79, 9.17, 14.32 and
-19.70 dB at tt, tt_hot, slow_hot, slow_cold and fast_cold, and the model's
-is 16.36, 13.89, 9.28, 14.40 and 19.81 dB. The model's 3-dB band at tt
-runs from 132.6 to 153.5 GHz, and its 3-dB bandwidth is 22.7, 24.6, 20.8
-and 18.7 GHz at tt_hot, slow_hot, slow_cold and fast_cold, where the
+testbench printed it in the same run, is 16.24, 13.73, 9.11, 14.28 and
+19.69 dB at tt, tt_hot, slow_hot, slow_cold and fast_cold, and the model's
+is 16.33, 13.83, 9.22, 14.36 and 19.80 dB. The model's 3-dB band at tt
+runs from 132.6 to 153.5 GHz, and its 3-dB bandwidth is 22.8, 24.8, 20.9
+and 18.8 GHz at tt_hot, slow_hot, slow_cold and fast_cold, where the
 stretch row does not apply. The lowest S21 of the band lies at 130 GHz at
 tt, tt_hot and fast_cold, and at 150 GHz at slow_hot and slow_cold.
 
@@ -133,12 +145,12 @@ from `signoff run signoff/core.toml` in the same CI run (SIGNOFF PASS).
 | parameter | limit | tt | tt_hot | slow_hot | slow_cold | fast_cold | view |
 |---|---|---|---|---|---|---|---|
 | K of one RFBA cell with its embedding, 100 to 150 GHz | at least 1.05 | 1.192 | 1.220 | 1.277 | 1.225 | 1.208 | schematic |
-| K of the CE stage alone, 100 to 300 GHz | at least 1.05 | 1.493 | 1.634 | 1.790 | 1.546 | 1.289 | extracted |
+| K of the CE stage alone, 100 to 300 GHz | at least 1.05 | 1.498 | 1.642 | 1.799 | 1.551 | 1.292 | extracted |
 | K of RFBA cell 1 of the core alone, 100 to 150 GHz | at least 1.05 | 1.147 |  | 1.201 | 1.086 | 1.193 | extracted |
 | kick growth above 20 GHz, 0.9 ns apart, worst node | at most 0.1 | 0 | 0 | 0 | 0 | 0 | extracted |
-| kick, slowest component from 1 to 20 GHz, growth per 0.9 ns | at most 1 | 0.070 | 0.075 | 0.083 | 0.074 | 0.116 | extracted |
-| lowest K over 30 mismatch samples at tt | above 1 | 28.4 to 59.5 |  |  |  |  | extracted |
-| kick growth and low-band growth over 30 mismatch samples at tt | at most 0.1, at most 1 | 0.000 to 0.000, 0.068 to 0.189 |  |  |  |  | extracted |
+| kick, slowest component from 1 to 20 GHz, growth per 0.9 ns | at most 1 | 0.069 | 0.075 | 0.084 | 0.074 | 0.055 | extracted |
+| lowest K over 30 mismatch samples at tt | above 1 | 28.3 to 59.3 |  |  |  |  | extracted |
+| kick growth and low-band growth over 30 mismatch samples at tt | at most 0.1, at most 1 | 0.000 to 0.000, 0.068 to 0.135 |  |  |  |  | extracted |
 
 The kick testbench runs the amplifier twice from its operating point in one
 ngspice run, first unkicked and then with a 5 mV, 1 ps pulse into rf_in
@@ -151,11 +163,11 @@ filter wherever the fit holds. A growth of 0 means that every node's
 envelope lies under the 10 pV floor in both windows while its peak lies
 more than 150 dB over it (at least 154.3 dB in this run), so a growing mode
 60 dB under the kick's response would rise over the floor. The slowest
-low-band component is the bench supply's ring at 1.07 to 1.26 GHz. The
-row on RFBA cell 1 of the core is taken at the four locked corners only,
+low-band component lies at 1.07 to 1.42 GHz, the bench supply's ring at
+the corners. The row on RFBA cell 1 of the core is taken at the four locked corners only,
 because signoff/core.toml has no tt_hot corner. K from 1 to 300 GHz and
 the kick response at every corner are shown below (`make datasheet-plots`,
-run of 2026-12-21 on commit 87389f0, extracted core).
+run of 2026-12-21 on commit 3e8a0b2, extracted core).
 
 ![K and kick response](datasheet/stability.png)
 
@@ -167,14 +179,14 @@ trapezoidal at 0.2 ps, and judge the window from 15 to 20 ns.
 
 | parameter | limit | tt | tt_hot | slow_hot | slow_cold | fast_cold | view |
 |---|---|---|---|---|---|---|---|
-| start-up ripple, 2 ns ramp and held core (mV) | at most 1 | 0.05, 0.06 | 0.05, 0.09 | 0.06, 0.09 | 0.10, 0.10 | 0.03, 0.04 | extracted |
+| start-up ripple, 2 ns ramp and held core (mV) | at most 1 | 0.04, 0.06 | 0.05, 0.10 | 0.06, 0.09 | 0.10, 0.10 | 0.03, 0.04 | extracted |
 | supply current ratio, 2 ns ramp and held core | 0.9 to 1.1 | 0.996, 1.021 | 0.985, 1.034 | 0.970, 1.038 | 0.969, 1.039 | 1.015, 1.014 | extracted |
 | RFBA cell 1 to 3 currents (mA) | 5.1 to 6.9 | 6.00 | 5.96 | 5.34 | 5.27 | 6.81 | extracted |
-| CE current (mA) | 8.5 to 11.5 | 10.02 | 9.94 | 8.88 | 8.84 | 11.37 | extracted |
+| CE current (mA) | 8.5 to 11.5 | 10.01 | 9.93 | 8.87 | 8.83 | 11.34 | extracted |
 | lowest RFBA cell Vce (V) | at least 0.85 | 0.905 | 0.846 (missed) | 0.856 | 0.860 | 0.952 | extracted |
-| CE collector DC at 1.26 V (V) | at most 0.88 | 0.850 | 0.848 | 0.858 | 0.862 | 0.842 | extracted |
+| CE collector DC at 1.26 V (V) | at most 0.88 | 0.837 | 0.835 | 0.845 | 0.850 | 0.830 | extracted |
 | RFBA cell 1, 2 and 3 currents over 30 mismatch samples at tt (mA) | 4.4 to 7.6 | 5.05 to 7.68, 5.01 to 7.69, 4.54 to 7.39 |  |  |  |  | extracted |
-| CE current over 30 mismatch samples at tt (mA) | 7.3 to 12.7 | 8.64 to 11.71 |  |  |  |  | extracted |
+| CE current over 30 mismatch samples at tt (mA) | 7.3 to 12.7 | 8.63 to 11.69 |  |  |  |  | extracted |
 
 Each stage's replica in the bias generator is built of two separate
 npn13G2 instances, half a cell for the RFBA cells and a quarter of the
@@ -196,32 +208,37 @@ The trim pins short rppd segments of the PTAT resistor. Only part of the
 reference follows the PTAT current, so the four codes move the stage
 currents by a few percent and cannot recentre a slow corner. The table
 below gives the codes at tt and the spread over the sign-off corners and
-tt_hot (trim record of 2026-12-21 on commit 87389f0, `make record-trim`,
+tt_hot (trim record of 2026-12-21 on commit 3e8a0b2, `make record-trim`,
 extracted core). Every other figure of this
 datasheet is taken at code 00.
 
 | code (trim1 trim0) | reference (uA) | RFBA cells (mA) | CE (mA) | power (mW) | lowest S21, 130 to 150 GHz (dB) | S21 at 140 GHz (dB) | highest collector peak at 1.26 V (V) |
 |---|---|---|---|---|---|---|---|
-| 00 | 49.6 | 6.00 | 10.02 | 41.5 | 12.55 | 16.27 | 1.440 |
-| 01 | 51.3 | 6.07 | 10.14 | 42.0 | 12.60 | 16.33 | 1.438 |
-| 10 | 53.5 | 6.16 | 10.29 | 42.6 | 12.67 | 16.39 | 1.436 |
-| 11 | 55.5 | 6.24 | 10.42 | 43.2 | 12.73 | 16.45 | 1.436 |
+| 00 | 49.6 | 6.00 | 10.01 | 41.4 | 12.56 | 16.24 | 1.439 |
+| 01 | 51.3 | 6.07 | 10.12 | 41.9 | 12.61 | 16.29 | 1.438 |
+| 10 | 53.5 | 6.16 | 10.27 | 42.6 | 12.68 | 16.35 | 1.435 |
+| 11 | 55.5 | 6.24 | 10.41 | 43.2 | 12.74 | 16.41 | 1.435 |
 
 Over the sign-off corners and tt_hot code 11 raises the reference by 10.5
 to 12.5 percent and the stage currents by 3.4 to 4.5 percent. At slow_hot
-it lowers the band minimum from 5.04 to 4.94 dB, and at tt_hot it raises
-it from 11.03 to 11.23 dB. At fast_cold codes 10 and 11
-take the cells to 6.96 and 7.04 mA and the CE stage to 11.63 and 11.76 mA,
+it lowers the band minimum from 4.96 to 4.86 dB, and at tt_hot it raises
+it from 11.02 to 11.21 dB. At fast_cold codes 10 and 11
+take the cells to 6.96 and 7.04 mA and the CE stage to 11.60 and 11.73 mA,
 over the windows of their corner rows, so the trim is meant for the slow
-and typical corners. Every collector peak stays under 1.5 V at every code
-and corner.
+and typical corners. In the swing testbenches, at 0.2 ps with reltol
+1e-4, every collector peak stays under 1.5 V at every code and corner.
+Those testbenches read the clipping CE collector low, and the resolved
+figures of section 5 are taken at code 00 only, where the stage currents
+are lowest and the collectors highest. At 150 GHz and fast_cold the peak
+is not shown under 1.5 V by more than the spread between the two fine
+steps.
 
 ## 9 Noise
 
 The noise figure at 140 GHz is given two ways below: by the cascade formula
 in the model, each block taken at the source impedance that the blocks ahead
 of it present, and by ngspice's .noise on the whole amplifier, which is an
-estimate (`make datasheet-plots`, run of 2026-12-21 on commit 87389f0,
+estimate (`make datasheet-plots`, run of 2026-12-21 on commit 3e8a0b2,
 extracted core).
 
 ![Noise figure at 140 GHz](datasheet/noise.png)
@@ -245,7 +262,7 @@ The model cascades the scikit-rf two-ports of the four stages, each reduced
 from its four-port block run with its own L_p and series branch, with the
 five networks and eight lines. Its S21 at 140 GHz lies within 0.08 to 0.11
 dB of the whole amplifier at the five corners. The gain budget record
-(`make record-budget`, run of 2026-12-21 on commit 87389f0) splits the model's S21 at each corner's band
+(`make record-budget`, run of 2026-12-21 on commit 3e8a0b2) splits the model's S21 at each corner's band
 minimum into the stages' MAG, the loss to mismatch between them and the
 dissipation in the sections and lines.
 
@@ -281,11 +298,11 @@ been run on this design.
 
 | item | best figure | reason |
 |---|---|---|
-| lowest S21, 130 to 150 GHz | 5.04 dB at slow_hot | Out of reach. It binds at 150 GHz, where the four stages' MAG sums to 14.01 dB, 7.55 dB is lost to mismatch between the stages and 1.28 dB in the sections and lines (gain budget record). The three out-of-reach records of the network search moved slow_hot from 5.63 to at most 5.50 dB (model) with tt, tt_hot, slow_cold and fast_cold at their rows. |
-| lowest S21, 130 to 150 GHz, crossed corners | 9.49 dB at slow_cold_fast_rc, 5.30 dB at slow_hot_fast_rc | cap_cmim at its low end lifts every stage's gain peak away from 130 GHz. The crossed corners with slow HBTs at 85 C are bound as slow_hot is. |
+| lowest S21, 130 to 150 GHz | 4.96 dB at slow_hot | Out of reach. It binds at 150 GHz, where the four stages' MAG sums to 13.97 dB, 7.60 dB is lost to mismatch between the stages and 1.26 dB in the sections and lines (gain budget record). The three out-of-reach records of the network search moved slow_hot from 5.63 to at most 5.50 dB (model) with tt, tt_hot, slow_cold and fast_cold at their rows. |
+| lowest S21, 130 to 150 GHz, crossed corners | 9.49 dB at slow_cold_fast_rc, 5.21 dB at slow_hot_fast_rc | cap_cmim at its low end lifts every stage's gain peak away from 130 GHz. The crossed corners with slow HBTs at 85 C are bound as slow_hot is. |
 | RFBA cell 1 and 2 currents over 30 mismatch samples | 7.68 and 7.69 mA in sample 8 | All three cells run high against a replica current of 3.06 mA. The cell currents spread with a sigma of about 0.6 mA, which puts the 7.6 mA row only about 2.4 sigma over 6 mA. |
 | lowest RFBA cell Vce | 0.846 V at tt_hot | The cells draw their typical current through R_C at 1.14 V. The R_C that lifts it takes cell 1 over its 6.9 mA row at fast_hot_high. |
-| K of an RFBA cell alone, crossed corners | 1.005 (cell) and 1.035 (cell 1 of the core) at fast_cold_slow_rc | Fast HBTs with cap_cmim and rppd at their high end. The whole amplifier stays stable there (lowest K 38.1, kick growth 0, crossed-corner record of commit c755c6e). The embedding that restores the cell takes its collectors at fast_cold over the 1.5 V peak row. |
-| kick low band, crossed corners | no figure at fast_cold_low | The low-band fit leaves 16 nV unfitted at cell 1's base there, so the 1 to 20 GHz figure is withheld. The growth above 20 GHz is 0 at all ten crossed corners. The cause is not found yet. |
+| K of an RFBA cell alone, crossed corners | 1.005 (cell) and 1.035 (cell 1 of the core) at fast_cold_slow_rc | Fast HBTs with cap_cmim and rppd at their high end. The whole amplifier stays stable there (lowest K 38.0, kick growth 0, crossed-corner record of commit 3e8a0b2). The embedding that restores the cell takes its collectors at fast_cold over the 1.5 V peak row. |
 | lowest RFBA cell Vce, crossed corners | 0.837 V at fast_hot_low | A shorter R_C lifts it but takes the cell currents over 6.9 mA at fast_hot_high. |
-| 3-dB bandwidth (stretch) | 20.90 GHz at tt | The cascade is sized for the band gain at every corner; a flat 30 GHz span would take gain from the band edges at slow_hot. |
+| collector peak at 150 GHz and 1.26 V, at 0.0125 ps | 1.492 V (cell 2) at fast_cold, 1.495 V (cell 3) at the crossed corners fast_hot_low and fast_hot_high | Not shown under 1.5 V by more than the 7.7 mV spread of the 130 GHz row. The 150 GHz drive at the two steps takes about 25 minutes a run and is not in CI. |
+| 3-dB bandwidth (stretch) | 20.98 GHz at tt | The cascade is sized for the band gain at every corner; a flat 30 GHz span would take gain from the band edges at slow_hot. |

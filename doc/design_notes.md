@@ -807,9 +807,10 @@ extracted core of commit d53da69, with the peak over the last 0.5 ns of
 | 0.00625 |  | 1.517 |  |
 
 The rows at reltol 1e-5 and 1e-6 use an abstol of 1e-14 and 1e-15 A and a
-vntol of 1e-8 and 1e-9 V. Down to 0.02 ps at reltol 1e-6 the step is set by
-the truncation error and not by the maximum step, so the figure stays put,
-and below that it rises by 6 to 8 mV at each halving with either method.
+vntol of 1e-8 and 1e-9 V. Down to 0.02 ps at reltol 1e-6 the figure stays put
+and the run time barely changes, which points to steps set by the
+truncation error rather than by the maximum step. Below that the figure
+rises by 6 to 8 mV at each halving with either method.
 The rise is not thermal, because it is the same with self-heating off
 (1.492, 1.500 and 1.508 V at 0.05, 0.025 and 0.0125 ps, reltol 1e-5), and
 a 4 ns run moves the peak by under 2 mV after 2 ns. It is not the
@@ -845,13 +846,27 @@ peak at 1.479, 1.485 and 1.483 V (cells 1 to 3, 0.025 ps, 3 ns, reltol 1e-6) and
 no more than the 130 GHz spread, and its own spread between the two steps
 is 7.6 mV, so at 150 GHz the peak is not shown under 1.5 V by more than
 the spread. Over the 3 ns run that peak still falls by about 3 mV every
-0.5 ns. The 150 GHz drive at the two steps takes about 25 minutes, more
-than CI's time allows beside the 130 GHz row, so it is not a row yet and
-stands on the pending list. The swing testbenches read 1.426, 1.425 and 1.472 V at
+0.5 ns. At the crossed corners fast_hot_low and fast_hot_high (fast
+transistors and passives at 85 C, swing at 1.26 V) the swing_150 testbench
+reads 1.490 V (crossed-corner record of commit 3e8a0b2), and at 0.025 and
+0.0125 ps cell 3 peaks at 1.492 and 1.495 V and cell 2 at 1.489 and
+1.483 V (scratch copy of that run, 3 ns, reltol 1e-6), so there too the
+peak is not shown under 1.5 V by more than the spread. The 150 GHz drive
+at the two steps takes about 25 minutes, more than CI's time allows beside
+the 130 GHz row, so it is not a row yet and stands on the pending list. The swing testbenches read 1.426, 1.425 and 1.472 V at
 130, 140 and 150 GHz (`signoff sim` at fast_cold and 1.26 V, extracted
 core). The CE collector DC at 1.26 V falls to 0.830 V at fast_cold and is
 at most 0.850 V (slow_cold), and the CE stage's Vce at slow_hot falls from
 0.74 to 0.73 V (bias testbench, extracted core).
+
+In the CI run of commit c0d088b the swing_resolved testbench read the
+CE collector at 1.471 and 1.478 V, 1.486 V with the spread, and the band
+minimum was 12.56, 11.02, 4.96, 11.10 and 14.29 dB at tt, tt_hot,
+slow_hot, slow_cold and fast_cold (extracted core). The listed crossed
+figures moved from 6.14, 5.30 and 6.49 dB to 6.08, 5.21 and 6.42 dB at
+slow_hot_high, slow_hot_fast_rc and fast_mos_slow_hbt, and stayed at
+9.49 dB at slow_cold_fast_rc (Touchstone files of `make touchstone` on
+commit 3e8a0b2).
 
 The network search record was not rerun. Its attempt 5 holds the output
 shunt inductor at 58.4 pH and the CE stage at R_C of 39 ohm.
@@ -1344,5 +1359,10 @@ the bench at the other nine corners. There the slowest component is the
 supply's ring at 1.07 to 1.13 GHz, decaying to 0.060 to 0.084 every
 0.9 ns, and at fast_cold_low the other nodes show the same ring at 0.054.
 The growth above 20 GHz is 0 at all ten corners. The content at cell 1's
-base has not been read yet, so its cause is open and the row stands on the
-pending list.
+base was not read.
+
+In the crossed-corner record of commit 3e8a0b2, with the CE R_C and output
+shunt inductor of section 4.15, the fit holds at all ten corners, and the
+slowest low-band component decays to 0.055 to 0.106 every 0.9 ns (0.055
+at fast_cold_low). The earlier residue was not explained, so the row is
+met there without its cause being known.
