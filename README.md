@@ -14,7 +14,7 @@ and a cap_cmim bank decouples the 1.2 V supply. There is no control logic.
  rf_in - match_in - rfba_cell 1 - match_12 - rfba_cell 2 - match_23 - rfba_cell 3 - match_3o - ce_stage - match_out - rf_out
                     (c in, b out)            (c in, b out)            (c in, b out)            (b in, c out)
                     |<--------------------------- core, drawn in layout/core.tcl ------------------------>|
- vcc - decap        bias_gen: vb_rf to the RFBA bases, vb_ce to the CE base, trim0 and trim1 at default (low)
+ vcc - decap        bias_gen: vb_rf to the RFBA bases, vb_ce to the CE base, trim0 and trim1 tied low (code 00)
 ```
 
 Each RFBA cell has a parallel branch from collector to base (C_p in the cell

@@ -43,7 +43,7 @@ The pins of the koulane subcircuit follow.
 | rf_out | output | RF output, 50 ohm, DC blocked |
 | vcc | supply | 1.2 V supply |
 | gnd | supply | ground |
-| trim0, trim1 | input | bias trim, low by default; high shorts part of the PTAT resistor and raises every stage current |
+| trim0, trim1 | input | bias trim with no internal pull-down, tied to ground for code 00 or driven. High shorts part of the PTAT resistor and raises every stage current |
 
 ## 4 Operating conditions
 
