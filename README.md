@@ -77,7 +77,7 @@ measured beside other runs.
 | startup_held | full supply with the bias core held at zero, as startup | as startup | about 135 s |
 | bias | .op pinned by .nodeset, also over 30 samples | stage currents, Vce, CE collector DC, cell 3 ratio | 4 s |
 | swing, swing_130, swing_150 | 0 dBm at 140, 130 and 150 GHz on the driven amplifier of benches/drive.inc, 3 ns, trapezoidal at 0.2 ps and reltol 1e-4 (the thermal tail is left out) | vc_peak_v, and each collector's peak and its DC over the last 0.5 ns | 55 to 74 s |
-| swing_resolved | 0 dBm at 130 GHz at fast_cold and 1.26 V, 2 ns at 0.025 ps, then at 0.0125 ps, trapezoidal at reltol 1e-6 | vc_peak_bound_v, the higher peak plus the spread between the steps, and the CE collector's peak and DC at each step | about 850 s |
+| swing_resolved | 0 dBm at 130 GHz at fast_cold and 1.26 V, 2 ns at 0.025 ps, then at 0.0125 ps, trapezoidal at reltol 1e-6 | vc_peak_bound_v, the higher peak plus the spread between the steps, and the CE collector's peak and DC at each step | about 850 s at fast_cold, its only corner (scratch runs of its two transients beside other runs) |
 | noise | .noise at 140 GHz | nf_db (an estimate) | 3 s |
 | cell | one RFBA cell from 1 to 300 GHz and its bare HBT pair | k_min, MAG at 130, 140 and 150 GHz, Gma peak, eq_error_db, area_s21_db | 6 s |
 | ce | the CE stage of the core from 1 to 300 GHz | k_min, MAG at 130, 140 and 150 GHz, Gma peak | 4 s |
@@ -99,8 +99,9 @@ cell_vce at tt_hot, and the cell 1 and cell 2 currents in one of the 30
 mismatch samples. Later commits change documents, records, the pending
 list and the trim record's wording in koulane/views.py, on which
 `make test` passed its 211 tests. Two builds of one commit extract the core's parasitic
-capacitors in another order, which moves transient figures in their last
-digits. The drawn core's extracted netlist
+capacitors in another order and under other internal net names. In two
+builds of commit c755c6e that moved the collector peaks by under 0.3 mV
+and the kick's low band at fast_cold from 0.116 to 0.210. The drawn core's extracted netlist
 (Magic, capacitance only, every drawn HBT one device, made by `make
 layout`) takes the place of spice/core.spice, and the netlist that signoff
 simulates holds its 8 npn13G2 (six of Nx = 2, two of Nx = 4). The model

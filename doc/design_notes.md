@@ -813,12 +813,14 @@ truncation error rather than by the maximum step. Below that the figure
 rises by 6 to 8 mV at each halving with either method.
 The rise is not thermal, because it is the same with self-heating off
 (1.492, 1.500 and 1.508 V at 0.05, 0.025 and 0.0125 ps, reltol 1e-5), and
-a 4 ns run moves the peak by under 2 mV after 2 ns. It is not the
-quasi-saturation charge either, because qco 1000 times larger gives the
-same figures to 0.01 mV. Its cause is not found, and no step-converged
-figure has been shown. The swing_resolved testbench therefore reads the
+a 4 ns run moves the peak by under 2 mV after 2 ns. Whether the
+quasi-saturation charge causes it is not known. A run with npn13G2's qco
+1000 times larger stopped at 29 ps with a time step too small in cell 3's
+HBT. Its cause is not found, and no step-converged figure has been shown. The swing_resolved testbench therefore reads the
 peak at 0.025 and 0.0125 ps at reltol 1e-6 and adds the spread between the
-two, and row vc_peak_resolved_130 holds that sum under 1.5 V.
+two, and row vc_peak_resolved_130 holds that sum under 1.5 V. On the
+design before the change below, those two steps read 1.502 and 1.508 V,
+1.515 V with the spread, so the row fails there.
 
 Three attempts lowered the peak. Each was read on scratch copies, with
 the peak at reltol 1e-6 and a step of 0.025 to 0.1 ps, where it does not
