@@ -814,9 +814,10 @@ rises by 6 to 8 mV at each halving with either method.
 The rise is not thermal, because it is the same with self-heating off
 (1.492, 1.500 and 1.508 V at 0.05, 0.025 and 0.0125 ps, reltol 1e-5), and
 a 4 ns run moves the peak by under 2 mV after 2 ns. Whether the
-quasi-saturation charge causes it is not known. A run with npn13G2's qco
-1000 times larger stopped at 29 ps with a time step too small in cell 3's
-HBT. Its cause is not found, and no step-converged figure has been shown. The swing_resolved testbench therefore reads the
+quasi-saturation charge causes it is not known. With npn13G2's qco 1000
+times larger, the run at 0.025 ps stopped at 29 ps with a time step too
+small in cell 3's HBT, and the run at 0.0125 ps read 1.496 V against
+1.508 V, so that charge moves the figure. Its cause is not found, and no step-converged figure has been shown. The swing_resolved testbench therefore reads the
 peak at 0.025 and 0.0125 ps at reltol 1e-6 and adds the spread between the
 two, and row vc_peak_resolved_130 holds that sum under 1.5 V. On the
 design before the change below, those two steps read 1.502 and 1.508 V,
