@@ -191,10 +191,25 @@ def damped_exponentials(samples):
 
     basis = right[:order].T
     poles = np.linalg.eigvals(np.linalg.pinv(basis[:-1]) @ basis[1:])
-    powers = poles[np.newaxis, :] ** np.arange(count)[:, np.newaxis]
-    amplitudes = np.linalg.lstsq(powers, samples.astype(complex), rcond=None)[0]
+    powers, amplitudes = fit_amplitudes(samples, poles)
     residue = samples - (powers @ amplitudes).real
     return poles, amplitudes, residue
+
+
+def fit_amplitudes(samples, poles):
+    """Powers of the poles over the samples and the least-squares amplitudes.
+
+    Each column is scaled to unit norm before the solve. A pole that the
+    model order admits from the noise under the floor can lie outside the
+    unit circle, and its powers then span many decades over the fit.
+    Unscaled, the solver's relative cutoff on singular values then removes
+    what the smaller columns span, and the fit misses by far more than the
+    floor.
+    """
+    powers = poles[np.newaxis, :] ** np.arange(len(samples))[:, np.newaxis]
+    norms = np.linalg.norm(powers, axis=0)
+    scaled = np.linalg.lstsq(powers / norms, samples.astype(complex), rcond=None)[0]
+    return powers, scaled / norms
 
 
 def low_pass_kernel():
@@ -224,8 +239,7 @@ def low_band_samples(grid, response):
 
 def refit_residue(samples, poles):
     """Peak-to-peak residue of the samples fitted with these poles alone."""
-    powers = poles[np.newaxis, :] ** np.arange(len(samples))[:, np.newaxis]
-    amplitudes = np.linalg.lstsq(powers, samples.astype(complex), rcond=None)[0]
+    powers, amplitudes = fit_amplitudes(samples, poles)
     return float(np.ptp(samples - (powers @ amplitudes).real))
 
 

@@ -327,6 +327,38 @@ def test_worst_low_mode_in_either_order(tmp_path, worse):
     assert values["lf_ghz"] == pytest.approx(3, abs=0.01)
 
 
+def low_band_pole(frequency, growth):
+    """Pole of a component on the 10 ps samples of the low-band fit."""
+    rate = np.log(growth) / (0.9 * NS) + 2j * np.pi * frequency
+    return np.exp(rate * kick.FIT_STEP)
+
+
+def test_pole_outside_the_unit_circle_leaves_the_fit_whole():
+    # The CE collector's components under 20 GHz after a kick, with the two
+    # slow settling poles, and one real pole at 1.18 that the model order
+    # can admit from the noise under the floor. Its powers span 13 decades
+    # over the 181 samples.
+    rings = [(11.47 * GHZ, 1e-3, 5.6e-11), (7.16 * GHZ, 3e-15, 2.2e-11),
+             (1.10 * GHZ, 0.066, 1.45e-8), (1.62 * GHZ, 0.005, 4.7e-10),
+             (3.98 * GHZ, 0.69, 1e-13)]
+    poles, amplitudes = [], []
+    for frequency, growth, amplitude in rings:
+        pole = low_band_pole(frequency, growth)
+        poles += [pole, np.conj(pole)]
+        amplitudes += [amplitude, amplitude]
+    poles += [0.985769 + 0j, 0.854947 + 0j]
+    amplitudes += [1.52e-7, 1.89e-9]
+    count = 181
+    samples = ((np.array(poles)[np.newaxis, :] ** np.arange(count)[:, np.newaxis])
+               @ np.array(amplitudes)).real
+
+    with_noise_pole = np.array(poles + [1.18 + 0j])
+    powers, fitted = kick.fit_amplitudes(samples, with_noise_pole)
+    assert np.ptp(samples - (powers @ fitted).real) < kick.FLOOR / 100
+    assert abs(fitted[-1]) * 1.18 ** (count - 1) < kick.FLOOR / 100
+    assert kick.refit_residue(samples, with_noise_pole) < kick.FLOOR / 100
+
+
 def test_numerical_noise_under_the_floor_is_neither_growth_nor_a_mode(tmp_path):
     noise = 0.5e-12 * np.random.default_rng(1).standard_normal(len(TIME))
     values = figures(write_runs(tmp_path, {"v(rf_out)": IN_BAND + noise}))
