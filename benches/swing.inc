@@ -10,6 +10,19 @@
 .option method=trap
 .tran 0.2p 3n 0 0.2p
 
+* ngspice cuts the step that would pass the end of the run down to the time
+* left, however small, and the driven HBTs do not converge at a step of
+* 0.35 fs after steps of 0.11 ps (cell 3 at fast_cold, 140 GHz). This idle
+* source's corner 50 fs before the end is landed on, and from it ngspice
+* steps 5, 10 and 20 fs and ends with 15 fs. A corner within 10 fs of the
+* time reached is passed over (minbreak), so the step onto it is never under
+* 10 fs; passed over, it leaves 50 to 60 fs, which the next step of about
+* 0.1 ps is cut to. minbreak holds for this .tran; a tran command in
+* .control leaves it out.
+.option minbreak=10f
+vend_corner end_corner 0 pwl(0 0 2.99995n 0 3n 0)
+rend_corner end_corner 0 1k
+
 .control
 set num_threads=1
 save v(xamp.vb_rf) v(xamp.c1) v(xamp.c2) v(xamp.c3) v(xamp.cce) v(rf_out)
