@@ -386,3 +386,11 @@ that covers it. Severity is blocker (the design cannot meet its rows), serious
      - minor
      - CE R_C 40.3 ohm, output shunt inductor 62 pH.
      - vc_peak_resolved_130 at fast_cold
+   * - 44
+     - On another machine's rounding, the kick's low-band fit left 2.5 nV
+       unfitted at one mismatch sample, and a swing run stopped on a
+       0.35 fs last step.
+     - serious
+     - Pole columns scaled before the amplitude solve; an idle corner
+       50 fs before the swing runs' end.
+     - test_kick.py's pole outside the unit circle; every swing run

@@ -87,21 +87,23 @@ measured beside other runs.
 
 ## 3 Results
 
-Every figure below comes from the `.ci/run` of 2026-12-21 in a fresh clone
-of commit c0d088b with an empty HOME (211 tests). It passed in 41 min
-23 s and took 168.6 CPU minutes of user time and 1.9 of system time, with
-the trim, Touchstone and gain budget records running beside it for its
-last 20 minutes. `signoff run signoff/core.toml` ended in SIGNOFF PASS,
-and `signoff run signoff/koulane.toml` ended in SIGNOFF OPEN with all
-three planted faults caught. It failed four items, all on the pending list:
-s21_band at slow_hot, which stands out of reach with its three records,
-cell_vce at tt_hot, and the cell 1 and cell 2 currents in one of the 30
-mismatch samples. Later commits change documents, records, the pending
-list and the trim record's wording in koulane/views.py, on which
-`make test` passed its 211 tests. Two builds of one commit extract the core's parasitic
-capacitors in another order and under other internal net names. In two
-builds of commit c755c6e that moved the collector peaks by under 0.3 mV
-and the kick's low band at fast_cold from 0.116 to 0.210. The drawn core's extracted netlist
+Every figure below comes from the `.ci/run` of 2026-12-24 in a fresh clone
+of commit ff4e475 with an empty HOME (212 tests). It passed in 14 min 8 s
+and took 61.0 CPU minutes of user time and 0.8 of system time, on a faster
+machine than the runs before it. `signoff run signoff/core.toml` ended in
+SIGNOFF PASS, and `signoff run signoff/koulane.toml` ended in SIGNOFF OPEN
+with all three planted faults caught. It failed four items, all on the
+pending list: s21_band at slow_hot, which stands out of reach with its
+three records, cell_vce at tt_hot, and the cell 1 and cell 2 currents in
+one of the 30 mismatch samples. Later commits change documents only. Two
+builds of one commit write the core's extracted parasitic capacitors in
+another order. In two builds of commit c755c6e that moved the collector
+peaks by under 0.3 mV and the kick's low band at fast_cold from 0.116 to
+0.210. In the CI runs of commits 168785a (stopped by a swing run) and
+ff4e475, whose kick testbench and circuits are the same, the kick's low
+band over the 30 samples reached 0.273 and 0.251, and in a scratch build
+of 2ec5449, read by the same post script, 0.227. The drawn core's
+extracted netlist
 (Magic, capacitance only, every drawn HBT one device, made by `make
 layout`) takes the place of spice/core.spice, and the netlist that signoff
 simulates holds its 8 npn13G2 (six of Nx = 2, two of Nx = 4). The model
@@ -148,11 +150,11 @@ The project's own rows, in the same run, follow.
 | lowest RFBA cell Vce (V) | at least 0.85 | 0.905 | 0.846 (missed) | 0.856 | 0.860 | 0.952 |
 | CE collector DC at 1.26 V (V) | at most 0.88 | 0.837 | 0.835 | 0.845 | 0.850 | 0.830 |
 | cell 3 over cell 1 current | 0.95 to 1.05 | 0.999 | 0.999 | 0.999 | 0.999 | 1.000 |
-| highest collector peak at 1.26 V, 0 dBm in at 130 GHz (V) | at most 1.5 | 1.349 | 1.328 | 1.290 | 1.294 | 1.426 |
+| highest collector peak at 1.26 V, 0 dBm in at 130 GHz (V) | at most 1.5 | 1.349 | 1.328 | 1.290 | 1.295 | 1.426 |
 | highest collector peak at 1.26 V, 0 dBm in at 150 GHz (V) | at most 1.5 | 1.439 | 1.430 | 1.353 | 1.393 | 1.472 |
 | CE collector peak at 1.26 V, 0 dBm in at 130 GHz, higher of 0.025 and 0.0125 ps plus their spread (V) | at most 1.5 |  |  |  |  | 1.486 |
 | K over 30 mismatch samples | above 1 | 28.3 to 59.3 |  |  |  |  |
-| kick growth and low-band growth over 30 samples | at most 0.1, at most 1 | 0.000 to 0.000, 0.068 to 0.135 |  |  |  |  |
+| kick growth and low-band growth over 30 samples | at most 0.1, at most 1 | 0.000 to 0.000, 0.069 to 0.251 |  |  |  |  |
 | RFBA cell 1, 2 and 3 currents over 30 samples (mA) | 4.4 to 7.6 | 5.05 to 7.68, 5.01 to 7.69, 4.54 to 7.39 |  |  |  |  |
 | CE current over 30 samples (mA) | 7.3 to 12.7 | 8.63 to 11.69 |  |  |  |  |
 | Q of ind_q15 and of a matched line at 140 GHz | 14 to 16 | 15.02, 15.07 |  |  |  |  |
@@ -165,10 +167,10 @@ mode 60 dB under the kick's response would rise over the floor. The kick
 response rings at 146.2, 144.8, 140.8, 142.8 and 151.7 GHz in its first
 0.1 ns at tt, tt_hot, slow_hot, slow_cold and fast_cold, and at 142.2 to
 147.9 GHz over the 30 samples, and has died by 0.8 ns. The slowest
-low-band component lies at 1.07 to 1.42 GHz, the bench supply's ring at
-the corners, and decays to 0.055 to 0.135 every 0.9 ns. At fast_cold and
+low-band component lies at 1.07 to 1.38 GHz, the bench supply's ring at
+the corners, and decays to 0.055 to 0.251 every 0.9 ns. At fast_cold and
 1.26 V the collectors peak at 1.472, 1.471, 1.457 and 1.394 V (cells 1 to
-3 and the CE stage) at 150 GHz, on a DC of 0.960, 0.871, 0.893 and
+3 and the CE stage) at 150 GHz, on a DC of 0.960, 0.870, 0.893 and
 0.774 V under drive, and the CE collector peaks at 1.426 V at 130 GHz.
 These swing testbenches step at 0.2 ps with reltol 1e-4, which reads the
 clipping CE collector low. At 0.025 and 0.0125 ps with reltol 1e-6 the

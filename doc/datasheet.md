@@ -74,8 +74,8 @@ core), and the rows they miss are listed in section 13.
 ## 5 Electrical characteristics
 
 The table gives every row of the specification at every corner. The figures
-come from `signoff run signoff/koulane.toml` in the `.ci/run` of 2026-12-21
-in a fresh clone of commit c0d088b. Its failing items were s21_band at
+come from `signoff run signoff/koulane.toml` in the `.ci/run` of 2026-12-24
+in a fresh clone of commit ff4e475. Its failing items were s21_band at
 slow_hot, out of reach with its three recorded attempts, cell_vce at tt_hot
 (section 8) and the cell 1 and cell 2 currents in one of the 30 mismatch
 samples (section 8), and all of them stand on the pending list. In the view column,
@@ -150,7 +150,7 @@ from `signoff run signoff/core.toml` in the same CI run (SIGNOFF PASS).
 | kick growth above 20 GHz, 0.9 ns apart, worst node | at most 0.1 | 0 | 0 | 0 | 0 | 0 | extracted |
 | kick, slowest component from 1 to 20 GHz, growth per 0.9 ns | at most 1 | 0.069 | 0.075 | 0.084 | 0.074 | 0.055 | extracted |
 | lowest K over 30 mismatch samples at tt | above 1 | 28.3 to 59.3 |  |  |  |  | extracted |
-| kick growth and low-band growth over 30 mismatch samples at tt | at most 0.1, at most 1 | 0.000 to 0.000, 0.068 to 0.135 |  |  |  |  | extracted |
+| kick growth and low-band growth over 30 mismatch samples at tt | at most 0.1, at most 1 | 0.000 to 0.000, 0.069 to 0.251 |  |  |  |  | extracted |
 
 The kick testbench runs the amplifier twice from its operating point in one
 ngspice run, first unkicked and then with a 5 mV, 1 ps pulse into rf_in
@@ -163,7 +163,7 @@ filter wherever the fit holds. A growth of 0 means that every node's
 envelope lies under the 10 pV floor in both windows while its peak lies
 more than 150 dB over it (at least 154.3 dB in this run), so a growing mode
 60 dB under the kick's response would rise over the floor. The slowest
-low-band component lies at 1.07 to 1.42 GHz, the bench supply's ring at
+low-band component lies at 1.07 to 1.38 GHz, the bench supply's ring at
 the corners. The row on RFBA cell 1 of the core is taken at the four locked corners only,
 because signoff/core.toml has no tt_hot corner. K from 1 to 300 GHz and
 the kick response at every corner are shown below (`make datasheet-plots`,
