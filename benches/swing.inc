@@ -17,8 +17,8 @@
 * steps 5, 10 and 20 fs and ends with 15 fs. A corner within 10 fs of the
 * time reached is passed over (minbreak), so the step onto it is never under
 * 10 fs; passed over, it leaves 50 to 60 fs, which the next step of about
-* 0.1 ps is cut to. minbreak holds for this .tran; a tran command in
-* .control leaves it out.
+* 0.1 ps is cut to. minbreak held for a .tran line run from .control; in
+* a small test deck a tran command in .control left it out.
 .option minbreak=10f
 vend_corner end_corner 0 pwl(0 0 2.99995n 0 3n 0)
 rend_corner end_corner 0 1k

@@ -95,7 +95,8 @@ SIGNOFF PASS, and `signoff run signoff/koulane.toml` ended in SIGNOFF OPEN
 with all three planted faults caught. It failed four items, all on the
 pending list: s21_band at slow_hot, which stands out of reach with its
 three records, cell_vce at tt_hot, and the cell 1 and cell 2 currents in
-one of the 30 mismatch samples. Later commits change documents only. Two
+one of the 30 mismatch samples. Later commits change documents and a
+comment in the swing testbenches only. Two
 builds of one commit write the core's extracted parasitic capacitors in
 another order. In two builds of commit c755c6e that moved the collector
 peaks by under 0.3 mV and the kick's low band at fast_cold from 0.116 to
